@@ -1,0 +1,130 @@
+.. ---------------------------------------------------------------------------
+.. design.rst  Characterisation method as built
+.. ---------------------------------------------------------------------------
+
+==========================================
+egret-aging: characterisation method
+==========================================
+
+This page gives the method of the fresh library as it is built, where it fills
+in or changes the plan. The plan's own text stands where this page is silent.
+
+1 Extraction
+============
+
+Magic loads each cell from the kit's .mag with the kit's magicrc and writes two
+flat netlists in the kit's port order (tcl/extract.tcl). The C view holds the
+devices and every coupling and ground capacitance (cthresh 0), and the RC view
+adds the resistors of extresist. Before a netlist replaces an older one, its
+port order, its device count (counting m and nf) and its set of device models
+must equal the kit CDL's, the C view must hold a capacitor and the RC view a
+resistor. A layout that Magic does not read from the given file fails, because
+Magic otherwise falls back to the kit's copy of the same cell.
+
+2 ngspice engine
+================
+
+One deck template serves every arc and side state of a cell (decks/cell.sp).
+Every input pin is a ramp source between two levels set by alterparam, so a side
+pin holds one level while the related pin rises at t1 and falls at t2. Every
+output has its own load, set to zero on the outputs not being measured. A worker
+runs one ngspice process over its share of the points, with a reset between
+points, in its own run folder under build/runs, with one thread.
+
+Table 1 gives the settings of a point.
+
+.. list-table:: Settings of one point
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Input edge
+     - straight ramp over the full swing, slew / 0.6 long (the kit's
+       normalized_driver_waveform, checked to be that ramp)
+   * - Settle time after each edge
+     - 1.5 ns plus 60 ns per pF of load
+   * - Maximum time step
+     - ramp / 50, at most 1 ps
+   * - Delay
+     - 50% of the input to 50% of the output
+   * - Slew
+     - 20% to 80% of the output swing
+   * - Settled output
+     - within 1% of the rail just before the next edge and at the end
+   * - Pin charge
+     - integral of the input source's current over each edge and its settling
+
+A 2 ps cap on the time step moved delays by up to 0.3% against a run at 0.5 ps,
+and a 1 ps cap by 0.1% (20 points of a21boi_1 A2 to Y), so 1 ps is used. A point
+fails when a measure is missing, reads as no finite number, when ngspice prints
+an error for it, when the output has not settled, or when ngspice stops before
+the point ends. A failed point fails its cell, and nothing is written for it.
+
+3 Side states and pin capacitance
+=================================
+
+The side states of an arc are the input vectors of the other pins under which
+the output follows the related pin, found from the cell's function. Each table
+entry takes the slowest side state at that entry, and its slew is the slew of
+that same state. Equal delays keep the first state in sorted order. The chosen
+states of each table are recorded in the tables file.
+
+Pin capacitance is the charge drawn from the input source over a full swing
+divided by the swing, at the grid slew nearest 0.1 ns and the smallest load,
+averaged over the side states of the pin's arc. rise_capacitance is taken on the
+rising input edge and fall_capacitance on the falling one, and capacitance is
+their mean.
+
+4 Index grids
+=============
+
+Each cell has one grid, shared by all of its tables, starting from the kit's
+index of that cell. Each round simulates every grid point and every interval
+centre of both axes. A centre misses when the bilinear value of the grid misses
+ngspice by more than 2.5% or 1 ps, whichever is larger, which is half of the
+library's 5% or 2 ps budget. A miss on an interval centre of one axis, at a grid
+value of the other, adds that centre to the axis. A miss at the centre of a grid
+cell adds a point to each axis along which straight-line interpolation misses
+too, or, where neither does alone, to the axis with the larger error. The worst
+intervals are refined first, and an axis stops at 13 points. The grids are
+refined once (``make grids``) and frozen in lib/tt/grids.json, with any miss
+left after an axis is full.
+
+5 Built files
+=============
+
+Every built file is keyed by corner, view and law as well as by cell, and the
+fresh library takes the law name fresh. Table 2 lists the files.
+
+.. list-table:: Built files
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - build/extract/VIEW/CELL.spice
+     - extracted netlist
+   * - build/CORNER/VIEW/LAW/tables/CELL.json
+     - measured tables of one cell
+   * - build/lib/CORNER/VIEW/fresh/CELL.lib
+     - fresh Liberty of one cell
+   * - lib/CORNER/fresh/CELL.lib and CELL.json
+     - committed samples, copied from the two above by ``make``
+   * - lib/CORNER/grids.json
+     - frozen grids, written by ``make grids``
+
+6 Rules for parts not built yet
+===============================
+
+The second review of the plan raised three cases, which change the plan for
+parts that are not built yet. Their rules are stated here and stand on
+signoff/pending until the parts are built.
+
+* Fresh tables and every aged bin of an arc come from one engine. A gated check
+  compares the aged-minus-fresh delay with ngspice on arcs and whole paths,
+  with a bound relative to that change.
+* A non-unate arc is written as two timing groups, positive_unate and
+  negative_unate, each measured in its own data state with its own tables.
+* Removal is the earliest RESET_B release after the clock edge for which Q
+  stays low throughout with D high, within a stated glitch limit. The reference
+  bisection uses the same criterion, and recovery plus removal must be
+  positive.

@@ -1,0 +1,161 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  Findings on the plan and what covers them
+.. ---------------------------------------------------------------------------
+
+==========================
+egret-aging: design review
+==========================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed once before design work, with the requirements, the plan
+and the signoff manual, and eleven findings were raised. Each is listed below
+with the failing case, its severity, the fix, and the test or run that covers
+it. A finding whose part is not built yet names the build step that will add
+its test, and its part stands on signoff/pending.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ABC cannot map a small accumulator onto the five cells. It wants a
+       two-input gate and an inverter and skips ha_2 as a two-output cell.
+     - Blocks mapping and every later step.
+     - Yosys lowers to internal gates and a project techmap places them with
+       tied pins (NAND2 on a21boi_1, NOR2 and NOT on nor3_4, XOR2 on ha_2 SUM,
+       MUX2 on mux2i_2 with a NOT).
+     - Not built yet (build steps 1 and 3, issue 3 item 9).
+       Pending row egret:mapping:techmap.
+   * - 2
+     - Scaling the whole shift table lowers the a21boi_1 A1 to Y fall delay
+       (43.9 ps to 27.4 ps at 1.5 ns and 0.5 fF), because the shifted pfets
+       fight the pull-down less.
+     - The invariant as first written fails on correct physics.
+     - The invariant is checked per edge, scaling only the devices that
+       conduct that edge. The whole-table change is reported as a histogram.
+     - Not built yet (build step 2). Pending row egret:aged:invariants.
+   * - 3
+     - BSIM4's .op charges are intrinsic only. For a 0.65 um nfet the
+       overlap and junction charge is about four times the intrinsic part.
+     - Wrong result (solver fast by tens of percent).
+     - Overlap charges and integrated capbd and capbs are added to the device
+       tables, and one device per model is compared with a slow ngspice ramp.
+     - Not built yet (build step 4). Pending row egret:solver:device_tables.
+   * - 4
+     - Evenly spaced stress levels round a net at p = 0.88 to 1, giving 0 mV
+       where the law gives 28.2 mV.
+     - Wrong result (ageing decided by rounding).
+     - Seven levels, two of them for constant nets only, each net rounded by
+       shift distance.
+     - Not built yet (build step 2). Pending row egret:aged:shift_table.
+   * - 5
+     - With ha_2's SUM arcs removed OpenSTA reads the library without a
+       warning and the worst path shrinks from 1.03 ns to 0.78 ns.
+     - Wrong result, silent.
+     - The engine is chosen per arc, and the STA step fails on a relinked cell
+       that lacks an arc of its fresh twin or on an unconstrained endpoint.
+     - Not built yet (build step 7). Pending row egret:study:sta. The Liberty
+       writer already refuses an output pin with no arc
+       (tests/test_liberty.py).
+   * - 6
+     - A solver within its own 5% plus bilinear error on a grid refined
+       against the solver put the Liberty 6.5% off ngspice between points.
+     - Blocks the switch to the solver.
+     - One budget of 5% or 2 ps against ngspice. The grid is refined against
+       ngspice to 2.5% or 1 ps on the fresh cell and frozen. The solver may
+       write an arc only within the other 2.5%.
+     - Grid refinement: egret/characterise/grid.py with tests/test_grid.py,
+       frozen grids in lib/tt/grids.json (made by ``make grids``), judged by
+       signoff arcs on and between points. The solver part is not built yet
+       (pending row egret:solver:engine).
+   * - 7
+     - The solver check on every point of every table is about 39 minutes of
+       ngspice on 2 cores.
+     - CI budget overrun.
+     - CI runs a fixed sample, and the full set runs in the main job.
+     - CI prints the time of each part (``part NAME: N s``). The solver sample
+       is not built yet (pending row egret:solver:engine).
+   * - 8
+     - The five fresh cells and 15 aged bins from ngspice take about 30
+       minutes on 2 cores before signoff starts.
+     - CI budget overrun.
+     - One Liberty file per cell and bin, small samples committed under lib/
+       as generated files, a fixed sample rebuilt in CI and compared whole by
+       signoff's [[rebuilt]].
+     - signoff/fresh.toml [[rebuilt]] on sky130_fd_sc_hd__a21boi_1, rebuilt by
+       ``make rebuild`` in CI. Bisection for constraints is not built yet
+       (pending row egret:cells:sky130_fd_sc_hd__dfrtp_1).
+   * - 9
+     - Plain numpy tricubic evaluation costs 85 us to 324 us per point and
+       Newton iteration, two to four times ngspice at fixed steps.
+     - Budget overrun of the main job.
+     - Precomputed coefficients, batches per cell, adaptive steps, and the
+       engine chosen per arc by measured accuracy and speed.
+     - Not built yet (build step 5). Pending row egret:solver:engine.
+   * - 10
+     - A load 1000 times too large fails its points, so their arcs fall back
+       to ngspice and signoff arcs never turns from pass to fail.
+     - The planted fault could not be caught.
+     - A command fault on the project's own solver check, limited to
+       a21boi_1 A1 to Y at four unseen points.
+     - Not built yet (build step 5). Pending row
+       egret:faults:solver_capacitance.
+   * - 11
+     - A second corner or shift law would find the tt, first-law files under
+       the same names and reuse them.
+     - Wrong result at later mode changes.
+     - Every built file is keyed by corner, view and law as well as cell and
+       bin.
+     - egret/paths.py with tests/test_paths.py (two corners, two laws and two
+       views give distinct paths).
+
+2 Cases of the second review
+============================
+
+A second reading of the plan raised three cases. Nothing was simulated for
+them, and each part they concern is not built yet, so each rule is written
+into the pending row of its part.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - A fall delay of 100 ps ages by about 1.5 ps. Fresh written as 102 ps and
+       aged as 99.5 ps each pass a 5% bound, yet the library then says that
+       ageing speeds the cell up. No check bounds the shift itself.
+     - Wrong result (the delivered data can have the wrong sign).
+     - Fresh and every bin of an arc come from one engine, and a gated check
+       compares aged-minus-fresh delay with ngspice on arcs and whole paths,
+       with a bound relative to that change.
+     - Not built yet (build step 2). Pending row egret:aged:delta_check.
+   * - 13
+     - ha_2 SUM rises through two stages when A rises with B low and through
+       three when A falls with B high. One cell_rise table keeps the slower,
+       and the path check (which sets B as the arc implies) sees the other.
+     - Path check bound unreliable, and the wrong edge may be timed as worst.
+     - Each non-unate arc is written as a positive_unate and a
+       negative_unate timing group, each from its own data state.
+     - Not built yet (build step 3). Pending row egret:nonunate:timing_groups.
+       The arcs of a21boi_1 and nor3_4 are all unate.
+   * - 14
+     - Bisection of removal on a 10% CLK to Q pushout finds the recovery
+       limit instead, because with removal met Q never rises.
+     - Wrong constraint, passed by its own reference check.
+     - Removal is the earliest RESET_B release after the edge for which Q
+       stays low throughout, with D high and a stated glitch limit. The
+       reference bisection uses the same criterion, and recovery plus removal
+       must be positive.
+     - Not built yet (build step 3). Pending row egret:dfrtp_1:removal.

@@ -1,0 +1,103 @@
+# ---------------------------------------------------------------------------
+# __main__.py  Command line of the characterisation step
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from egret import cells, kit, paths
+from egret.characterise import grid
+from egret.characterise.tables import STEP, CellRunner, build_tables, write_json
+from egret.errors import EgretError, StepError
+
+
+def kit_grid(corner_name, cell):
+    """Index of the kit's first delay table of the cell (slew in ns, load in pF)."""
+    group = kit.liberty_cell(corner_name, cell)
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.get_groups("cell_rise"):
+                index_1 = [float(v) for v in table.get_array("index_1").ravel()]
+                index_2 = [float(v) for v in table.get_array("index_2").ravel()]
+                return index_1, index_2
+    raise StepError(STEP, cell, "the kit Liberty has no cell_rise table for this cell")
+
+
+def refine_grids(names, corner_name, view, jobs):
+    target = paths.grids(corner_name)
+    data = grid.load_grids(target) if target.exists() else {
+        "generator": "python3 -m egret.characterise grids", "corner": corner_name, "view": view,
+        "limit": f"bilinear within {grid.LIMIT_FRACTION:.1%} or {grid.LIMIT_FLOOR_NS * 1e3:g} ps "
+                 f"of ngspice at every interval centre, at most {grid.MAX_POINTS} points an axis",
+        "cells": {}}
+    for cell in names:
+        started = time.time()
+        runner = CellRunner(cell, corner_name, view, jobs=jobs, job="grids")
+        start_1, start_2 = kit_grid(corner_name, cell)
+
+        def evaluate(points):
+            table, _ = runner.measure(points)
+            found = {}
+            for (arc, edge, x, y), entry in table.items():
+                found.setdefault((x, y), {})[f"{arc}/{edge}/delay"] = entry["delay"]
+                found[(x, y)][f"{arc}/{edge}/slew"] = entry["slew"]
+            return found
+
+        index_1, index_2, left = grid.refine(start_1, start_2, evaluate,
+                                             log=lambda line: print(f"{cells.short(cell)}: {line}"))
+        data["cells"][cell] = {
+            "index_1": index_1, "index_2": index_2,
+            "kit_index_1": [grid.key(v) for v in start_1], "kit_index_2": [grid.key(v) for v in start_2],
+            "misses_left": [{"table": name, "slew_ns": x, "load_pf": y, "excess_ns": round(excess, 6)}
+                            for excess, name, x, y in left[:20]],
+            "runs": runner.runs,
+        }
+        print(f"{cells.short(cell)}: grid {len(index_1)}x{len(index_2)}, {len(left)} misses left, "
+              f"{runner.runs} runs, {time.time() - started:.0f} s")
+        write_json(data, target)
+
+
+def make_tables(names, corner_name, view, build, jobs, grids_file, job):
+    for cell in names:
+        started = time.time()
+        try:
+            index_1, index_2 = grid.cell_grid(grids_file, cell)
+        except EgretError as error:
+            raise StepError(STEP, cell, str(error)) from None
+        data = build_tables(cell, index_1, index_2, corner_name, view, build, jobs, job)
+        out = paths.tables(corner_name, view, paths.FRESH, cell, build)
+        write_json(data, out)
+        print(f"{cells.short(cell)}: {len(index_1)}x{len(index_2)} grid, {data['runs']} runs, "
+              f"{time.time() - started:.0f} s -> {out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m egret.characterise")
+    parser.add_argument("action", choices=("grids", "tables"))
+    parser.add_argument("cells", nargs="*", default=list(cells.BUILT))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", default="c")
+    parser.add_argument("--build", default=str(paths.BUILD))
+    parser.add_argument("--grids", default=None)
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--job", default="characterise", help="run folder name under build/runs")
+    args = parser.parse_args(argv)
+    try:
+        for cell in args.cells:
+            cells.get(cell)
+        if args.action == "grids":
+            refine_grids(args.cells, args.corner, args.view, args.jobs)
+        else:
+            make_tables(args.cells, args.corner, args.view, Path(args.build), args.jobs,
+                        Path(args.grids) if args.grids else paths.grids(args.corner), args.job)
+    except EgretError as error:
+        print(f"egret: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,185 @@
+# ---------------------------------------------------------------------------
+# engine.py  Batched ngspice runs, one process per worker
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from egret import kit, paths, tools
+from egret.errors import EgretError
+
+BEGIN = "@begin"
+END = "@end"
+_MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+_MARK = re.compile(r"^\s*(@begin|@end)\s+(\d+)\s*$")
+
+
+@dataclass
+class Point:
+    """One transient: parameter values, run length and the measures it must give."""
+    key: object
+    params: dict
+    tstop: float
+    tstep: float
+    measures: list
+
+
+@dataclass
+class Result:
+    key: object
+    values: dict = field(default_factory=dict)
+    error: str = ""
+
+    @property
+    def ok(self):
+        return not self.error
+
+
+def workers():
+    """One worker per core, or EGRET_JOBS where it is set."""
+    value = os.environ.get("EGRET_JOBS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise EgretError(f"EGRET_JOBS must be a whole number of 1 or more, not '{value}'")
+        return int(value)
+    return len(os.sched_getaffinity(0))
+
+
+def render(template_name, fields):
+    text = (paths.DECKS / template_name).read_text()
+    try:
+        return string.Template(text).substitute(fields)
+    except KeyError as missing:
+        raise EgretError(f"deck {template_name}: no value for {missing}") from None
+
+
+def point_block(index, point):
+    lines = [f"echo {BEGIN} {index}"]
+    for name, value in point.params.items():
+        lines.append(f"alterparam {name}={value:.6e}")
+    lines.append("reset")
+    lines.append(f"tran {point.tstep:.4e} {point.tstop:.6e}")
+    lines.extend(measure.text for measure in point.measures)
+    lines.append(f"echo {END} {index}")
+    return "\n".join(lines)
+
+
+@dataclass
+class Measure:
+    name: str
+    text: str
+
+
+def parse_log(text, count, expected):
+    """Results of points 0..count-1 from an ngspice log.
+
+    expected maps a point index to the measure names it must give. A point
+    whose block is cut short, holds an error or lacks a measure has failed.
+    """
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        mark = _MARK.match(line)
+        if mark:
+            kind, index = mark.group(1), int(mark.group(2))
+            if kind == BEGIN:
+                current = index
+                blocks[current] = {"lines": [], "closed": False}
+            elif current == index:
+                blocks[current]["closed"] = True
+                current = None
+            continue
+        if current is not None:
+            blocks[current]["lines"].append(line)
+
+    results = []
+    for index in range(count):
+        result = Result(index)
+        block = blocks.get(index)
+        if block is None or not block["closed"]:
+            result.error = "no output (ngspice stopped before this point ended)"
+            results.append(result)
+            continue
+        problems = []
+        for line in block["lines"]:
+            lowered = line.lower()
+            if "error" in lowered or "failed" in lowered or "aborted" in lowered:
+                problems.append(line.strip())
+                continue
+            match = _MEASURE.match(line)
+            if match and match.group(1) in expected[index]:
+                try:
+                    value = float(match.group(2))
+                except ValueError:
+                    problems.append(f"unparsable value: {line.strip()}")
+                    continue
+                if not math.isfinite(value):
+                    problems.append(f"non-finite value: {line.strip()}")
+                    continue
+                result.values[match.group(1)] = value
+        missing = [name for name in expected[index] if name not in result.values]
+        if missing:
+            problems.append("missing measure(s) " + ", ".join(missing))
+        if problems:
+            result.error = "; ".join(problems[:4])
+            result.values = {}
+        results.append(result)
+    return results
+
+
+class Ngspice:
+    """Runs one deck template over many points, split across workers."""
+
+    def __init__(self, run_dir, jobs=None):
+        self.binary = tools.require("ngspice")
+        self.run_dir = Path(run_dir)
+        self.jobs = jobs or workers()
+
+    def _spiceinit(self, folder):
+        text = kit.spinit().read_text()
+        (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+    def run(self, template_name, fields, points):
+        if not points:
+            return {}
+        chunks = [points[start::self.jobs] for start in range(self.jobs)]
+        chunks = [chunk for chunk in chunks if chunk]
+        if self.run_dir.exists():
+            shutil.rmtree(self.run_dir)
+
+        def one(number):
+            folder = self.run_dir / f"w{number}"
+            folder.mkdir(parents=True)
+            self._spiceinit(folder)
+            chunk = chunks[number]
+            blocks = "\n".join(point_block(i, p) for i, p in enumerate(chunk))
+            deck = render(template_name, {**fields, "points": blocks})
+            (folder / "deck.sp").write_text(deck)
+            env = {**os.environ, "OMP_NUM_THREADS": "1"}
+            with open(folder / "ngspice.log", "w") as log:
+                process = subprocess.run([self.binary, "-b", "deck.sp"], cwd=folder, env=env,
+                                         stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            text = (folder / "ngspice.log").read_text(errors="replace")
+            expected = [[m.name for m in p.measures] for p in chunk]
+            results = parse_log(text, len(chunk), expected)
+            if process.returncode != 0:
+                for result in results:
+                    if result.ok:
+                        continue
+                    result.error += f" (ngspice exit {process.returncode})"
+            return [(point.key, result) for point, result in zip(chunk, results)]
+
+        out = {}
+        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+            for pairs in pool.map(one, range(len(chunks))):
+                for key, result in pairs:
+                    result.key = key
+                    out[key] = result
+        return out

@@ -1,0 +1,517 @@
+# ---------------------------------------------------------------------------
+# writer.py  Liberty files from measured tables
+# ---------------------------------------------------------------------------
+
+import contextlib
+import json
+import math
+import os
+import re
+import tempfile
+from pathlib import Path
+
+from liberty.types import Attribute, EscapedString, Group
+
+from egret import kit
+from egret.cells import truth_table
+from egret.corners import corner as get_corner
+from egret.errors import EgretError, StepError
+from egret.paths import FRESH, ROOT, VIEWS
+
+STEP          = "liberty"
+GENERATOR     = "egret.characterise"
+NUMBER        = "%.6f"
+
+TABLES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SENSES        = ("positive_unate", "negative_unate", "non_unate")
+TIMING_TYPES  = ("combinational",)
+UNITS         = {"time": "ns", "capacitance": "pF"}
+KIT_UNITS     = {"time_unit": "1ns", "capacitive_load_unit": (1.0, "pf")}
+
+POWER_PIN     = "VPWR"
+GROUND_PIN    = "VGND"
+PG_ATTRIBUTES = ("pg_type", "voltage_name", "related_bias_pin", "physical_connection")
+
+# Library attributes copied from the kit, in output order
+HEADER = (
+    "delay_model",
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "leakage_power_unit",
+    "pulling_resistance_unit",
+    "capacitive_load_unit",
+    "nom_process",
+    "nom_voltage",
+    "nom_temperature",
+    "default_operating_conditions",
+    "default_max_transition",
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+
+class _Fault(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Numbers
+# ---------------------------------------------------------------------------
+
+def number(value):
+    text = NUMBER % value
+    if float(text) == 0.0:
+        text = NUMBER % 0.0
+    return text
+
+
+def _positive(value, where):
+    """Printed form of a table entry, which must stay above zero once printed."""
+    if value is None:
+        raise _Fault(f"{where} is missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise _Fault(f"{where} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise _Fault(f"{where} is {value}")
+    text = number(value)
+    if float(text) <= 0.0:
+        raise _Fault(f"{where} is {value!r}, not above zero at {NUMBER} precision")
+    return text
+
+
+def _finite(value, where):
+    """Printed form of a delay entry; a delay may be negative at slow input edges."""
+    if value is None:
+        raise _Fault(f"{where} is missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise _Fault(f"{where} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise _Fault(f"{where} is {value}")
+    return number(value)
+
+
+def _index(tables, key):
+    values = tables.get(key)
+    if not isinstance(values, list) or not values:
+        raise _Fault(f"{key} is missing or empty")
+    texts = [_positive(value, f"{key}[{position}]") for position, value in enumerate(values)]
+    for position in range(1, len(texts)):
+        if float(texts[position]) <= float(texts[position - 1]):
+            raise _Fault(f"{key} does not increase at entry {position} "
+                         f"({texts[position - 1]} then {texts[position]})")
+    return texts
+
+
+def _table(arc, name, rows, columns):
+    label = f"{name} of arc {arc.get('related_pin')}->{arc.get('pin')}"
+    values = arc.get(name)
+    if values is None:
+        raise _Fault(f"{label} is missing")
+    if not isinstance(values, list) or len(values) != rows:
+        size = len(values) if isinstance(values, list) else "no"
+        raise _Fault(f"{label} has {size} rows, index_1 has {rows}")
+    check = _finite if name.startswith("cell_") else _positive
+    printed = []
+    for row_number, row in enumerate(values):
+        if not isinstance(row, list) or len(row) != columns:
+            size = len(row) if isinstance(row, list) else "no"
+            raise _Fault(f"{label} row {row_number} has {size} entries, index_2 has {columns}")
+        printed.append(", ".join(check(value, f"{label} [{row_number}][{column}]")
+                                 for column, value in enumerate(row)))
+    return printed
+
+
+# ---------------------------------------------------------------------------
+# Kit facts
+# ---------------------------------------------------------------------------
+
+def _kit_value(value):
+    if isinstance(value, list):
+        return [_kit_value(item) for item in value]
+    if isinstance(value, EscapedString):
+        return EscapedString(value.value)
+    if isinstance(value, (int, float)):
+        return number(value)
+    return value
+
+
+def _kit_group(group):
+    return Group(group.group_name,
+                 [_kit_value(argument) for argument in group.args],
+                 [Attribute(item.name, _kit_value(item.value)) for item in group.attributes],
+                 [_kit_group(child) for child in group.groups])
+
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else value
+
+
+def _kit_attribute(header, name):
+    values = header.get_attributes(name)
+    if len(values) != 1:
+        raise _Fault(f"kit Liberty has {len(values)} '{name}' attributes, expected one")
+    return values[0]
+
+
+def _check_units(header):
+    time_unit = _text(_kit_attribute(header, "time_unit"))
+    if time_unit != KIT_UNITS["time_unit"]:
+        raise _Fault(f"kit time_unit is {time_unit}, tables are in {UNITS['time']}")
+    load = _kit_attribute(header, "capacitive_load_unit")
+    scale, unit = KIT_UNITS["capacitive_load_unit"]
+    if (not isinstance(load, list) or len(load) != 2 or load[0] != scale
+            or str(_text(load[1])).lower() != unit):
+        raise _Fault(f"kit capacitive_load_unit is {load}, tables are in {UNITS['capacitance']}")
+
+
+def _header_groups(header):
+    condition = _text(_kit_attribute(header, "default_operating_conditions"))
+    conditions = header.get_groups("operating_conditions", condition)
+    if len(conditions) != 1:
+        raise _Fault(f"kit Liberty has no operating_conditions group {condition}")
+    groups = [_kit_group(conditions[0])]
+
+    waveforms = header.get_groups("normalized_driver_waveform")
+    if not waveforms:
+        raise _Fault("kit Liberty has no normalized_driver_waveform group")
+    for waveform in waveforms:
+        name = _text(waveform.args[0])
+        templates = header.get_groups("lu_table_template", name)
+        if len(templates) != 1:
+            raise _Fault(f"kit Liberty has no lu_table_template {name} for its driver waveform")
+        groups.append(_kit_group(templates[0]))
+    groups.extend(_kit_group(waveform) for waveform in waveforms)
+    return groups
+
+
+def _pg_pins(kit_cell, voltage_names):
+    pg_pins = []
+    for kit_pin in kit_cell.get_groups("pg_pin"):
+        attributes = [Attribute(item.name, _kit_value(item.value))
+                      for item in kit_pin.attributes if item.name in PG_ATTRIBUTES]
+        voltage = _text(kit_pin.get_attribute("voltage_name"))
+        if voltage not in voltage_names:
+            raise _Fault(f"kit pg_pin {_text(kit_pin.args[0])} uses voltage {voltage}, "
+                         f"which has no voltage_map")
+        pg_pins.append(Group("pg_pin", [EscapedString(_text(kit_pin.args[0]))], attributes))
+    names = {_text(pin.args[0]) for pin in pg_pins}
+    for needed in (POWER_PIN, GROUND_PIN):
+        if needed not in names:
+            raise _Fault(f"kit cell has no pg_pin {needed}")
+    return pg_pins
+
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+
+def _check_pins(pins, kit_cell):
+    kit_pins = {_text(pin.args[0]): _text(pin.get_attribute("direction"))
+                for pin in kit_cell.get_groups("pin")}
+    for name, pin in pins.items():
+        if name not in kit_pins:
+            raise _Fault(f"pin {name} is not a pin of the kit cell")
+        if pin["direction"] != kit_pins[name]:
+            raise _Fault(f"pin {name} is an {pin['direction']}, the kit has it as {kit_pins[name]}")
+    missing = [name for name in kit_pins if name not in pins]
+    if missing:
+        raise _Fault(f"kit pin(s) {', '.join(missing)} missing from the tables")
+
+
+def _read_pins(tables):
+    pins = tables.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise _Fault("pins are missing")
+    for name, pin in pins.items():
+        if not isinstance(pin, dict) or pin.get("direction") not in ("input", "output"):
+            raise _Fault(f"pin {name} has no input or output direction")
+    inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    for name, pin in pins.items():
+        if pin["direction"] == "output":
+            function = pin.get("function")
+            if not isinstance(function, str) or not function.strip():
+                raise _Fault(f"output {name} has no function")
+            try:
+                truth_table(function, inputs)
+            except EgretError as error:
+                raise _Fault(f"output {name}: {error}") from None
+    return pins
+
+
+def _read_arcs(tables, pins, rows, columns):
+    arcs = tables.get("arcs")
+    if not isinstance(arcs, list) or not arcs:
+        raise _Fault("arcs are missing")
+    found = {}
+    for arc in arcs:
+        if not isinstance(arc, dict):
+            raise _Fault(f"arc {arc!r} is not an object")
+        related, pin = arc.get("related_pin"), arc.get("pin")
+        if not isinstance(related, str) or not isinstance(pin, str):
+            raise _Fault(f"arc {related!r}->{pin!r} does not name its pins")
+        if related not in pins or pins[related]["direction"] != "input":
+            raise _Fault(f"arc {related}->{pin} names unknown input pin {related}")
+        if pin not in pins or pins[pin]["direction"] != "output":
+            raise _Fault(f"arc {related}->{pin} names unknown output pin {pin}")
+        if arc.get("timing_sense") not in SENSES:
+            raise _Fault(f"arc {related}->{pin} has timing_sense {arc.get('timing_sense')!r}")
+        if arc.get("timing_type") not in TIMING_TYPES:
+            raise _Fault(f"arc {related}->{pin} has timing_type {arc.get('timing_type')!r}")
+        if (related, pin) in found:
+            raise _Fault(f"arc {related}->{pin} is given twice")
+        found[(related, pin)] = (arc, {name: _table(arc, name, rows, columns) for name in TABLES})
+    for name, pin in pins.items():
+        if pin["direction"] == "output" and not any(key[1] == name for key in found):
+            raise _Fault(f"output {name} has no timing arc")
+    return found
+
+
+def _timing(arc, tables, template, index_1, index_2):
+    groups = []
+    for name in TABLES:
+        groups.append(Group(name, [EscapedString(template)], [
+            Attribute("index_1", [EscapedString(", ".join(index_1))]),
+            Attribute("index_2", [EscapedString(", ".join(index_2))]),
+            Attribute("values", [EscapedString(row) for row in tables[name]]),
+        ]))
+    return Group("timing", [], [
+        Attribute("related_pin", EscapedString(arc["related_pin"])),
+        Attribute("timing_sense", EscapedString(arc["timing_sense"])),
+        Attribute("timing_type", EscapedString(arc["timing_type"])),
+    ], groups)
+
+
+def _input_pin(name, pin, max_transition):
+    rise = _positive(pin.get("rise_capacitance"), f"rise_capacitance of pin {name}")
+    fall = _positive(pin.get("fall_capacitance"), f"fall_capacitance of pin {name}")
+    mean = _positive((float(rise) + float(fall)) / 2.0, f"capacitance of pin {name}")
+    return Group("pin", [EscapedString(name)], [
+        Attribute("direction", EscapedString("input")),
+        Attribute("capacitance", mean),
+        Attribute("rise_capacitance", rise),
+        Attribute("fall_capacitance", fall),
+        Attribute("max_transition", max_transition),
+        Attribute("related_power_pin", EscapedString(POWER_PIN)),
+        Attribute("related_ground_pin", EscapedString(GROUND_PIN)),
+    ])
+
+
+def _output_pin(name, pin, max_capacitance, timings):
+    return Group("pin", [EscapedString(name)], [
+        Attribute("direction", EscapedString("output")),
+        Attribute("function", EscapedString(pin["function"])),
+        Attribute("max_capacitance", max_capacitance),
+        Attribute("related_power_pin", EscapedString(POWER_PIN)),
+        Attribute("related_ground_pin", EscapedString(GROUND_PIN)),
+    ], timings)
+
+
+# ---------------------------------------------------------------------------
+# Header comment
+# ---------------------------------------------------------------------------
+
+def _relative(path):
+    path = Path(os.path.abspath(path))
+    with contextlib.suppress(OSError):
+        path = path.resolve()
+    return Path(os.path.relpath(path, ROOT)).as_posix()
+
+
+def _kit_path(path):
+    return "$PDK_ROOT/" + Path(os.path.relpath(path, kit.pdk_root())).as_posix()
+
+
+def _comment(tables, library_name, source):
+    cell, corner, view, law = (tables[key] for key in ("cell", "corner", "view", "law"))
+    lines = [
+        f"Library {library_name}",
+        "",
+        "Generated by egret.liberty from the tables file",
+        f"  {_relative(source)}",
+        f"Every table value comes from the project's own ngspice runs on the {view}",
+        f"extracted view of {cell} (corner {corner}, law {law}).",
+        "",
+        "Units, thresholds, slew derate, driver waveform, operating conditions and",
+        f"voltage maps are read from the kit's {corner} Liberty",
+        f"  {_kit_path(kit.liberty_file(corner))}",
+        "and no table value is taken from it. The cell area is read from the kit",
+        "LEF and the pg_pin groups from the kit Liberty.",
+        "",
+    ]
+    if law == FRESH:
+        lines.append("No threshold shift is applied.")
+    else:
+        shift = tables.get("shift_table")
+        if not isinstance(shift, str) or not shift.strip():
+            raise _Fault(f"law {law} names no shift_table")
+        if os.path.isabs(shift):
+            shift = _relative(shift)
+        lines += [f"The threshold shift of law {law} is a stated assumption taken from",
+                  f"  {shift}"]
+    if any("*/" in line for line in lines):
+        raise _Fault("a name in the header comment contains '*/'")
+    return "/*\n" + "".join(f" * {line}".rstrip() + "\n" for line in lines) + " */\n"
+
+
+# ---------------------------------------------------------------------------
+# Library
+# ---------------------------------------------------------------------------
+
+def _driver_waveform_name(header):
+    """Name of the kit's driver waveform, which a cell must point at to use it."""
+    for group in header.get_groups("normalized_driver_waveform"):
+        name = group.get("driver_waveform_name")
+        if name is not None:
+            return _text(name)
+    return None
+
+
+def library_name(cell, corner, law=FRESH):
+    name = f"egret_{cell}_{corner}"
+    if law != FRESH:
+        name += "_" + re.sub(r"\W", "_", law)
+    return name
+
+
+def _check_identity(tables):
+    if tables.get("generator") != GENERATOR:
+        raise _Fault(f"generator is {tables.get('generator')!r}, expected {GENERATOR}")
+    if not isinstance(tables.get("corner"), str):
+        raise _Fault("corner is missing")
+    get_corner(tables["corner"])
+    if tables.get("view") not in VIEWS:
+        raise _Fault(f"view {tables.get('view')!r} is not one of {', '.join(VIEWS)}")
+    law = tables.get("law")
+    if not isinstance(law, str) or not law.strip():
+        raise _Fault("law is missing")
+    if tables.get("units") != UNITS:
+        raise _Fault(f"units are {tables.get('units')!r}, expected {UNITS}")
+
+
+def render(tables, source):
+    """Liberty text of one cell; faults are raised as _Fault or EgretError."""
+    _check_identity(tables)
+    cell, corner, law = tables["cell"], tables["corner"], tables["law"]
+
+    index_1 = _index(tables, "index_1")
+    index_2 = _index(tables, "index_2")
+    pins = _read_pins(tables)
+    arcs = _read_arcs(tables, pins, len(index_1), len(index_2))
+
+    header = kit.liberty_header(corner)
+    kit_cell = kit.liberty_cell(corner, cell)
+    _check_units(header)
+    _check_pins(pins, kit_cell)
+
+    # library attributes
+    attributes = [Attribute(name, _kit_value(_kit_attribute(header, name))) for name in HEADER]
+    voltage_maps = header.get_attributes("voltage_map")
+    if not voltage_maps:
+        raise _Fault("kit Liberty has no voltage_map")
+    attributes += [Attribute("voltage_map", _kit_value(item)) for item in voltage_maps]
+    voltage_names = {_text(item[0]) for item in voltage_maps}
+
+    # delay template
+    template = f"delay_{len(index_1)}x{len(index_2)}"
+    groups = _header_groups(header)
+    groups.append(Group("lu_table_template", [EscapedString(template)], [
+        Attribute("variable_1", EscapedString("input_net_transition")),
+        Attribute("variable_2", EscapedString("total_output_net_capacitance")),
+        Attribute("index_1", [EscapedString(", ".join(index_1))]),
+        Attribute("index_2", [EscapedString(", ".join(index_2))]),
+    ]))
+
+    # cell
+    cell_groups = _pg_pins(kit_cell, voltage_names)
+    for name, pin in pins.items():
+        if pin["direction"] == "input":
+            cell_groups.append(_input_pin(name, pin, index_1[-1]))
+        else:
+            timings = [_timing(arc, measured, template, index_1, index_2)
+                       for (_, output), (arc, measured) in arcs.items() if output == name]
+            cell_groups.append(_output_pin(name, pin, index_2[-1], timings))
+    area = _positive(kit.lef_area(cell), f"LEF area of {cell}")
+    cell_attributes = [Attribute("area", area)]
+    waveform = _driver_waveform_name(header)
+    if waveform:
+        cell_attributes += [Attribute("driver_waveform_fall", EscapedString(waveform)),
+                            Attribute("driver_waveform_rise", EscapedString(waveform))]
+    groups.append(Group("cell", [EscapedString(cell)], cell_attributes, cell_groups))
+
+    name = library_name(cell, corner, law)
+    library = Group("library", [EscapedString(name)], attributes, groups)
+    text = _comment(tables, name, source) + str(library) + "\n"
+    if not text.isascii():
+        raise _Fault("the Liberty text holds non-ASCII characters")
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+
+def _replace(path, text, cell):
+    """Write through a temporary file beside the target, so a failed write keeps the old file."""
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+        try:
+            with os.fdopen(handle, "w", encoding="ascii", newline="\n") as stream:
+                stream.write(text)
+                stream.flush()
+                os.fsync(stream.fileno())
+            os.chmod(temporary, 0o644)
+            os.replace(temporary, path)
+        except BaseException:
+            with contextlib.suppress(OSError):
+                os.unlink(temporary)
+            raise
+    except OSError as error:
+        reason = error.strerror or error
+        raise StepError(STEP, cell, f"cannot write {_relative(path)}: {reason}") from None
+
+
+def _cell_name(tables):
+    cell = tables.get("cell") if isinstance(tables, dict) else None
+    return cell if isinstance(cell, str) and cell else "(no cell)"
+
+
+def write_liberty(tables, out_path, source):
+    cell = _cell_name(tables)
+    try:
+        if cell == "(no cell)":
+            raise _Fault("the tables name no cell")
+        text = render(tables, source)
+    except StepError:
+        raise
+    except (_Fault, EgretError) as error:
+        raise StepError(STEP, cell, str(error)) from None
+    _replace(out_path, text, cell)
+    return Path(out_path)
+
+
+def read_tables(path):
+    """Tables JSON of one cell; a file that cannot be read fails under its file name."""
+    path = Path(path)
+    try:
+        tables = json.loads(path.read_text())
+    except OSError as error:
+        raise StepError(STEP, path.stem, f"cannot read {_relative(path)}: {error.strerror}") from None
+    except ValueError as error:
+        raise StepError(STEP, path.stem, f"cannot read {_relative(path)}: {error}") from None
+    if not isinstance(tables, dict):
+        raise StepError(STEP, path.stem, f"{_relative(path)} does not hold a JSON object")
+    return tables
+
+
+def write_from_file(tables_path, out_path):
+    return write_liberty(read_tables(tables_path), out_path, str(tables_path))

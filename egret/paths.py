@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# paths.py  Locations of sources and built files
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+DECKS = ROOT / "decks"
+TCL = ROOT / "tcl"
+LIB = ROOT / "lib"
+
+VIEWS = ("c", "rc")
+FRESH = "fresh"
+
+
+def extracted(view, cell, build=BUILD):
+    return Path(build) / "extract" / view / f"{cell}.spice"
+
+
+def tables(corner, view, law, cell, build=BUILD):
+    """Measured tables; law is FRESH for the unaged cell."""
+    return Path(build) / corner / view / law / "tables" / f"{cell}.json"
+
+
+def liberty(corner, view, law, cell, build=BUILD):
+    if law == FRESH:
+        return Path(build) / "lib" / corner / view / FRESH / f"{cell}.lib"
+    return Path(build) / "lib" / corner / view / law / "aged" / f"{cell}.lib"
+
+
+def runs(job, build=BUILD):
+    return Path(build) / "runs" / job
+
+
+def committed_liberty(corner, cell):
+    return LIB / corner / FRESH / f"{cell}.lib"
+
+
+def committed_tables(corner, cell):
+    return LIB / corner / FRESH / f"{cell}.json"
+
+
+def grids(corner):
+    return LIB / corner / "grids.json"

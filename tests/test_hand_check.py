@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# test_hand_check.py  Second ngspice deck against the engine
+# ---------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from egret.characterise.tables import CellRunner
+from egret.paths import ROOT
+
+CASES    = ROOT / "tests" / "cases" / "hand_check"
+DECK     = CASES / "a21boi_1_a1.sp"
+CELL     = "sky130_fd_sc_hd__a21boi_1"
+ARC      = "A1-Y"
+STATE    = "A2=1 B1_N=1"
+SLEW     = 0.1224745      # ns, 20% to 80% of the A1 ramp
+LOAD     = 0.006164363    # pF on Y
+VDD      = 1.8
+FALL_AT  = 3e-9           # s, start of the A1 fall in the deck
+SETTLED  = 0.01           # of VDD, before each A1 edge
+TIMEOUT  = 120
+
+TIMING_LIMIT      = 0.01
+CAPACITANCE_LIMIT = 0.02
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def crossing(time, wave, level, edge, after=0.0):
+    """Time of the first crossing of level on the given edge after a start time."""
+    above = wave - level if edge == "rise" else level - wave
+    found = numpy.nonzero((time[:-1] >= after) & (above[:-1] < 0) & (above[1:] >= 0))[0]
+    assert found.size, f"no {edge} crossing of {level:g} V after {after:g} s"
+    index = found[0]
+    share = -above[index] / (above[index + 1] - above[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def relative(value, reference):
+    return abs(value - reference) / abs(reference)
+
+
+# ---------------------------------------------------------------------------
+# Extracted netlist and the two simulations
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand_check")
+    process = subprocess.run([sys.executable, "-m", "egret.extract", "--build", str(folder), CELL],
+                             cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+    assert process.returncode == 0, process.stdout + process.stderr
+    netlist = folder / "extract" / "c" / f"{CELL}.spice"
+    assert netlist.is_file()
+    return folder
+
+
+@pytest.fixture(scope="module")
+def product(build):
+    return CellRunner(CELL, build=build, jobs=1).measure([(SLEW, LOAD)])
+
+
+@pytest.fixture(scope="module")
+def second(build):
+    binary = shutil.which("ngspice")
+    if binary is None:
+        pytest.fail("ngspice is not on PATH, so the second deck cannot run")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set, so the second deck has no models")
+
+    # deck with its two paths filled in
+    models = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    netlist = build / "extract" / "c" / f"{CELL}.spice"
+    folder = build / "second"
+    folder.mkdir()
+    text = DECK.read_text()
+    assert "@MODELS@" in text and "@NETLIST@" in text
+    text = text.replace("@MODELS@", models).replace("@NETLIST@", str(netlist))
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # run
+    process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                             stdin=subprocess.DEVNULL, timeout=TIMEOUT)
+    log = process.stdout + process.stderr
+    assert process.returncode == 0, log[-3000:]
+    assert "error" not in log.lower(), log[-3000:]
+    time, input_wave, output, current = numpy.loadtxt(folder / "waves.txt", skiprows=1, unpack=True)
+
+    # output settled before each edge and at the end
+    before_fall = numpy.searchsorted(time, FALL_AT)
+    assert abs(output[0] - VDD) < SETTLED * VDD
+    assert abs(output[before_fall]) < SETTLED * VDD
+    assert abs(output[-1] - VDD) < SETTLED * VDD
+
+    # delays and slews
+    half, low, high = 0.5 * VDD, 0.2 * VDD, 0.8 * VDD
+    figures = {
+        "fall": {
+            "delay": crossing(time, output, half, "fall") - crossing(time, input_wave, half, "rise"),
+            "slew": crossing(time, output, low, "fall") - crossing(time, output, high, "fall"),
+        },
+        "rise": {
+            "delay": (crossing(time, output, half, "rise", FALL_AT)
+                      - crossing(time, input_wave, half, "fall", FALL_AT)),
+            "slew": (crossing(time, output, high, "rise", FALL_AT)
+                     - crossing(time, output, low, "rise", FALL_AT)),
+        },
+    }
+    figures = {edge: {name: value * 1e9 for name, value in entry.items()} for edge, entry in figures.items()}
+
+    # A1 charge over the rising edge and its settling
+    window = time <= FALL_AT
+    figures["charge_rise"] = abs(numpy.trapezoid(current[window], time[window]))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Delay and slew
+# ---------------------------------------------------------------------------
+
+def test_side_state(product):
+    table, _ = product
+    for edge in ("rise", "fall"):
+        assert table[(ARC, edge, SLEW, LOAD)]["state"] == STATE
+
+
+@pytest.mark.parametrize("figure", ["delay", "slew"])
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_timing(product, second, edge, figure):
+    table, _ = product
+    engine = table[(ARC, edge, SLEW, LOAD)][figure]
+    reference = second[edge][figure]
+    assert relative(engine, reference) <= TIMING_LIMIT, \
+        f"{edge} {figure}: engine {engine:.6f} ns, second deck {reference:.6f} ns"
+
+
+def test_edges_not_swapped(product, second):
+    table, _ = product
+    engine = table[(ARC, "fall", SLEW, LOAD)]["delay"]
+    other = second["rise"]["delay"]
+    assert relative(engine, other) > TIMING_LIMIT, \
+        f"engine fall delay {engine:.6f} ns matches the second deck's rise delay {other:.6f} ns"
+
+
+# ---------------------------------------------------------------------------
+# Pin capacitance
+# ---------------------------------------------------------------------------
+
+def test_rise_capacitance(product, second):
+    _, charges = product
+    states = [key for key in charges if key[0] == ARC and key[2:] == (SLEW, LOAD)]
+    assert len(states) == 1
+    engine = charges[states[0]][0] / VDD
+    reference = second["charge_rise"] / VDD
+    assert relative(engine, reference) <= CAPACITANCE_LIMIT, \
+        f"A1 rise capacitance: engine {engine * 1e15:.4f} fF, second deck {reference * 1e15:.4f} fF"
