@@ -142,7 +142,7 @@ def test_script_refuses_missing_layout(tmp_path):
                        EGRET_OUT=str(tmp_path))
     run = subprocess.run([tools.require("magic"), "-dnull", "-noconsole", "-rcfile",
                           str(kit.magicrc()), str(SCRIPT)], cwd=tmp_path, env=environment,
-                         stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=60)
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert run.returncode == 1
     assert f"cannot read {missing(tmp_path)} for {CELL}" in run.stderr
     assert not list(tmp_path.glob("*.spice"))

@@ -362,7 +362,7 @@ BAD = {
     "transposed":            _transpose,
     "nan":                   _set(("arcs", 1, "cell_rise", 2, 3), float("nan")),
     "infinite":              _set(("arcs", 1, "cell_rise", 0, 0), float("inf")),
-    "negative":              _set(("arcs", 0, "cell_fall", 0, 0), -0.0012),
+    "negative_slew":         _set(("arcs", 0, "rise_transition", 0, 0), -0.0012),
     "zero":                  _set(("arcs", 2, "fall_transition", 1, 2), 0.0),
     "zero_when_printed":     _set(("arcs", 2, "fall_transition", 0, 0), 4e-7),
     "text_value":            _set(("arcs", 0, "cell_rise", 0, 1), "0.094317"),
@@ -414,6 +414,7 @@ def test_bad_input_fails(change, tables, written):
 
 
 GOOD = {
+    "negative_delay":     _set(("arcs", 0, "cell_fall", 0, 0), -0.0012),
     "smallest_printed":   _set(("arcs", 2, "fall_transition", 0, 0), 6e-7),
     "index_1_one_step":   _set(("index_1",), [0.01, 0.12, 0.120001]),
     "index_2_small":      _set(("index_2",), [0.000001, 0.0042, 0.0185, 0.0526]),

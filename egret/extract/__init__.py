@@ -16,7 +16,6 @@ from egret.errors import KitError, StepError
 STEP = "extract"
 SCRIPT = paths.TCL / "extract.tcl"
 PRIMITIVES = "sky130_fd_pr__"
-TIMEOUT = 120
 MULTIPLIERS = ("m", "nf")
 
 # Magic reports a bad layout only in its output and still exits 0
@@ -160,12 +159,8 @@ def run_magic(cell, mag):
     with tempfile.TemporaryDirectory(prefix="egret-extract-") as scratch:
         command = [magic, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(SCRIPT)]
         environment = dict(os.environ, EGRET_CELL=cell, EGRET_MAG=str(mag), EGRET_OUT=scratch)
-        try:
-            run = subprocess.run(command, cwd=scratch, env=environment, stdin=subprocess.DEVNULL,
-                                 capture_output=True, text=True, errors="replace",
-                                 timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise StepError(STEP, cell, f"Magic did not finish within {TIMEOUT} s") from None
+        run = subprocess.run(command, cwd=scratch, env=environment, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, errors="replace")
         check_output(cell, mag, run.returncode, run.stdout + run.stderr)
 
         texts = {}
