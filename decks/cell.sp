@@ -1,7 +1,7 @@
 * egret cell deck ${cell}, every arc and side state
 * One process serves every point below with alterparam and reset. Each input
-* is a ramp source between its two levels, so a side pin holds one level and
-* the related pin rises and then falls.
+* is a ramp source between two levels, so a side pin holds one level and
+* the related pin makes one edge from its DC operating point.
 
 .lib "${models}" ${process}
 .include "${netlist}"
@@ -14,7 +14,7 @@ Vvpwr VPWR 0 {vdd}
 Vvgnd VGND 0 0
 
 * input edges, each a straight ramp over the full swing, slew/${slew_span} long
-.param slew=1e-10 t1=1e-10 t2=5e-9
+.param slew=1e-10 t1=1e-10
 .param ramp={slew/${slew_span}}
 ${input_sources}
 

@@ -26,10 +26,13 @@ Magic otherwise falls back to the kit's copy of the same cell.
 
 One deck template serves every arc and side state of a cell (decks/cell.sp).
 Every input pin is a ramp source between two levels set by alterparam, so a side
-pin holds one level while the related pin rises at t1 and falls at t2. Every
-output has its own load, set to zero on the outputs not being measured. A worker
-runs one ngspice process over its share of the points, with a reset between
-points, in its own run folder under build/runs, with one thread.
+pin holds one level while the related pin makes one edge. Each input edge is a
+run of its own from the DC operating point, because the inner nodes of a stack
+keep the charge of an earlier edge long after the output has settled (nor3_4 A
+to Y rise read 3% fast when it followed a rising edge). Every output has its own
+load, set to zero on the outputs not being measured. A worker runs one ngspice
+process over its share of the runs, with a reset between runs, in its own run
+folder under build/runs, with one thread.
 
 Table 1 gives the settings of a point.
 
@@ -41,7 +44,7 @@ Table 1 gives the settings of a point.
    * - Input edge
      - straight ramp over the full swing, slew / 0.6 long (the kit's
        normalized_driver_waveform, checked to be that ramp)
-   * - Settle time after each edge
+   * - Run length after the end of the ramp
      - 1.5 ns plus 60 ns per pF of load
    * - Maximum time step
      - ramp / 50, at most 1 ps
@@ -50,7 +53,7 @@ Table 1 gives the settings of a point.
    * - Slew
      - 20% to 80% of the output swing
    * - Settled output
-     - within 1% of the rail just before the next edge and at the end
+     - within 1% of the rail when the run ends
    * - Pin charge
      - integral of the input source's current over each edge and its settling
 
@@ -64,7 +67,8 @@ the point ends. A failed point fails its cell, and nothing is written for it.
 =================================
 
 The side states of an arc are the input vectors of the other pins under which
-the output follows the related pin, found from the cell's function. Each table
+the output follows the related pin, found from the cell's function. A non-unate
+arc is measured per data state under rule 2 of section 6 when it is built. Each table
 entry takes the slowest side state at that entry, and its slew is the slew of
 that same state. Equal delays keep the first state in sorted order. The chosen
 states of each table are recorded in the tables file.

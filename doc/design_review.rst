@@ -159,3 +159,142 @@ into the pending row of its part.
        reference bisection uses the same criterion, and recovery plus removal
        must be positive.
      - Not built yet (build step 3). Pending row egret:dfrtp_1:removal.
+
+3 Review of the changed method
+==============================
+
+The method as built (doc/design.rst) was reviewed against the plan, the
+requirements and the signoff manual, without the code, with short ngspice runs
+at tt and ss_100C_1v60 and signoff runs on kit Liberty cut down to ha_2 and
+dfrtp_1. Sixteen findings were raised.
+
+.. list-table:: Findings on the changed method
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - ha_2 with only the positive_unate groups of A and B to SUM passes
+       signoff liberty and arcs (the missing groups are only noted), so a
+       writer that keys timing groups by pin pair drops a path silently.
+     - High
+     - An own check that every non-unate arc has one positive_unate and one
+       negative_unate group, and a planted fault that drops one.
+     - Not built yet (build step 3). Added to pending row
+       egret:nonunate:timing_groups.
+   * - 16
+     - At ss_100C_1v60 a21boi_1 B1_N to Y at 158.7 fF and a 10 ps input is
+       at 98.1% of the rail when the settle time ends, so the point fails, and
+       a failed point fails the whole cell.
+     - Medium
+     - Settle until the output is settled, limited by count, or scale the
+       settle time with the transition; let a failed point fail its arc.
+     - Not built yet (build step 10). Added to pending rows
+       egret:corners:ss_100C_1v60 and egret:characterise:failed_point. At tt
+       the tightest case needs 4.27 ns of the 6.06 ns allowed.
+   * - 17
+     - The settle time did not say whether it counts from the start or the
+       end of the ramp. From the start, a21boi_1 B1_N at 1.5 ns fails.
+     - Medium
+     - It counts from the end of the ramp, as egret/characterise/arcs.py
+       (run_times) already did.
+     - doc/design.rst section 2, tests/test_arcs.py
+       (test_run_times_leave_room_to_settle).
+   * - 18
+     - signoff pools every timing entry for the kit median. a21boi_1 alone
+       reads about 10% on the kit grid, against a bar that cannot be pending.
+     - Medium
+     - The pooled figure is reported in the datasheet with each run, and a
+       cell that pushes it past 10% is left out and listed.
+     - signoff run of signoff/fresh.toml in CI
+       (kit_median_error_tt_extracted_pct).
+   * - 19
+     - In bin b606 the a21boi_1 B1_N fall delay changes by only -0.45 to
+       -0.80 ps, while two integrator settings differ by up to 0.12 ps, so a
+       purely relative bound on the aged change is undefined or unmeetable.
+     - Medium
+     - The bound is the larger of a share of the ngspice change and an
+       absolute floor, on signed values.
+     - Not built yet (build step 2). Added to pending row
+       egret:aged:delta_check.
+   * - 20
+     - ha_2 has two kit load indices whose union already holds 13 points,
+       and dfrtp_1 has delay, constraint and pulse-width tables of different
+       shapes, so one grid per cell cannot hold.
+     - Medium
+     - One grid per output pin and table kind.
+     - Not built yet (build step 3). Added to pending rows of ha_2 and
+       dfrtp_1. a21boi_1 and nor3_4 have one output and one table kind.
+   * - 21
+     - The plan's aged netlist path and lib/tt/grids.json have no view, and
+       the tables path has no bin code, so C and RC netlists or two bins
+       could share a file.
+     - Medium
+     - Aged netlists and aged tables carry view and bin code when built. The
+       grids are refined on the C view only, which grids.json records, and
+       the RC view writes no library.
+     - Not built yet (build step 2). Added to pending row egret:aged:netlists.
+   * - 22
+     - If a bin built later misses the solver's 2.5%, one engine per arc
+       would force the fresh library and every bin of the arc to be rebuilt.
+     - Medium
+     - The engine of an arc is fixed once, and a later bin that misses is a
+       failed bin.
+     - Not built yet (build step 6). Added to pending row
+       egret:solver:engine.
+   * - 23
+     - The removal rule gave no glitch limit, no observation window, and
+       ruled out a negative removal, which signoff accepts.
+     - Medium
+     - Glitch limit at most 10% of VDD, window to the next clock edge plus
+       the CLK to Q delay, sign not restricted.
+     - Not built yet (build step 3). Added to pending row
+       egret:dfrtp_1:removal.
+   * - 24
+     - Points cost 0.33 s to 1.2 s each, 1.3 to 2.7 times the plan's
+       figures.
+     - Low
+     - The cost is measured and reported, not promised.
+     - CI part times in the datasheet.
+   * - 25
+     - The three B1_N fall side states of a21boi_1 lie within 0.5% in delay
+       while their slews differ by up to 27%, and in bin b606 an exact tie
+       switched one entry's state.
+     - Low
+     - Keep the neighbours' state where another lies within the engine's
+       noise. Not done yet.
+     - Pending row egret:characterise:side_state_ties.
+   * - 26
+     - With COUT unloaded, ha_2 A to SUM is up to 3.5% slower than with
+       COUT at the same load.
+     - Low
+     - State the convention or load the other output alike.
+     - Not built yet (build step 3). Added to pending row of ha_2.
+   * - 27
+     - Grid misses left when an axis is full are frozen with no consequence.
+     - Low
+     - A built cell whose frozen grid still misses fails the tests.
+     - tests/test_grids_frozen.py.
+   * - 28
+     - Pin charge over a settled swing depends only on the two DC states, so
+       the slew and load of the capacitance point do not matter. ha_2 A (two
+       outputs) and dfrtp_1 D (no delay arc) are not defined.
+     - Low
+     - Define the capacitance point of those pins when they are built.
+     - Not built yet (build step 3). Added to pending rows of ha_2 and
+       dfrtp_1.
+   * - 29
+     - The CDL names nfet_01v8 where Magic writes sky130_fd_pr__nfet_01v8.
+     - Low
+     - Already handled. The extraction check strips the prefix.
+     - tests/test_extract.py.
+   * - 30
+     - The side-state definition of section 3 still merges both data states
+       of a non-unate arc.
+     - Low
+     - Section 3 now defers non-unate arcs to rule 2 of section 6.
+     - doc/design.rst section 3.

@@ -143,9 +143,16 @@ def test_slowest_of_nothing_fails():
 # Measures
 # ---------------------------------------------------------------------------
 
+def _both(related, sense, tstop):
+    found = {}
+    for tag, _ in arcs.EDGES:
+        found.update({m.name: m for m in arcs.measures(tag, related, "Y", sense, VDD, tstop)})
+    return found
+
+
 def test_negative_unate_measures():
-    t2, tstop = 2e-9, 4e-9
-    found = {measure.name: measure for measure in arcs.measures("A1", "Y", "negative_unate", VDD, t2, tstop)}
+    tstop = 4e-9
+    found = _both("A1", "negative_unate", tstop)
     assert sorted(found) == sorted(f"{kind}_{tag}" for kind in ("delay", "slew", "level", "charge")
                                    for tag in "ab")
 
@@ -157,18 +164,17 @@ def test_negative_unate_measures():
     assert _clauses(found["delay_b"]) == {"trig": ("A1", 0.9, "fall"), "targ": ("Y", 0.9, "rise")}
     assert _clauses(found["slew_b"]) == {"trig": ("Y", 0.36, "rise"), "targ": ("Y", 1.44, "rise")}
 
-    # settle checks just before each window ends, charge over each window
-    level_a = float(re.search(r"at=(\S+)", found["level_a"].text).group(1))
-    level_b = float(re.search(r"at=(\S+)", found["level_b"].text).group(1))
-    assert level_a == pytest.approx(t2 - arcs.LEVEL_MARGIN)
-    assert level_b == pytest.approx(tstop - arcs.LEVEL_MARGIN)
+    # settle check just before each run ends, charge over the whole run
+    for tag in "ab":
+        level = float(re.search(r"at=(\S+)", found[f"level_{tag}"].text).group(1))
+        assert level == pytest.approx(tstop - arcs.LEVEL_MARGIN)
+        assert re.search(r"from=(\S+) to=(\S+)", found[f"charge_{tag}"].text).groups() == ("0",
+                                                                                         "4.000000e-09")
     assert "i(Vin_a1)" in found["charge_a"].text
-    assert re.search(r"from=(\S+) to=(\S+)", found["charge_b"].text).groups() == ("2.000000e-09",
-                                                                                  "4.000000e-09")
 
 
 def test_positive_unate_measures():
-    found = {measure.name: measure for measure in arcs.measures("B1_N", "Y", "positive_unate", VDD, 2e-9, 4e-9)}
+    found = _both("B1_N", "positive_unate", 4e-9)
     assert _clauses(found["delay_a"]) == {"trig": ("B1_N", 0.9, "rise"), "targ": ("Y", 0.9, "rise")}
     assert _clauses(found["slew_a"]) == {"trig": ("Y", 0.36, "rise"), "targ": ("Y", 1.44, "rise")}
     assert _clauses(found["delay_b"]) == {"trig": ("B1_N", 0.9, "fall"), "targ": ("Y", 0.9, "fall")}
@@ -182,13 +188,12 @@ def test_positive_unate_measures():
 
 def test_run_times_leave_room_to_settle():
     span = 0.6
-    t1, t2, tstop = arcs.run_times(1.2e-10, 0.0, span)
+    t1, tstop = arcs.run_times(1.2e-10, 0.0, span)
     assert t1 == arcs.START
-    assert t2 - t1 == pytest.approx(1.2e-10 / span + arcs.SETTLE_FIXED)
-    assert tstop - t2 == pytest.approx(t2 - t1)
+    assert tstop - t1 == pytest.approx(1.2e-10 / span + arcs.SETTLE_FIXED)
 
     loaded = arcs.run_times(1.2e-10, 1e-13, span)
-    assert loaded[1] - t2 == pytest.approx(arcs.SETTLE_PER_FARAD * 1e-13)
+    assert loaded[1] - tstop == pytest.approx(arcs.SETTLE_PER_FARAD * 1e-13)
 
 
 def test_points_hold_side_pins_and_load_one_output():
@@ -197,18 +202,21 @@ def test_points_hold_side_pins_and_load_one_output():
     state = (("A2", 1), ("B1_N", 0))
     grid = [(0.1224745, 0.0061643630), (0.001, 0.0005)]
     found = arcs.points(cell, arc, state, grid, VDD, 0.6)
-    assert [point.key for point in found] == [("A1-Y", state, x, y) for x, y in grid]
+    assert [point.key for point in found] == [("A1-Y", state, x, y, tag) for x, y in grid for tag in "ab"]
 
-    params = found[0].params
-    assert (params["lo_a1"], params["hi_a1"]) == (0.0, VDD)
-    assert (params["lo_a2"], params["hi_a2"]) == (VDD, VDD)
-    assert (params["lo_b1_n"], params["hi_b1_n"]) == (0.0, 0.0)
-    assert params["load_y"] == pytest.approx(0.0061643630e-12)
-    assert params["slew"] == pytest.approx(0.1224745e-9)
+    rising, falling = found[0].params, found[1].params
+    assert (rising["from_a1"], rising["to_a1"]) == (0.0, VDD)
+    assert (falling["from_a1"], falling["to_a1"]) == (VDD, 0.0)
+    for params in (rising, falling):
+        assert (params["from_a2"], params["to_a2"]) == (VDD, VDD)
+        assert (params["from_b1_n"], params["to_b1_n"]) == (0.0, 0.0)
+        assert params["load_y"] == pytest.approx(0.0061643630e-12)
+        assert params["slew"] == pytest.approx(0.1224745e-9)
 
     assert found[0].tstep == arcs.MAX_STEP
-    assert found[1].tstep == 1e-13
+    assert found[2].tstep == 1e-13
     assert [measure.name for measure in found[0].measures][0] == "delay_a"
+    assert [measure.name for measure in found[1].measures][0] == "delay_b"
 
 
 # ---------------------------------------------------------------------------

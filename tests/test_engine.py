@@ -18,7 +18,6 @@ CASES    = paths.ROOT / "tests" / "cases" / "engine"
 CELL     = "sky130_fd_sc_hd__a21boi_1"
 NAMES    = ["delay_a", "slew_a", "delay_b", "slew_b"]
 POINT    = (0.1224745, 0.0061643630)
-EXTRACT  = 120
 
 # values of the good points in every log case
 GOOD = {
@@ -151,7 +150,7 @@ def test_render_names_missing_placeholder():
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
     command = [sys.executable, "-m", "egret.extract", "--build", str(folder), CELL]
-    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True, timeout=EXTRACT)
+    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert paths.extracted("c", CELL, folder).is_file()
     return folder

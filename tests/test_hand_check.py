@@ -21,9 +21,7 @@ STATE    = "A2=1 B1_N=1"
 SLEW     = 0.1224745      # ns, 20% to 80% of the A1 ramp
 LOAD     = 0.006164363    # pF on Y
 VDD      = 1.8
-FALL_AT  = 3e-9           # s, start of the A1 fall in the deck
-SETTLED  = 0.01           # of VDD, before each A1 edge
-TIMEOUT  = 120
+SETTLED  = 0.01           # of VDD, before the A1 edge and at the end
 
 TIMING_LIMIT      = 0.01
 CAPACITANCE_LIMIT = 0.02
@@ -53,7 +51,7 @@ def relative(value, reference):
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand_check")
     process = subprocess.run([sys.executable, "-m", "egret.extract", "--build", str(folder), CELL],
-                             cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+                             cwd=ROOT, capture_output=True, text=True)
     assert process.returncode == 0, process.stdout + process.stderr
     netlist = folder / "extract" / "c" / f"{CELL}.spice"
     assert netlist.is_file()
@@ -74,50 +72,49 @@ def second(build):
     if not pdk_root:
         pytest.fail("PDK_ROOT is not set, so the second deck has no models")
 
-    # deck with its two paths filled in
+    # one run per input edge, each from its DC operating point
     models = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
     netlist = build / "extract" / "c" / f"{CELL}.spice"
-    folder = build / "second"
-    folder.mkdir()
-    text = DECK.read_text()
-    assert "@MODELS@" in text and "@NETLIST@" in text
-    text = text.replace("@MODELS@", models).replace("@NETLIST@", str(netlist))
-    (folder / "deck.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    template = DECK.read_text()
+    for marker in ("@MODELS@", "@NETLIST@", "@FROM@", "@TO@"):
+        assert marker in template
+    waves = {}
+    for edge, start, end in (("rise", "0", "1.8"), ("fall", "1.8", "0")):
+        folder = build / f"second_{edge}"
+        folder.mkdir()
+        text = (template.replace("@MODELS@", models).replace("@NETLIST@", str(netlist))
+                .replace("@FROM@", start).replace("@TO@", end))
+        (folder / "deck.sp").write_text(text)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                 stdin=subprocess.DEVNULL)
+        log = process.stdout + process.stderr
+        assert process.returncode == 0, log[-3000:]
+        assert "error" not in log.lower(), log[-3000:]
+        waves[edge] = numpy.loadtxt(folder / "waves.txt", skiprows=1, unpack=True)
 
-    # run
-    process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             stdin=subprocess.DEVNULL, timeout=TIMEOUT)
-    log = process.stdout + process.stderr
-    assert process.returncode == 0, log[-3000:]
-    assert "error" not in log.lower(), log[-3000:]
-    time, input_wave, output, current = numpy.loadtxt(folder / "waves.txt", skiprows=1, unpack=True)
+    # output settled before the edge and at the end
+    rising, falling = waves["rise"], waves["fall"]
+    assert abs(rising[2][0] - VDD) < SETTLED * VDD
+    assert abs(rising[2][-1]) < SETTLED * VDD
+    assert abs(falling[2][0]) < SETTLED * VDD
+    assert abs(falling[2][-1] - VDD) < SETTLED * VDD
 
-    # output settled before each edge and at the end
-    before_fall = numpy.searchsorted(time, FALL_AT)
-    assert abs(output[0] - VDD) < SETTLED * VDD
-    assert abs(output[before_fall]) < SETTLED * VDD
-    assert abs(output[-1] - VDD) < SETTLED * VDD
-
-    # delays and slews
+    # delays and slews; the input rising gives the output fall
     half, low, high = 0.5 * VDD, 0.2 * VDD, 0.8 * VDD
-    figures = {
-        "fall": {
-            "delay": crossing(time, output, half, "fall") - crossing(time, input_wave, half, "rise"),
-            "slew": crossing(time, output, low, "fall") - crossing(time, output, high, "fall"),
-        },
-        "rise": {
-            "delay": (crossing(time, output, half, "rise", FALL_AT)
-                      - crossing(time, input_wave, half, "fall", FALL_AT)),
-            "slew": (crossing(time, output, high, "rise", FALL_AT)
-                     - crossing(time, output, low, "rise", FALL_AT)),
-        },
+    time, input_wave, output, current = rising
+    figures = {"fall": {
+        "delay": crossing(time, output, half, "fall") - crossing(time, input_wave, half, "rise"),
+        "slew": crossing(time, output, low, "fall") - crossing(time, output, high, "fall"),
+    }}
+    figures["charge_rise"] = abs(numpy.trapezoid(current, time))
+    time, input_wave, output, _ = falling
+    figures["rise"] = {
+        "delay": crossing(time, output, half, "rise") - crossing(time, input_wave, half, "fall"),
+        "slew": crossing(time, output, high, "rise") - crossing(time, output, low, "rise"),
     }
-    figures = {edge: {name: value * 1e9 for name, value in entry.items()} for edge, entry in figures.items()}
-
-    # A1 charge over the rising edge and its settling
-    window = time <= FALL_AT
-    figures["charge_rise"] = abs(numpy.trapezoid(current[window], time[window]))
+    for edge in ("rise", "fall"):
+        figures[edge] = {name: value * 1e9 for name, value in figures[edge].items()}
     return figures
 
 

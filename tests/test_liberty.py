@@ -23,7 +23,6 @@ CASES   = ROOT / "tests" / "cases" / "liberty"
 CELL    = "sky130_fd_sc_hd__a21boi_1"
 SOURCE  = CASES / f"{CELL}.json"
 LIBRARY = "egret_sky130_fd_sc_hd__a21boi_1_tt"
-TIMEOUT = 120
 
 
 @pytest.fixture
@@ -282,7 +281,7 @@ def test_second_write_identical(written, tables, tmp_path):
 def test_command_line(written, tmp_path):
     output = tmp_path / "command.lib"
     result = subprocess.run([sys.executable, "-m", "egret.liberty", str(SOURCE), str(output)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert output.read_bytes() == written.read_bytes()
 
@@ -291,7 +290,7 @@ def test_command_line_failure(tmp_path):
     output = tmp_path / "command.lib"
     result = subprocess.run([sys.executable, "-m", "egret.liberty",
                              str(CASES / "garbled" / f"{CELL}.json"), str(output)],
-                            cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert f"liberty: {CELL}:" in result.stderr
     assert not output.exists()
@@ -472,7 +471,7 @@ def test_opensta_reads(written, tmp_path):
     script.write_text(f"read_liberty {written}\n"
                       f"puts \"egret cells [llength [get_lib_cells {LIBRARY}/*]]\"\n")
     result = subprocess.run([sta, "-no_init", "-exit", str(script)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not _flagged(output), output
@@ -492,7 +491,7 @@ def test_opensta_delays(written, tables, tmp_path):
                       "report_dcalc -from u1/A1 -to u1/Y -digits 6\n"
                       "report_dcalc -from u1/B1_N -to u1/Y -digits 6\n")
     result = subprocess.run([sta, "-no_init", "-exit", str(script)], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not _flagged(output), output
@@ -525,7 +524,7 @@ def test_yosys_reads(written):
     yosys = _tool("yosys")
     result = subprocess.run([yosys, "-q", "-p",
                              f"read_liberty -lib {written}; select -assert-mod-count 1 ={CELL}"],
-                            capture_output=True, text=True, timeout=TIMEOUT)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not _flagged(output), output

@@ -87,68 +87,73 @@ def output_edges(sense):
 
 
 def run_times(slew, load, span):
+    """Edge start and run end of one single-edge run."""
     ramp = slew / span
     settle = SETTLE_FIXED + SETTLE_PER_FARAD * load
-    t1 = START
-    t2 = t1 + ramp + settle
-    tstop = t2 + ramp + settle
-    return t1, t2, tstop
+    return START, START + ramp + settle
 
 
 def source(pin):
     return f"Vin_{pin.lower()}"
 
 
-def measures(related_pin, pin, sense, vdd, t2, tstop):
-    """ngspice measures for both input edges of one point."""
-    after_rise, after_fall = output_edges(sense)
+# Each input edge is its own run from the DC operating point, because the
+# inner nodes of a stack keep the charge of an earlier edge long after the
+# output has settled (nor3_4 A to Y rise read 3% fast after a rising edge).
+EDGES = (("a", "rise"), ("b", "fall"))
+
+
+def measures(tag, related_pin, pin, sense, vdd, tstop):
+    """ngspice measures of one input edge ('a' rising, 'b' falling)."""
+    in_edge = dict(EDGES)[tag]
+    out_edge = output_edges(sense)[0 if in_edge == "rise" else 1]
     half = DELAY_LEVEL * vdd
-    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    first, last = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if out_edge == "rise" else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
     inp, out = f"v({related_pin})", f"v({pin})"
-    found = []
-    for tag, in_edge, out_edge, start, stop in (("a", "rise", after_rise, 0.0, t2),
-                                                ("b", "fall", after_fall, t2, tstop)):
-        first, last = (low, high) if out_edge == "rise" else (high, low)
-        found += [
-            Measure(f"delay_{tag}", f"meas tran delay_{tag} trig {inp} val={half:.6g} {in_edge}=1 "
-                                    f"targ {out} val={half:.6g} {out_edge}=1"),
-            Measure(f"slew_{tag}", f"meas tran slew_{tag} trig {out} val={first:.6g} {out_edge}=1 "
-                                   f"targ {out} val={last:.6g} {out_edge}=1"),
-            Measure(f"level_{tag}", f"meas tran level_{tag} find {out} at={stop - LEVEL_MARGIN:.6e}"),
-            Measure(f"charge_{tag}", f"meas tran charge_{tag} integ i({source(related_pin)}) "
-                                     f"from={start:.6e} to={stop:.6e}"),
-        ]
-    return found
+    return [
+        Measure(f"delay_{tag}", f"meas tran delay_{tag} trig {inp} val={half:.6g} {in_edge}=1 "
+                                f"targ {out} val={half:.6g} {out_edge}=1"),
+        Measure(f"slew_{tag}", f"meas tran slew_{tag} trig {out} val={first:.6g} {out_edge}=1 "
+                               f"targ {out} val={last:.6g} {out_edge}=1"),
+        Measure(f"level_{tag}", f"meas tran level_{tag} find {out} at={tstop - LEVEL_MARGIN:.6e}"),
+        Measure(f"charge_{tag}", f"meas tran charge_{tag} integ i({source(related_pin)}) "
+                                 f"from=0 to={tstop:.6e}"),
+    ]
 
 
 def points(cell, arc, state, grid, vdd, span):
-    """Points of one arc and side state at (slew ns, load pF) pairs."""
+    """Runs of one arc and side state at (slew ns, load pF) pairs, two per pair.
+
+    A run's key is (arc, state, slew, load, tag) with tag 'a' for the rising
+    input edge and 'b' for the falling one.
+    """
     levels = dict(state)
     found = []
     for slew_ns, load_pf in grid:
         slew, load = slew_ns * 1e-9, load_pf * 1e-12
-        t1, t2, tstop = run_times(slew, load, span)
-        params = {"slew": slew, "t1": t1, "t2": t2}
-        for pin in cell.inputs:
-            if pin == arc.related_pin:
-                low, high = 0.0, vdd
-            else:
-                low = high = vdd if levels[pin] else 0.0
-            params[f"lo_{pin.lower()}"] = low
-            params[f"hi_{pin.lower()}"] = high
-        for pin in cell.outputs:
-            params[f"load_{pin.lower()}"] = load if pin == arc.pin else 0.0
-        found.append(Point(key=(arc.name, state, slew_ns, load_pf), params=params, tstop=tstop,
-                           tstep=max(1e-13, min(slew / span / 50, MAX_STEP)),
-                           measures=measures(arc.related_pin, arc.pin, arc.sense, vdd, t2, tstop)))
+        t1, tstop = run_times(slew, load, span)
+        for tag, in_edge in EDGES:
+            params = {"slew": slew, "t1": t1}
+            for pin in cell.inputs:
+                if pin == arc.related_pin:
+                    start, end = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+                else:
+                    start = end = vdd if levels[pin] else 0.0
+                params[f"from_{pin.lower()}"] = start
+                params[f"to_{pin.lower()}"] = end
+            for pin in cell.outputs:
+                params[f"load_{pin.lower()}"] = load if pin == arc.pin else 0.0
+            found.append(Point(key=(arc.name, state, slew_ns, load_pf, tag), params=params, tstop=tstop,
+                               tstep=max(1e-13, min(slew / span / 50, MAX_STEP)),
+                               measures=measures(tag, arc.related_pin, arc.pin, arc.sense, vdd, tstop)))
     return found
 
 
 def edge_values(values, sense, vdd):
-    """Delay, slew and input charge of each output edge from one point's measures.
+    """Delay, slew and input charge of each output edge from the measures of both runs.
 
-    The output must sit within SETTLE_LIMIT of its rail before the next edge
-    and at the end, or the run was too short and the point has failed.
+    The output must sit within SETTLE_LIMIT of its rail when each run ends, or
+    the run was too short and the point has failed.
     """
     after_rise, after_fall = output_edges(sense)
     out = {}
@@ -199,10 +204,9 @@ def port_map(ports):
 def deck_fields(cell, corner, netlist, ports, span):
     sources, loads = [], []
     for pin in cell.inputs:
-        low, high = f"lo_{pin.lower()}", f"hi_{pin.lower()}"
-        sources.append(f".param {low}=0 {high}=0")
-        sources.append(f"{source(pin)} {pin} 0 PWL(0 {{{low}}} {{t1}} {{{low}}} {{t1+ramp}} {{{high}}} "
-                       f"{{t2}} {{{high}}} {{t2+ramp}} {{{low}}})")
+        start, end = f"from_{pin.lower()}", f"to_{pin.lower()}"
+        sources.append(f".param {start}=0 {end}=0")
+        sources.append(f"{source(pin)} {pin} 0 PWL(0 {{{start}}} {{t1}} {{{start}}} {{t1+ramp}} {{{end}}})")
     for pin in cell.outputs:
         loads.append(f".param load_{pin.lower()}=0")
         loads.append(f"Cload_{pin.lower()} {pin} 0 {{load_{pin.lower()}}}")

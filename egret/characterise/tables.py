@@ -70,13 +70,16 @@ class CellRunner:
             for x, y in grid_points:
                 by_edge = {"rise": {}, "fall": {}}
                 for state in arc.side_states:
-                    result = results[(arc.name, state, x, y)]
                     where = (f"{arc.name} ({arcdefs.state_label(state) or 'no side pins'}) "
                              f"at slew {x:g} ns, load {y:g} pF")
-                    if not result.ok:
-                        raise StepError(STEP, self.cell, f"{where}: {result.error}")
+                    values = {}
+                    for tag, in_edge in arcdefs.EDGES:
+                        result = results[(arc.name, state, x, y, tag)]
+                        if not result.ok:
+                            raise StepError(STEP, self.cell, f"{where}, input {in_edge}: {result.error}")
+                        values.update(result.values)
                     try:
-                        edges = arcdefs.edge_values(result.values, arc.sense, self.corner.vdd)
+                        edges = arcdefs.edge_values(values, arc.sense, self.corner.vdd)
                     except EgretError as error:
                         raise StepError(STEP, self.cell, f"{where}: {error}") from None
                     for edge in ("rise", "fall"):

@@ -1,8 +1,8 @@
 * a21boi_1 A1 to Y arc, second deck against the engine
-* A2 and B1_N are tied high, so Y is the inverse of A1. A1 rises at 0.1 ns and
-* falls at 3 ns, each edge a straight 0.2041242 ns ramp over the full swing
-* (0.1224745 ns from 20% to 80%). The model and netlist paths are filled in
-* by the test.
+* A2 and B1_N are tied high, so Y is the inverse of A1. A1 makes one edge at
+* 0.1 ns from its DC level, a straight 0.2041242 ns ramp over the full swing
+* (0.1224745 ns from 20% to 80%). The test fills in the model and netlist
+* paths and the two levels, and runs the deck once for each edge.
 
 .lib "@MODELS@" tt
 .include "@NETLIST@"
@@ -13,7 +13,7 @@ Vvpwr  vpwr  0  1.8
 Vvgnd  vgnd  0  0
 
 * inputs
-Va1    a1    0  PWL(0 0  0.1n 0  0.3041242n 1.8  3n 1.8  3.2041242n 0)
+Va1    a1    0  PWL(0 @FROM@  0.1n @FROM@  0.3041242n @TO@)
 Va2    a2    0  1.8
 Vb1_n  b1_n  0  1.8
 
@@ -22,7 +22,7 @@ Cload  y     0  6.1643630f
 Xcell  a1 a2 b1_n vgnd vgnd vpwr vpwr y sky130_fd_sc_hd__a21boi_1
 
 .control
-tran 0.5p 6n 0 0.5p
+tran 0.5p 3n 0 0.5p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(a1) v(y) i(va1)
