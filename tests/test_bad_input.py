@@ -1,12 +1,15 @@
 # ---------------------------------------------------------------------------
-# test_bad_input.py  Missing kit files stop a step by name
+# test_bad_input.py  Bad input stops a step by name
 # ---------------------------------------------------------------------------
 
+import json
 import shutil
 
 import pytest
 
 from egret import kit, paths
+from egret.characterise.__main__ import main
+from egret.characterise.engine import Ngspice, Result
 from egret.characterise.tables import CellRunner
 from egret.errors import StepError
 
@@ -47,3 +50,36 @@ def test_characterise_without_pdk_root_names_step_and_cell(monkeypatch, netlist_
         CellRunner(CELL, build=netlist_build, jobs=1)
     kit.liberty_header.cache_clear()
     kit._liberty_text.cache_clear()
+
+
+# ---------------------------------------------------------------------------
+# Failed runs
+# ---------------------------------------------------------------------------
+
+def _failing_run(error):
+    def run(self, template_name, fields, points):
+        found = {}
+        for point in points:
+            found[point.key] = Result(point.key, {}, error)
+        return found
+    return run
+
+
+def test_unparsable_measure_names_step_and_cell(monkeypatch, netlist_build):
+    monkeypatch.setattr(Ngspice, "run", _failing_run("unparsable value: delay_a = 1.2.3e-9"))
+    runner = CellRunner(CELL, build=netlist_build, jobs=1)
+    with pytest.raises(StepError, match=f"characterise: {CELL}: .*unparsable value"):
+        runner.measure([(0.1224745, 0.006164363)])
+
+
+def test_failed_run_leaves_built_tables_alone(monkeypatch, netlist_build, tmp_path):
+    grids = tmp_path / "grids.json"
+    grids.write_text(json.dumps({"cells": {CELL: {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.001]}}}))
+    target = paths.tables("tt", "c", paths.FRESH, CELL, netlist_build)
+    target.parent.mkdir(parents=True)
+    target.write_text("earlier tables\n")
+    monkeypatch.setattr(Ngspice, "run", _failing_run("no output (ngspice stopped before this point ended)"))
+    code = main(["tables", CELL, "--build", str(netlist_build), "--grids", str(grids), "--jobs", "1"])
+    assert code == 1
+    assert target.read_text() == "earlier tables\n"
+    assert [path.name for path in target.parent.iterdir()] == [target.name]

@@ -1,0 +1,183 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  Fresh tt library of egret-aging
+.. ---------------------------------------------------------------------------
+
+====================================
+egret-aging: fresh library datasheet
+====================================
+
+1 Library
+=========
+
+The fresh library holds sky130_fd_sc_hd cells re-extracted from the kit's
+layout and characterised in ngspice with the kit's combined models, one Liberty
+file per cell under lib/tt/fresh/. No threshold shift is applied. Every table
+value comes from the project's own ngspice runs on the C view, and units,
+thresholds, slew derate, driver waveform, operating conditions and voltage maps
+are read from the kit's tt Liberty. The method is given in doc/design.rst.
+
+Table 1 lists the cells built so far.
+
+.. list-table:: Cells
+   :header-rows: 1
+
+   * - Cell
+     - Function (Y)
+     - Area (um2)
+     - Arcs
+   * - sky130_fd_sc_hd__a21boi_1
+     - (!A1&B1_N) | (!A2&B1_N)
+     - 7.5072
+     - A1, A2 to Y negative unate; B1_N to Y positive unate
+   * - sky130_fd_sc_hd__nor3_4
+     - !A&!B&!C
+     - 16.2656
+     - A, B, C to Y negative unate
+
+2 Operating conditions
+======================
+
+Table 2 gives the conditions of every table.
+
+.. list-table:: Conditions
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Corner
+     - tt, 1.8 V, 25 C (tt_025C_1v80)
+   * - Netlist
+     - C view of the kit layout, extracted with Magic (cthresh 0)
+   * - Delay
+     - 50% of the input to 50% of the output
+   * - Slew
+     - 20% to 80% of the output swing
+   * - Input edge
+     - straight ramp over the full swing, slew / 0.6 long
+   * - Side state
+     - the slowest at each entry
+
+The side state chosen was the same at every entry of every table. For
+a21boi_1 B1_N to Y it is A1 high and A2 low for both edges.
+
+3 Index grids
+=============
+
+Each cell's grid starts from the kit's 7 by 7 index and was refined once
+against ngspice until bilinear lookup met 2.5% or 1 ps at every interval
+centre, with no miss left. The grids are frozen in lib/tt/grids.json. Table 3
+gives the sizes from the run of ``make grids`` on 2026-12-19 (8 workers).
+
+.. list-table:: Refined grids
+   :header-rows: 1
+
+   * - Cell
+     - Slew points
+     - Load points
+     - Runs
+     - Seconds
+   * - a21boi_1
+     - 11
+     - 9
+     - 3,570
+     - 125
+   * - nor3_4
+     - 13
+     - 11
+     - 3,150
+     - 308
+
+4 Pin capacitance
+=================
+
+Pin capacitance is the charge drawn over a full swing divided by the swing.
+Table 4 gives the committed values (the tables files in lib/tt/fresh/, written by ``make``
+on 2026-12-19).
+
+.. list-table:: Pin capacitance (fF)
+   :header-rows: 1
+
+   * - Pin
+     - Rise
+     - Fall
+   * - a21boi_1 A1
+     - 2.601
+     - 2.623
+   * - a21boi_1 A2
+     - 2.365
+     - 2.362
+   * - a21boi_1 B1_N
+     - 1.847
+     - 1.847
+   * - nor3_4 A
+     - 9.381
+     - 9.484
+   * - nor3_4 B
+     - 10.126
+     - 10.204
+   * - nor3_4 C
+     - 9.327
+     - 9.327
+
+5 Sign-off figures
+==================
+
+Table 5 gives the figures of ``signoff run signoff/fresh.toml`` as run by
+``make test`` in .ci/run on a clean clone of commit 5f20414, on 2026-12-19
+(report in build/signoff/fresh/report.json of that run). The committed samples
+were the same in that commit as here. The last line was SIGNOFF PASS.
+
+.. list-table:: signoff on the fresh samples
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Kit median error, pooled (kit_median_error_tt_extracted_pct)
+     - 9.13% of 2,904 entries (limit 10%); a21boi_1 alone 10.2%
+   * - arcs
+     - 54 of 54 items pass (48 delay and slew items, 6 capacitances)
+   * - Worst delay or slew against signoff's ngspice
+     - 1.34% (nor3_4 C to Y fall slew, between points)
+   * - rebuilt
+     - a21boi_1 rebuilt from ngspice equals its committed file
+   * - faults
+     - rise and fall swapped on a21boi_1 A1 to Y caught by arcs (+167%)
+
+A second, independent ngspice deck (tests/test_hand_check.py) reproduces the
+engine's A1 to Y delays and slews at 0.1224745 ns and 6.164363 fF within 1%
+and the A1 rise capacitance within 2%.
+
+6 CI time
+=========
+
+Table 6 gives the time of each part of .ci/run on a clean clone with an empty
+HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
+2026-12-19 at commit 5f20414.
+
+.. list-table:: CI parts (seconds)
+   :header-rows: 1
+
+   * - Part
+     - 8 cores
+     - 2 cores
+   * - install
+     - 1
+     - 2
+   * - tools
+     - 0.1
+     - 0.0
+   * - extraction (five cells, two views)
+     - 2.8
+     - 2.9
+   * - unit tests
+     - 32.4
+     - 28.4
+   * - rebuild of a21boi_1 (990 runs)
+     - 33.4
+     - 108.6
+   * - signoff fresh.toml with its fault
+     - 7.1
+     - 6.1
+   * - total
+     - 78
+     - 148
