@@ -20,3 +20,14 @@ class StepError(EgretError):
         self.step = step
         self.cell = cell
         super().__init__(f"{step}: {cell}: {message}")
+
+
+def run_step(action):
+    """Exit status of a command line step: 1 with the message on a failure."""
+    import sys
+    try:
+        action()
+    except EgretError as error:
+        print(f"egret: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -4,7 +4,7 @@
 
 import shutil
 
-from egret.errors import ToolMissing
+from egret.errors import ToolMissing, run_step
 
 TOOLS = ("magic", "ngspice", "yosys", "sta", "signoff")
 
@@ -30,12 +30,7 @@ def check_all(names=TOOLS):
 
 def main():
     import sys
-    try:
-        check_all(sys.argv[1:] or TOOLS)
-    except ToolMissing as error:
-        print(f"egret: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_step(lambda: check_all(sys.argv[1:] or TOOLS))
 
 
 if __name__ == "__main__":

@@ -3,14 +3,13 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import sys
 import time
 from pathlib import Path
 
 from egret import cells, kit, paths
 from egret.characterise import grid
 from egret.characterise.tables import STEP, CellRunner, build_tables, write_json
-from egret.errors import EgretError, StepError
+from egret.errors import EgretError, StepError, run_step
 
 
 def kit_grid(corner_name, cell):
@@ -84,7 +83,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--job", default="characterise", help="run folder name under build/runs")
     args = parser.parse_args(argv)
-    try:
+    def step():
         for cell in args.cells:
             cells.get(cell)
         if args.action == "grids":
@@ -92,10 +91,8 @@ def main(argv=None):
         else:
             make_tables(args.cells, args.corner, args.view, Path(args.build), args.jobs,
                         Path(args.grids) if args.grids else paths.grids(args.corner), args.job)
-    except EgretError as error:
-        print(f"egret: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_step(step)
 
 
 if __name__ == "__main__":

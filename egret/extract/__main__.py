@@ -3,11 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import sys
 from pathlib import Path
 
 from egret import cells, kit, paths
-from egret.errors import EgretError
+from egret.errors import run_step
 from egret.extract import extract_cell
 
 
@@ -21,16 +20,14 @@ def main(argv=None):
                         help="cell names (default: all extracted cells)")
     args = parser.parse_args(argv)
 
-    try:
+    def extract():
         names = args.cells or list(cells.EXTRACTED)
         for name in names:
             cells.get(name)
         for name in names:
             print(extract_cell(name, kit.mag(name), args.build).line(), flush=True)
-    except EgretError as error:
-        print(f"egret: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_step(extract)
 
 
 if __name__ == "__main__":

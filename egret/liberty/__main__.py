@@ -3,9 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import sys
 
-from egret.errors import EgretError
+from egret.errors import run_step
 from egret.liberty.writer import write_from_file
 
 
@@ -15,12 +14,7 @@ def main(argv=None):
     parser.add_argument("tables", help="tables JSON from egret.characterise")
     parser.add_argument("output", help="Liberty file to write")
     arguments = parser.parse_args(argv)
-    try:
-        write_from_file(arguments.tables, arguments.output)
-    except EgretError as error:
-        print(f"egret: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_step(lambda: write_from_file(arguments.tables, arguments.output))
 
 
 if __name__ == "__main__":

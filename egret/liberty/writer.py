@@ -73,20 +73,6 @@ def number(value):
     return text
 
 
-def _positive(value, where):
-    """Printed form of a table entry, which must stay above zero once printed."""
-    if value is None:
-        raise _Fault(f"{where} is missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise _Fault(f"{where} is not a number: {value!r}")
-    if not math.isfinite(value):
-        raise _Fault(f"{where} is {value}")
-    text = number(value)
-    if float(text) <= 0.0:
-        raise _Fault(f"{where} is {value!r}, not above zero at {NUMBER} precision")
-    return text
-
-
 def _finite(value, where):
     """Printed form of a delay entry; a delay may be negative at slow input edges."""
     if value is None:
@@ -96,6 +82,14 @@ def _finite(value, where):
     if not math.isfinite(value):
         raise _Fault(f"{where} is {value}")
     return number(value)
+
+
+def _positive(value, where):
+    """Printed form of a slew, index or capacitance, which must stay above zero once printed."""
+    text = _finite(value, where)
+    if float(text) <= 0.0:
+        raise _Fault(f"{where} is {value!r}, not above zero at {NUMBER} precision")
+    return text
 
 
 def _index(tables, key):
