@@ -9,7 +9,7 @@ egret-aging: design review
 1 Findings of the first review
 ==============================
 
-The plan was reviewed once before design work, with the requirements, the plan
+The plan had one review before design work, with the requirements, the plan
 and the signoff manual, and eleven findings were raised. Each is listed below
 with the failing case, its severity, the fix, and the test or run that covers
 it. A finding whose part is not built yet names the build step that will add
@@ -163,7 +163,7 @@ into the pending row of its part.
 3 Review of the changed method
 ==============================
 
-The method as built (doc/design.rst) was reviewed against the plan, the
+The method as built (doc/design.rst) was read against the plan, the
 requirements and the signoff manual, without the code, with short ngspice runs
 at tt and ss_100C_1v60 and signoff runs on kit Liberty cut down to ha_2 and
 dfrtp_1. Sixteen findings were raised.

@@ -182,3 +182,35 @@ def test_garbled_netlist_names_cell(build, tmp_path):
     with pytest.raises(StepError, match=CELL) as caught:
         CellRunner(CELL, build=tmp_path, jobs=1)
     assert "garbled" in str(caught.value)
+
+
+# ---------------------------------------------------------------------------
+# Exit status
+# ---------------------------------------------------------------------------
+
+FAKE = """#!/bin/sh
+echo "@begin 0"
+echo "delay_a = 1.0e-10"
+echo "@end 0"
+exit {code}
+"""
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_nonzero_exit_fails_every_point(tmp_path, monkeypatch, code):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE.format(code=code))
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    fields = {name: "x" for name in ("cell", "models", "process", "netlist", "temp", "vdd",
+                                     "slew_span", "input_sources", "loads", "ports")}
+    point = Point(key="only", params={"slew": 1e-10}, tstop=1e-9, tstep=1e-12,
+                  measures=[Measure("delay_a", "meas tran delay_a ...")])
+    result = engine.Ngspice(tmp_path / "runs", jobs=1).run("cell.sp", fields, [point])["only"]
+    if code == 0:
+        assert result.ok and result.values == {"delay_a": 1.0e-10}
+    else:
+        assert not result.ok and result.values == {}
+        assert f"ngspice exit {code}" in result.error

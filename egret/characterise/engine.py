@@ -169,11 +169,12 @@ class Ngspice:
             text = (folder / "ngspice.log").read_text(errors="replace")
             expected = [[m.name for m in p.measures] for p in chunk]
             results = parse_log(text, len(chunk), expected)
+            # a failed measure leaves the exit status at 0, so any other status is a crash
             if process.returncode != 0:
                 for result in results:
-                    if result.ok:
-                        continue
-                    result.error += f" (ngspice exit {process.returncode})"
+                    result.values = {}
+                    result.error = (result.error + "; " if result.error else "") + \
+                        f"ngspice exit {process.returncode} (see {folder / 'ngspice.log'})"
             return [(point.key, result) for point, result in zip(chunk, results)]
 
         out = {}

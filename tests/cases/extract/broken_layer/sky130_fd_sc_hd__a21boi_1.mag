@@ -1,12 +1,9 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1756970231
+timestamp 0
 << nwell >>
-rect -38 261 xyz 582
+rect 0 250 xyz 560
 << pwell >>
-rect 157 157 549 203
-rect 59 21 549 157
-rect 59 17 63 21
-rect 29 -17 63 17
+rect 20 20 540 200
 << end >>
