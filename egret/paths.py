@@ -23,6 +23,13 @@ def tables(corner, view, law, cell, build=BUILD):
     return Path(build) / corner / view / law / "tables" / f"{cell}.json"
 
 
+def aged_netlist(corner, view, law, aged_cell, build=BUILD):
+    """Aged netlist of one bin; its gate probabilities and shifts sit beside it as .json."""
+    if law == FRESH:
+        raise ValueError("the fresh cell has no aged netlist")
+    return Path(build) / corner / view / law / "aged" / f"{aged_cell}.spice"
+
+
 def liberty(corner, view, law, cell, build=BUILD):
     if law == FRESH:
         return Path(build) / "lib" / corner / view / FRESH / f"{cell}.lib"

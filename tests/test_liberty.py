@@ -239,28 +239,48 @@ def test_comment_relative_source(tmp_path, monkeypatch, tables):
     assert first.read_bytes() == second.read_bytes()
 
 
+def _aged(tables):
+    tables["law"] = "law1"
+    tables["cell"] = CELL + "_b336"
+    tables["base_cell"] = CELL
+    tables["shift_table"] = "tests/cases/bti_shift_table.csv"
+    return tables
+
+
 def test_comment_aged(tmp_path, tables):
-    tables["law"] = "bti_10y"
-    tables["shift_table"] = "build/tt/shift/bti_10y.json"
     path = tmp_path / "aged.lib"
-    writer.write_liberty(tables, path, str(SOURCE))
+    writer.write_liberty(_aged(tables), path, str(SOURCE))
     comment = _comment(path)
     assert "No threshold shift" not in comment
-    assert "The threshold shift of law bti_10y is a stated assumption taken from " \
-           "build/tt/shift/bti_10y.json" in comment
-    library, _ = _read(path)
-    assert _text(library.args[0]) == LIBRARY + "_bti_10y"
+    assert f"{CELL}_b336 is a stress bin of {CELL}" in comment
+    assert "stated assumption, not a calibrated model" in comment
+    assert "tests/cases/bti_shift_table.csv" in comment
+    library = parse_liberty(path.read_text())
+    assert _text(library.args[0]) == f"egret_{CELL}_b336_tt_law1"
+    assert _text(library.get_group("cell").args[0]) == f"{CELL}_b336"
 
 
 @pytest.mark.parametrize("shift", [None, "", 3])
 def test_comment_aged_without_shift_table(tmp_path, tables, shift):
-    tables["law"] = "bti_10y"
+    tables = _aged(tables)
+    del tables["shift_table"]
     if shift is not None:
         tables["shift_table"] = shift
     with pytest.raises(StepError) as caught:
         writer.write_liberty(tables, tmp_path / "aged.lib", str(SOURCE))
-    assert caught.value.cell == CELL
+    assert caught.value.cell == CELL + "_b336"
     assert "shift_table" in str(caught.value)
+    assert not (tmp_path / "aged.lib").exists()
+
+
+@pytest.mark.parametrize("base", [None, "sky130_fd_sc_hd__nor3_4", 3])
+def test_aged_without_its_base_cell_fails(tmp_path, tables, base):
+    tables = _aged(tables)
+    del tables["base_cell"]
+    if base is not None:
+        tables["base_cell"] = base
+    with pytest.raises(StepError, match="names no base_cell"):
+        writer.write_liberty(tables, tmp_path / "aged.lib", str(SOURCE))
     assert not (tmp_path / "aged.lib").exists()
 
 

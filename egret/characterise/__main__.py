@@ -10,6 +10,7 @@ from egret import cells, kit, paths
 from egret.characterise import grid
 from egret.characterise.tables import STEP, CellRunner, build_tables, write_json
 from egret.errors import EgretError, StepError, run_step
+from egret.stress import levels
 
 
 def kit_grid(corner_name, cell):
@@ -58,18 +59,24 @@ def refine_grids(names, corner_name, view, jobs):
         write_json(data, target)
 
 
-def make_tables(names, corner_name, view, build, jobs, grids_file, job):
-    for cell in names:
+def make_tables(names, corner_name, view, build, jobs, grids_file, job, law=paths.FRESH):
+    """Tables of fresh cells, or with a law of aged bins named like CELL_bCODE."""
+    for name in names:
         started = time.time()
+        cell, aged_cell = name, None
+        if law != paths.FRESH:
+            cell, _ = levels.parse_aged_name(name)
+            aged_cell = name
         try:
             index_1, index_2 = grid.cell_grid(grids_file, cell)
         except EgretError as error:
-            raise StepError(STEP, cell, str(error)) from None
-        data = build_tables(cell, index_1, index_2, corner_name, view, build, jobs, job)
-        out = paths.tables(corner_name, view, paths.FRESH, cell, build)
+            raise StepError(STEP, name, str(error)) from None
+        data = build_tables(cell, index_1, index_2, corner_name, view, build, jobs, job, law, aged_cell)
+        out = paths.tables(corner_name, view, law, name, build)
         write_json(data, out)
-        print(f"{cells.short(cell)}: {len(index_1)}x{len(index_2)} grid, {data['runs']} runs, "
-              f"{time.time() - started:.0f} s -> {out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out}")
+        shown = out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out
+        print(f"{cells.short(name)}: {len(index_1)}x{len(index_2)} grid, {data['runs']} runs, "
+              f"{time.time() - started:.0f} s -> {shown}")
 
 
 def main(argv=None):
@@ -82,15 +89,19 @@ def main(argv=None):
     parser.add_argument("--grids", default=None)
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--job", default="characterise", help="run folder name under build/runs")
+    parser.add_argument("--law", default=paths.FRESH, help="shift law of aged bins (default: fresh cells)")
     args = parser.parse_args(argv)
     def step():
         for cell in args.cells:
-            cells.get(cell)
+            if args.law == paths.FRESH:
+                cells.get(cell)
+            else:
+                levels.parse_aged_name(cell)
         if args.action == "grids":
             refine_grids(args.cells, args.corner, args.view, args.jobs)
         else:
             make_tables(args.cells, args.corner, args.view, Path(args.build), args.jobs,
-                        Path(args.grids) if args.grids else paths.grids(args.corner), args.job)
+                        Path(args.grids) if args.grids else paths.grids(args.corner), args.job, args.law)
 
     return run_step(step)
 

@@ -201,7 +201,7 @@ def port_map(ports):
     return " ".join(SUPPLY_NETS.get(port, port) for port in ports)
 
 
-def deck_fields(cell, corner, netlist, ports, span):
+def deck_fields(cell, corner, netlist, ports, span, subckt=None):
     sources, loads = [], []
     for pin in cell.inputs:
         start, end = f"from_{pin.lower()}", f"to_{pin.lower()}"
@@ -211,7 +211,7 @@ def deck_fields(cell, corner, netlist, ports, span):
         loads.append(f".param load_{pin.lower()}=0")
         loads.append(f"Cload_{pin.lower()} {pin} 0 {{load_{pin.lower()}}}")
     return {
-        "cell": cell.name,
+        "cell": subckt or cell.name,
         "models": str(kit.models()),
         "process": corner.process,
         "netlist": str(Path(netlist).resolve()),

@@ -23,12 +23,13 @@ _MARK = re.compile(r"^\s*(@begin|@end)\s+(\d+)\s*$")
 
 @dataclass
 class Point:
-    """One transient: parameter values, run length and the measures it must give."""
+    """One run: parameter values, run length and the measures it must give."""
     key: object
     params: dict
     tstop: float
     tstep: float
     measures: list
+    analysis: str = "tran"
 
 
 @dataclass
@@ -65,7 +66,12 @@ def point_block(index, point):
     for name, value in point.params.items():
         lines.append(f"alterparam {name}={value:.6e}")
     lines.append("reset")
-    lines.append(f"tran {point.tstep:.4e} {point.tstop:.6e}")
+    if point.analysis == "op":
+        lines.append("op")
+    elif point.analysis == "tran":
+        lines.append(f"tran {point.tstep:.4e} {point.tstop:.6e}")
+    else:
+        raise EgretError(f"unknown analysis '{point.analysis}'")
     lines.extend(measure.text for measure in point.measures)
     lines.append(f"echo {END} {index}")
     return "\n".join(lines)
@@ -77,11 +83,17 @@ class Measure:
     text: str
 
 
-def parse_log(text, count, expected):
+def _measure_line(line):
+    match = _MEASURE.match(line)
+    return (match.group(1), match.group(2)) if match else None
+
+
+def parse_log(text, count, expected, reader=_measure_line):
     """Results of points 0..count-1 from an ngspice log.
 
-    expected maps a point index to the measure names it must give. A point
-    whose block is cut short, holds an error or lacks a measure has failed.
+    expected maps a point index to the measure names it must give, and reader
+    turns a line into a (name, value text) pair or None. A point whose block
+    is cut short, holds an error or lacks a measure has failed.
     """
     blocks = {}
     current = None
@@ -113,17 +125,17 @@ def parse_log(text, count, expected):
             if "error" in lowered or "failed" in lowered or "aborted" in lowered:
                 problems.append(line.strip())
                 continue
-            match = _MEASURE.match(line)
-            if match and match.group(1) in expected[index]:
+            found = reader(line)
+            if found and found[0] in expected[index]:
                 try:
-                    value = float(match.group(2))
+                    value = float(found[1])
                 except ValueError:
                     problems.append(f"unparsable value: {line.strip()}")
                     continue
                 if not math.isfinite(value):
                     problems.append(f"non-finite value: {line.strip()}")
                     continue
-                result.values[match.group(1)] = value
+                result.values[found[0]] = value
         missing = [name for name in expected[index] if name not in result.values]
         if missing:
             problems.append("missing measure(s) " + ", ".join(missing))
@@ -146,7 +158,7 @@ class Ngspice:
         text = kit.spinit().read_text()
         (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
-    def run(self, template_name, fields, points):
+    def run(self, template_name, fields, points, reader=_measure_line):
         if not points:
             return {}
         chunks = [points[start::self.jobs] for start in range(self.jobs)]
@@ -168,7 +180,7 @@ class Ngspice:
                                          stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             text = (folder / "ngspice.log").read_text(errors="replace")
             expected = [[m.name for m in p.measures] for p in chunk]
-            results = parse_log(text, len(chunk), expected)
+            results = parse_log(text, len(chunk), expected, reader)
             # a failed measure leaves the exit status at 0, so any other status is a crash
             if process.returncode != 0:
                 for result in results:

@@ -25,19 +25,21 @@ def _key(value):
 class CellRunner:
     """ngspice runs of every arc and side state of one cell at any (slew, load) points."""
 
-    def __init__(self, cell, corner_name="tt", view="c", build=paths.BUILD, jobs=None, job="characterise"):
+    def __init__(self, cell, corner_name="tt", view="c", build=paths.BUILD, jobs=None, job="characterise",
+                 netlist=None, subckt=None):
         self.cell = cell
         self.info = cells.get(cell)
         self.corner = get_corner(corner_name)
         self.view = view
         self.build = Path(build)
-        self.netlist = paths.extracted(view, cell, self.build)
+        self.subckt = subckt or cell
+        self.netlist = Path(netlist) if netlist else paths.extracted(view, cell, self.build)
         if not self.netlist.is_file():
-            raise StepError(STEP, cell, f"extracted netlist missing: {self.netlist}")
+            raise StepError(STEP, self.subckt, f"netlist missing: {self.netlist}")
         try:
-            self.ports = kit.read_subckt(self.netlist.read_text(), cell)[0]
+            self.ports = kit.read_subckt(self.netlist.read_text(), self.subckt)[0]
         except EgretError as error:
-            raise StepError(STEP, cell, f"garbled netlist {self.netlist}: {error}") from None
+            raise StepError(STEP, self.subckt, f"garbled netlist {self.netlist}: {error}") from None
         try:
             self.span = arcdefs.ramp_span(corner_name)
             arcdefs.thresholds(corner_name)
@@ -55,12 +57,12 @@ class CellRunner:
         Also gives per arc, state and point the input charge (C) of each edge.
         """
         grid_points = [(_key(x), _key(y)) for x, y in grid_points]
-        fields = arcdefs.deck_fields(self.info, self.corner, self.netlist, self.ports, self.span)
+        fields = arcdefs.deck_fields(self.info, self.corner, self.netlist, self.ports, self.span, self.subckt)
         batch = []
         for arc in self.arcs:
             for state in arc.side_states:
                 batch += arcdefs.points(self.info, arc, state, grid_points, self.corner.vdd, self.span)
-        folder = self.build / "runs" / self.job / cells.short(self.cell)
+        folder = self.build / "runs" / self.job / cells.short(self.subckt)
         results = Ngspice(folder, self.jobs).run("cell.sp", fields, batch)
         self.runs += len(batch)
 
@@ -76,12 +78,12 @@ class CellRunner:
                     for tag, in_edge in arcdefs.EDGES:
                         result = results[(arc.name, state, x, y, tag)]
                         if not result.ok:
-                            raise StepError(STEP, self.cell, f"{where}, input {in_edge}: {result.error}")
+                            raise StepError(STEP, self.subckt, f"{where}, input {in_edge}: {result.error}")
                         values.update(result.values)
                     try:
                         edges = arcdefs.edge_values(values, arc.sense, self.corner.vdd)
                     except EgretError as error:
-                        raise StepError(STEP, self.cell, f"{where}: {error}") from None
+                        raise StepError(STEP, self.subckt, f"{where}: {error}") from None
                     for edge in ("rise", "fall"):
                         by_edge[edge][state] = edges[edge]
                     charges[(arc.name, state, x, y)] = (edges["charge_rise"], edges["charge_fall"])
@@ -94,8 +96,16 @@ class CellRunner:
 
 
 def build_tables(cell, index_1, index_2, corner_name="tt", view="c", build=paths.BUILD, jobs=None,
-                 job="characterise"):
-    runner = CellRunner(cell, corner_name, view, build, jobs, job)
+                 job="characterise", law=paths.FRESH, aged_cell=None):
+    """Tables of a fresh cell, or of one aged bin (law and aged_cell) from its aged netlist."""
+    netlist = record = None
+    if law != paths.FRESH:
+        netlist = paths.aged_netlist(corner_name, view, law, aged_cell, build)
+        try:
+            record = json.loads(netlist.with_suffix(".json").read_text())
+        except (OSError, ValueError) as error:
+            raise StepError(STEP, aged_cell, f"no readable record beside {netlist}: {error}") from None
+    runner = CellRunner(cell, corner_name, view, build, jobs, job, netlist, aged_cell)
     index_1 = [_key(v) for v in index_1]
     index_2 = [_key(v) for v in index_2]
     grid = [(x, y) for x in index_1 for y in index_2]
@@ -128,9 +138,13 @@ def build_tables(cell, index_1, index_2, corner_name="tt", view="c", build=paths
             entry[f"{edge}_states"] = states
         arc_tables.append(entry)
 
+    identity = {"cell": cell, "law": paths.FRESH}
+    if record is not None:
+        identity = {"cell": aged_cell, "base_cell": cell, "law": law, "digits": record["digits"],
+                    "shift_table": record["shift_table"]}
     return {
         "generator": "egret.characterise",
-        "cell": cell, "corner": corner_name, "view": view, "law": paths.FRESH,
+        **identity, "corner": corner_name, "view": view,
         "units": {"time": "ns", "capacitance": "pF"},
         "index_1": index_1, "index_2": index_2,
         "capacitance_point": {"slew_ns": cap_slew, "load_pf": cap_load},

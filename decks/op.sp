@@ -1,0 +1,23 @@
+* egret operating points of ${cell}, one per input vector
+* Each input is a DC source set by alterparam; every node of the cell is
+* printed after each operating point.
+
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temp}
+
+* supplies
+.param vdd=${vdd}
+Vvpwr VPWR 0 {vdd}
+Vvgnd VGND 0 0
+
+* inputs
+${input_sources}
+
+* cell
+Xdut ${ports} ${cell}
+
+.control
+${points}
+.endc
+.end

@@ -1,0 +1,203 @@
+# ---------------------------------------------------------------------------
+# netlist.py  Aged netlists with a shift source behind each gate
+# ---------------------------------------------------------------------------
+
+import json
+import os
+from pathlib import Path
+
+from egret import cells, paths
+from egret.aged.probability import devices, inner_gates, net_probabilities, operating_points
+from egret.errors import EgretError, StepError
+from egret.stress import law as laws
+from egret.stress import levels
+
+STEP = "aged"
+CLOCK_PROBABILITY = 0.5
+
+
+def _relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(paths.ROOT)) if path.is_relative_to(paths.ROOT) else str(path)
+
+
+def _digits(digits):
+    """Bin digits as a tuple of whole numbers, from '336' or (3, 3, 6)."""
+    if isinstance(digits, str):
+        if not digits.isdigit():
+            raise EgretError(f"bin code '{digits}' is not made of digits")
+        return tuple(int(character) for character in digits)
+    return tuple(digits)
+
+
+def gate_shifts(cell, digits, table, corner_name="tt", view="c", build=paths.BUILD, jobs=1, scale=None):
+    """Gate probability and threshold shift of every transistor of one bin.
+
+    scale maps a device name to a factor on its shift (1 where absent).
+    """
+    info = cells.get(cell)
+    coded = levels.coded_pins(cell)
+    digits = _digits(digits)
+    if len(digits) != len(coded):
+        raise StepError(STEP, cell, f"bin code {digits} has {len(digits)} digits, the cell codes {len(coded)} pins")
+    try:
+        pin_probability = {pin: levels.level_of(digit) for pin, digit in zip(coded, digits)}
+    except EgretError as error:
+        raise StepError(STEP, cell, str(error)) from None
+    for pin in info.inputs:
+        pin_probability.setdefault(pin, CLOCK_PROBABILITY)
+
+    netlist = paths.extracted(view, cell, build)
+    if not netlist.is_file():
+        raise StepError(STEP, cell, f"extracted netlist missing: {netlist}")
+    try:
+        ports, transistors = devices(netlist.read_text(), cell)
+    except EgretError as error:
+        raise StepError(STEP, cell, f"garbled netlist {netlist}: {error}") from None
+    gates = inner_gates(ports, transistors)
+    inputs, logic = operating_points(cell, netlist, ports, gates, corner_name, build, jobs)
+    probability = net_probabilities(pin_probability, inputs, logic)
+
+    scale = scale or {}
+    unknown = set(scale) - {device["name"] for device in transistors}
+    if unknown:
+        raise StepError(STEP, cell, f"scale names unknown devices {sorted(unknown)}")
+    found = []
+    for device in transistors:
+        p = probability.get(device["gate"])
+        if p is None:
+            raise StepError(STEP, cell, f"no probability for gate net {device['gate']} of {device['name']}")
+        try:
+            shift = table.shift(device["kind"], p) * scale.get(device["name"], 1.0)
+        except EgretError as error:
+            raise StepError(STEP, cell, f"{device['name']}: {error}") from None
+        found.append({**device, "p": round(p, 9), "shift_mV": round(shift, 6)})
+    return ports, found, pin_probability
+
+
+def scale_parameter(device_name):
+    return f"scale_{device_name.lower()}"
+
+
+def aged_text(cell, aged_cell, netlist_text, shifted, header, scalable=False):
+    """The extracted subcircuit renamed, with each gate moved behind a DC source.
+
+    The source adds +|dVth| to a pfet's gate and -dVth to an nfet's, which
+    moves the whole current and charge characteristic along the gate voltage.
+    A scalable netlist multiplies each source by a global parameter named by
+    scale_parameter, which the deck must define.
+    """
+    by_name = {device["name"]: device for device in shifted}
+    lines = [f"* {line}" if line else "*" for line in header]
+    inside = False
+    seen = set()
+    for raw in netlist_text.splitlines():
+        words = raw.split()
+        if not words:
+            lines.append(raw)
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            lines.append(" ".join([words[0], aged_cell] + words[2:]))
+            continue
+        if head == ".ends" and inside:
+            inside = False
+            lines.append(raw)
+            continue
+        if raw.startswith("+") and inside:
+            raise EgretError("continuation lines are not expected in an extracted netlist")
+        if inside and words[0] in by_name:
+            device = by_name[words[0]]
+            if words[2] != device["gate"]:
+                raise EgretError(f"{words[0]}: gate {words[2]} differs from {device['gate']}")
+            node = f"shift_{words[0]}"
+            volts = device["shift_mV"] / 1000.0 * (1 if device["kind"] == "pfet" else -1) + 0.0
+            lines.append(" ".join(words[:2] + [node] + words[3:]))
+            value = f"{{{volts:.9f}*{scale_parameter(words[0])}}}" if scalable else f"{volts:.9f}"
+            lines.append(f"Vshift_{words[0]} {node} {device['gate']} {value}")
+            seen.add(words[0])
+            continue
+        lines.append(raw)
+    missing = set(by_name) - seen
+    if missing:
+        raise EgretError(f"devices {sorted(missing)} were not found in the netlist")
+    return "\n".join(lines) + "\n"
+
+
+def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="c", build=paths.BUILD,
+               jobs=1, scale=None):
+    """Write the aged netlist of one bin and its record of probabilities and shifts."""
+    table_path = Path(table_path or laws.LAWS.get(law_name, ""))
+    try:
+        table = laws.read_table(table_path)
+    except EgretError as error:
+        raise StepError(STEP, cell, str(error)) from None
+    digits = _digits(digits)
+    try:
+        aged_cell = levels.aged_name(cell, digits)
+    except EgretError as error:
+        raise StepError(STEP, cell, str(error)) from None
+    ports, shifted, pin_probability = gate_shifts(cell, digits, table, corner_name, view, build, jobs, scale)
+
+    source = paths.extracted(view, cell, build)
+    header = [
+        f"{aged_cell}: aged netlist of {cell}, generated by egret.aged",
+        f"from the {view} view {_relative(source)}, corner {corner_name}, law {law_name}.",
+        f"Threshold shifts from {_relative(table_path)}, a stated assumption and not a",
+        "calibrated model, because the kits carry no BTI data.",
+        "device  kind  gate net  p(gate high)  shift (mV)",
+    ] + [f"{d['name']}  {d['kind']}  {d['gate']}  {d['p']:.6f}  {d['shift_mV']:.4f}" for d in shifted]
+    if scale:
+        header.append("shift scale: " + ", ".join(f"{name} x{factor:g}" for name, factor in sorted(scale.items())))
+    try:
+        text = aged_text(cell, aged_cell, source.read_text(), shifted, header)
+    except EgretError as error:
+        raise StepError(STEP, cell, str(error)) from None
+
+    target = paths.aged_netlist(corner_name, view, law_name, aged_cell, build)
+    record = {
+        "generator": "egret.aged", "cell": cell, "aged_cell": aged_cell, "digits": "".join(map(str, digits)),
+        "law": law_name, "shift_table": _relative(table_path), "corner": corner_name, "view": view,
+        "pins": pin_probability, "scale": scale or {},
+        "devices": [{key: d[key] for key in ("name", "kind", "model", "gate", "p", "shift_mV")}
+                    | {"params": d["params"]} for d in shifted],
+    }
+    target.parent.mkdir(parents=True, exist_ok=True)
+    for path, content in ((target.with_suffix(".json"), json.dumps(record, indent=1, sort_keys=True) + "\n"),
+                          (target, text)):
+        temporary = path.with_name(path.name + ".part")
+        temporary.write_text(content)
+        os.replace(temporary, path)
+    return target, record
+
+
+def main(argv=None):
+    import argparse
+    import time
+    from egret.errors import run_step
+
+    parser = argparse.ArgumentParser(prog="python3 -m egret.aged.netlist",
+                                     description="Write aged netlists of stress bins named like CELL_bCODE.")
+    parser.add_argument("bins", nargs="+")
+    parser.add_argument("--law", default="law1")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", default="c")
+    parser.add_argument("--build", type=Path, default=paths.BUILD)
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    def step():
+        for name in args.bins:
+            cell, digits = levels.parse_aged_name(name)
+            started = time.time()
+            target, record = write_aged(cell, digits, args.law, None, args.corner, args.view, args.build, args.jobs)
+            shifts = ", ".join(f"{d['name']} {d['shift_mV']:.2f}" for d in record["devices"])
+            print(f"{cells.short(name)}: {len(record['devices'])} devices, {time.time() - started:.1f} s, "
+                  f"shifts (mV) {shifts}", flush=True)
+
+    return run_step(step)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

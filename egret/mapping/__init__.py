@@ -1,0 +1,471 @@
+# ---------------------------------------------------------------------------
+# __init__.py  Techmap mapping, equivalence and STA of a design
+# ---------------------------------------------------------------------------
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import LibertyParserError, parse_liberty
+from liberty.types import EscapedString
+
+from egret import paths, tools
+from egret.errors import StepError, ToolMissing
+
+STEP = "mapping"
+SCRIPT = paths.TCL / "map.tcl"
+TIMING_SCRIPT = paths.TCL / "sta_mapped.tcl"
+TECHMAP = paths.TCL / "techmap_gates.v"
+
+DESIGN = paths.ROOT / "tests" / "cases" / "design" / "cmp4.v"
+TOP = "cmp4"
+CORNER = "tt"
+OUT = paths.BUILD / "design" / paths.FRESH
+
+
+# ---------------------------------------------------------------------------
+# Gate uses
+# ---------------------------------------------------------------------------
+
+# The ties themselves are placed by the techmap file.
+
+@dataclass(frozen=True)
+class Use:
+    internal: str
+    pins: tuple
+
+
+USES = {
+    "NAND2": Use("$_NAND_", ("A1", "A2", "B1_N", "Y")),
+    "NOR2":  Use("$_NOR_",  ("A", "B", "C", "Y")),
+    "NOT":   Use("$_NOT_",  ("A", "B", "C", "Y")),
+}
+OUTPUT_PIN = "Y"
+
+FRESH_GATES = {
+    "NAND2": "sky130_fd_sc_hd__a21boi_1",
+    "NOR2":  "sky130_fd_sc_hd__nor3_4",
+    "NOT":   "sky130_fd_sc_hd__nor3_4",
+}
+
+
+def fresh_liberty():
+    return [paths.committed_liberty(CORNER, cell) for cell in sorted(set(FRESH_GATES.values()))]
+
+
+# ---------------------------------------------------------------------------
+# Liberty cells
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    file: Path
+    pins: dict
+
+
+def _text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def read_cells(libraries, design=TOP):
+    """Every cell of the given Liberty files with its pin directions."""
+    if not libraries:
+        raise StepError(STEP, design, "no Liberty file was given")
+    cells = {}
+    for library in libraries:
+        path = Path(library)
+        if not path.is_file():
+            raise StepError(STEP, design, f"Liberty file {path} is missing")
+        try:
+            group = parse_liberty(path.read_text())
+        except (LibertyParserError, UnicodeDecodeError) as error:
+            raise StepError(STEP, design, f"cannot read Liberty file {path} ({error})") from None
+        found = group.get_groups("cell")
+        if not found:
+            raise StepError(STEP, design, f"Liberty file {path} defines no cell")
+        for cell in found:
+            name = _text(cell.args[0])
+            if name in cells:
+                raise StepError(STEP, design, f"cell {name} is defined in both"
+                                              f" {cells[name].file} and {path}")
+            pins = {_text(pin.args[0]): _text(pin["direction"]) for pin in cell.get_groups("pin")}
+            cells[name] = Cell(name, path, pins)
+    return cells
+
+
+def check_gates(gates, cells, design=TOP):
+    """Each gate's cell must exist and carry exactly the pins the techmap connects."""
+    for gate in USES:
+        if gate not in gates:
+            raise StepError(STEP, design, f"no cell was chosen for {gate}")
+    for gate, name in gates.items():
+        if gate not in USES:
+            raise StepError(STEP, design, f"unknown gate {gate} (known: {', '.join(USES)})")
+        if name not in cells:
+            raise StepError(STEP, design, f"cell {name} chosen for {gate} is not defined"
+                                          " by any of the Liberty files")
+        expected = {pin: "output" if pin == OUTPUT_PIN else "input" for pin in USES[gate].pins}
+        if cells[name].pins != expected:
+            found = " ".join(f"{pin}:{kind}" for pin, kind in cells[name].pins.items())
+            raise StepError(STEP, design, f"cell {name} chosen for {gate} has pins {found},"
+                                          f" the techmap connects {' '.join(USES[gate].pins)}")
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading
+# ---------------------------------------------------------------------------
+
+# The reader takes the structural subset that Yosys writes: declarations,
+# assigns and instances with named connections. Anything else stops it.
+
+@dataclass
+class Instance:
+    type: str
+    name: str
+    pins: dict
+
+
+@dataclass
+class Module:
+    name: str
+    instances: list = field(default_factory=list)
+    assigns: list = field(default_factory=list)
+
+
+COMMENTS = re.compile(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", re.S)
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
+MODULE = re.compile(rf"module\s+({IDENTIFIER})\s*(?:\(.*\))?", re.S)
+DECLARATION = re.compile(r"(?:input|output|inout|wire)\b")
+ASSIGN = re.compile(r"assign\s+(.+?)\s*=\s*(.+)", re.S)
+INSTANCE = re.compile(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", re.S)
+CONNECTION = re.compile(rf"\.\s*({IDENTIFIER})\s*\(\s*([^()]*?)\s*\)")
+CONSTANT = re.compile(r"1'[bh]([01])")
+
+
+def bare(name):
+    return name[1:] if name.startswith("\\") else name
+
+
+def constant(expression):
+    """0 or 1 for a one-bit constant, None for a net."""
+    match = CONSTANT.fullmatch(expression.strip())
+    return int(match.group(1)) if match else None
+
+
+def read_netlist(text, source="netlist"):
+    """Modules of a structural Verilog netlist, by name."""
+    text = COMMENTS.sub(" ", text)
+    text = re.sub(r"\bendmodule\b", "endmodule;", text)
+    modules = {}
+    current = None
+    for statement in text.split(";"):
+        statement = statement.strip()
+        if not statement:
+            continue
+        if current is None:
+            match = MODULE.fullmatch(statement)
+            if match is None:
+                raise ValueError(f"{source}: expected a module, found '{statement[:60]}'")
+            current = Module(bare(match.group(1)))
+            modules[current.name] = current
+            continue
+        if statement == "endmodule":
+            current = None
+        elif DECLARATION.match(statement):
+            pass
+        elif match := ASSIGN.fullmatch(statement):
+            current.assigns.append((match.group(1), match.group(2)))
+        elif match := INSTANCE.fullmatch(statement):
+            body = match.group(3)
+            pins = {bare(pin): net for pin, net in CONNECTION.findall(body)}
+            if CONNECTION.sub("", body).strip(" \t\n,"):
+                raise ValueError(f"{source}: cannot read the connections of"
+                                 f" {bare(match.group(2))}: '{body.strip()[:60]}'")
+            current.instances.append(Instance(bare(match.group(1)), bare(match.group(2)), pins))
+        else:
+            raise ValueError(f"{source}: cannot read '{statement[:60]}'")
+    if current is not None:
+        raise ValueError(f"{source}: module {current.name} has no endmodule")
+    return modules
+
+
+# ---------------------------------------------------------------------------
+# Tool runs
+# ---------------------------------------------------------------------------
+
+def _require(name, design):
+    try:
+        return tools.require(name)
+    except ToolMissing as error:
+        raise StepError(STEP, design, str(error)) from None
+
+
+def _run(command, environment, folder):
+    run = subprocess.run(command, cwd=folder, env={**os.environ, **environment},
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    return run.returncode, run.stdout + run.stderr
+
+
+def _tail(output, count=4):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    return " | ".join(lines[-count:]) or "no output"
+
+
+def _errors(output):
+    found = [line.strip() for line in output.splitlines()
+             if line.startswith(("ERROR:", "map.tcl:"))]
+    return " | ".join(found[:4]) or _tail(output)
+
+
+def _library_list(libraries):
+    return "\n".join(str(Path(library).resolve()) for library in libraries)
+
+
+# ABC warns on every purely combinational network that there is nothing
+# sequential to sweep. That line is expected, and any other warning stops
+# the mapping.
+YOSYS_WARNING = re.compile(r"^(?:ABC: )?Warning:.*$", re.M)
+HARMLESS = ("ABC: Warning: The network is combinational",)
+
+
+def _yosys(action, design, top, libraries, folder, log, extra):
+    yosys = _require("yosys", top)
+    environment = {
+        "EGRET_ACTION":  action,
+        "EGRET_DESIGN":  str(Path(design).resolve()),
+        "EGRET_TOP":     top,
+        "EGRET_LIBERTY": _library_list(libraries),
+        "EGRET_TECHMAP": str(TECHMAP),
+        **extra,
+    }
+    # TMPDIR is kept short because Yosys's abc hangs where TERM is unset
+    # and TMPDIR is long.
+    environment["TMPDIR"] = "/tmp"
+    status, output = _run([yosys, "-c", str(SCRIPT)], environment, folder)
+    Path(log).write_text(output)
+    return status, output
+
+
+# ---------------------------------------------------------------------------
+# Steps
+# ---------------------------------------------------------------------------
+
+def synthesise(design, top, libraries, gates, folder):
+    """Map DESIGN into FOLDER/mapped.v; return the count of each gate."""
+    folder = Path(folder).resolve()
+    if not Path(design).is_file():
+        raise StepError(STEP, top, f"design {design} is missing")
+    cells = {f"EGRET_{gate}": cell for gate, cell in gates.items()}
+    status, output = _yosys("map", design, top, libraries, folder, folder / "map.log",
+                            {"EGRET_OUT": str(folder), **cells})
+
+    internal = {use.internal: gate for gate, use in USES.items()}
+    stat = folder / "gates.json"
+    counts = Counter()
+    if stat.is_file():
+        for module in json.loads(stat.read_text())["modules"].values():
+            counts.update(module["num_cells_by_type"])
+        others = {kind: count for kind, count in counts.items() if kind not in internal}
+        if others:
+            listed = ", ".join(f"{kind} {count}" for kind, count in sorted(others.items()))
+            raise StepError(STEP, top, f"abc left gate types other than NAND, NOR and NOT: {listed}")
+    if status != 0:
+        raise StepError(STEP, top, f"Yosys failed to map {design}: {_errors(output)}")
+    if not stat.is_file():
+        raise StepError(STEP, top, "Yosys wrote no gate count")
+
+    warnings = [line for line in YOSYS_WARNING.findall(output) if not line.startswith(HARMLESS)]
+    if warnings:
+        raise StepError(STEP, top, "Yosys warned while mapping: " + " | ".join(warnings[:4]))
+
+    netlist = folder / "mapped.v"
+    if not netlist.is_file() or not netlist.read_text().strip():
+        raise StepError(STEP, top, "Yosys wrote no mapped netlist")
+    return Counter({internal[kind]: count for kind, count in counts.items()})
+
+
+def check_cells(netlist, top, cells):
+    """Count the instances of each cell; fail on any cell outside the libraries."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise StepError(STEP, top, f"netlist {netlist} is missing")
+    try:
+        modules = read_netlist(netlist.read_text(), str(netlist))
+    except ValueError as error:
+        raise StepError(STEP, top, str(error)) from None
+
+    if top not in modules:
+        raise StepError(STEP, top, f"netlist {netlist} holds no module {top}")
+    if len(modules) > 1:
+        others = ", ".join(name for name in modules if name != top)
+        raise StepError(STEP, top, f"netlist {netlist} is not flat, it also defines {others}")
+
+    counts = Counter()
+    for instance in modules[top].instances:
+        label = f"{instance.name} ({instance.type})"
+        if instance.type.startswith("$"):
+            raise StepError(STEP, top, f"internal Yosys cell {label} is left in {netlist}")
+        if instance.type not in cells:
+            raise StepError(STEP, top, f"cell {label} is not defined by any of the Liberty files")
+        pins = cells[instance.type].pins
+        unknown = sorted(set(instance.pins) - set(pins))
+        if unknown:
+            raise StepError(STEP, top, f"{label} connects pins {' '.join(unknown)}"
+                                       " that the cell does not have")
+        open_inputs = sorted(pin for pin, kind in pins.items()
+                             if kind == "input" and not instance.pins.get(pin))
+        if open_inputs:
+            raise StepError(STEP, top, f"{label} leaves input {' '.join(open_inputs)} open")
+        counts[instance.type] += 1
+    if not counts:
+        raise StepError(STEP, top, f"netlist {netlist} holds no cell instance")
+    return counts
+
+
+PROVEN = "SAT proof finished - no model found: SUCCESS!"
+COUNTEREXAMPLE = re.compile(r"^\s*\\in_(\S+)\s+\S+\s+\S+\s+([01xz]+)\s*$", re.M)
+
+
+def prove(design, top, netlist, libraries, log=None):
+    """Prove NETLIST equal to the RTL of DESIGN with a SAT miter."""
+    if not Path(design).is_file():
+        raise StepError(STEP, top, f"design {design} is missing")
+    with tempfile.TemporaryDirectory(prefix="egret-proof-") as scratch:
+        log = Path(log) if log else Path(scratch) / "proof.log"
+        status, output = _yosys("prove", design, top, libraries, scratch, log,
+                                {"EGRET_NETLIST": str(Path(netlist).resolve())})
+    if "proof did fail" in output:
+        example = " ".join(f"{name}={bits}" for name, bits in COUNTEREXAMPLE.findall(output))
+        raise StepError(STEP, top, f"mapped netlist {netlist} differs from the RTL"
+                                   f" (counterexample {example or 'not printed'})")
+    if status != 0:
+        raise StepError(STEP, top, f"Yosys could not run the proof: {_errors(output)}")
+    if PROVEN not in output:
+        raise StepError(STEP, top, f"Yosys printed no proof result: {_tail(output)}")
+
+
+@dataclass(frozen=True)
+class Timing:
+    arrival: float
+    endpoint: str
+    slack: float
+
+
+WORST = re.compile(r"^egret worst arrival (\S+) ns at (\S+) slack (\S+) ns$", re.M)
+TROUBLE = re.compile(r"Warning|Error")
+
+
+def time_netlist(netlist, top, libraries, log=None):
+    """Worst path of NETLIST on a virtual clock; any OpenSTA warning fails."""
+    sta = _require("sta", top)
+    environment = {
+        "EGRET_LIBERTY": _library_list(libraries),
+        "EGRET_NETLIST": str(Path(netlist).resolve()),
+        "EGRET_TOP":     top,
+    }
+    with tempfile.TemporaryDirectory(prefix="egret-sta-") as scratch:
+        command = [sta, "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)]
+        status, output = _run(command, environment, scratch)
+    if log:
+        Path(log).write_text(output)
+
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise StepError(STEP, top, "OpenSTA reported: " + " | ".join(trouble[:4]))
+    if status != 0:
+        raise StepError(STEP, top, f"OpenSTA exited with status {status}: {_tail(output)}")
+    found = WORST.findall(output)
+    if len(found) != 1:
+        raise StepError(STEP, top, f"OpenSTA printed no worst arrival: {_tail(output)}")
+    arrival, endpoint, slack = found[0]
+    try:
+        return Timing(float(arrival), endpoint, float(slack))
+    except ValueError:
+        raise StepError(STEP, top, f"cannot read the worst arrival '{arrival}'") from None
+
+
+# ---------------------------------------------------------------------------
+# Whole flow
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    top: str
+    gates: Counter
+    cells: Counter
+    timing: Timing
+    lines: list
+    out: Path
+
+
+def _listed(counts):
+    return ", ".join(f"{name} {count}" for name, count in sorted(counts.items()))
+
+
+def _place(scratch, out):
+    """Swap the finished SCRATCH folder in for OUT."""
+    old = out.with_name(f".{out.name}.old.{os.getpid()}")
+    if out.exists():
+        os.replace(out, old)
+    os.replace(scratch, out)
+    shutil.rmtree(old, ignore_errors=True)
+
+
+def map_design(design=DESIGN, top=TOP, libraries=None, gates=None, out=OUT, report=None):
+    """Map, check, prove and time DESIGN; place the outputs in OUT only if every step passed."""
+    libraries = [Path(library) for library in (libraries or fresh_liberty())]
+    gates = dict(gates or FRESH_GATES)
+    out = Path(out)
+    lines = []
+
+    def step(name, action, describe):
+        started = time.monotonic()
+        result, detail = "FAIL", ""
+        try:
+            value = action()
+            result, detail = "ok", describe(value)
+            return value
+        finally:
+            line = f"{top:<10} {name:<7} {result:<4}  {detail:<64} {time.monotonic() - started:6.2f} s"
+            lines.append(line)
+            if report:
+                report(line)
+
+    _require("yosys", top)
+    _require("sta", top)
+    if not Path(design).is_file():
+        raise StepError(STEP, top, f"design {design} is missing")
+    cells = read_cells(libraries, top)
+    check_gates(gates, cells, top)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = Path(tempfile.mkdtemp(prefix=f".{out.name}.partial.", dir=out.parent))
+    scratch.chmod(0o755)
+    netlist = scratch / "mapped.v"
+    try:
+        gate_counts = step(
+            "map", lambda: synthesise(design, top, libraries, gates, scratch),
+            lambda counts: f"{sum(counts.values())} gates: {_listed(counts)}")
+        cell_counts = step(
+            "cells", lambda: check_cells(netlist, top, cells), _listed)
+        step("proof", lambda: prove(design, top, netlist, libraries, scratch / "proof.log"),
+             lambda _: "mapped netlist equals the RTL (SAT miter)")
+        timing = step(
+            "timing", lambda: time_netlist(netlist, top, libraries, scratch / "timing.log"),
+            lambda found: f"worst arrival {found.arrival:.4f} ns at {found.endpoint},"
+                          f" slack {found.slack:.4f} ns")
+
+        (scratch / "steps.txt").write_text("\n".join(lines) + "\n")
+        _place(scratch, out)
+    except BaseException:
+        shutil.rmtree(scratch, ignore_errors=True)
+        raise
+    return Result(top, gate_counts, cell_counts, timing, lines, out)

@@ -1,0 +1,15 @@
+// ---------------------------------------------------------------------------
+// register.v  Registered comparator bit that abc cannot lower
+// ---------------------------------------------------------------------------
+
+module register (
+    input  wire       clock,
+    input  wire [1:0] a,
+    input  wire [1:0] b,
+    output reg        gt
+);
+
+    always @(posedge clock)
+        gt <= a > b;
+
+endmodule
