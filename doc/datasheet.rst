@@ -147,10 +147,72 @@ A second, independent ngspice deck (tests/test_hand_check.py) reproduces the
 engine's A1 to Y delays and slews at 0.1224745 ns and 6.164363 fF within 1%
 and the A1 rise capacitance within 2%.
 
-6 CI time
+6 Aged bins
+===========
+
+Each aged bin shifts every transistor's threshold by the table of law1
+(tests/cases/bti_shift_table.csv), which is a stated assumption and not a
+calibrated model, because the kits carry no BTI data. A bin is named by one
+digit per input, in Liberty pin order, from the seven stress levels (0 and 6 for
+constant nets, 1 to 5 for p of 0.03, 0.15, 0.5, 0.85 and 0.97). The bins are
+characterised on the grids frozen for their fresh cells and committed under
+lib/tt/law1/. Table 6 lists them with their largest delay change from the fresh
+cell, from the committed tables (written by ``make`` on 2026-12-19).
+
+.. list-table:: Committed aged bins
+   :header-rows: 1
+
+   * - Bin
+     - Stress
+     - Largest delay change
+     - Largest change relative to a fresh delay of 10 ps or more
+   * - a21boi_1_b006
+     - A1, A2 low, B1_N high (all constant)
+     - +117.6 ps, A2 to Y rise at 1.5 ns, 76 fF (1821.4 to 1939.0 ps)
+     - +13.4%, A1 to Y rise at 1.5 ns, 0.5 fF
+   * - a21boi_1_b336
+     - A1, A2 at 0.5, B1_N high (the NAND2 use)
+     - +110.0 ps, A2 to Y rise at 1.5 ns, 76 fF
+     - +11.8%, A1 to Y rise at 1.5 ns, 0.5 fF
+   * - nor3_4_b300
+     - A at 0.5, B, C low (the NOT use)
+     - +102.5 ps, A to Y rise at 1.5 ns, 153.8 fF (1493.6 to 1596.1 ps)
+     - +47.6%, C to Y fall at 1.5 ns, 1.3 fF (-15.3 to -22.6 ps)
+   * - nor3_4_b330
+     - A, B at 0.5, C low (the NOR2 use)
+     - +100.5 ps, A to Y rise at 1.5 ns, 153.8 fF
+     - +47.6%, C to Y fall at 1.5 ns, 1.3 fF
+
+The relative change of the nor3_4 C to Y fall is large because that delay is
+negative and small at the slowest input edge.
+
+Table 7 gives the figures of ``signoff run signoff/aged.toml`` and of the
+project's own checks, from ``make test`` in .ci/run on a clean clone on
+2026-12-19 at the commit that added the aged bins, and the shift proof from
+``python3 -m egret.aged proof`` on the four bins (reports/shift_proof.rst).
+
+.. list-table:: Sign-off and checks of the aged bins
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - signoff aged.toml
+     - SIGNOFF PASS; arcs 108 of 108, liberty 16 of 16, logic 4 of 4, rebuilt
+       a21boi_1_b336, kit comparison not applicable (unlike_kit)
+   * - Planted fault, shift table indexed by 1 - p
+     - caught by the shift proof's table test on a21boi_1_b006
+   * - Shift proof
+     - 22 device and shift pairs, worst measured minus applied 0.0004 mV
+       (limit 1 mV)
+   * - Zero shift against fresh, a21boi_1_b336
+     - 1,188 entries, worst 0.0038 ps (limit 0.1% or 0.1 ps)
+   * - Binning error (reports/stress.rst)
+     - 3.73 mV over p of 0.01 to 0.99, 9.65 mV up to 0.999
+
+7 CI time
 =========
 
-Table 6 gives the time of each part of .ci/run on a clean clone with an empty
+Table 8 gives the time of each part of .ci/run on a clean clone with an empty
 HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
 2026-12-19 at commit 5f20414.
 

@@ -111,13 +111,89 @@ fresh library takes the law name fresh. Table 2 lists the files.
      - measured tables of one cell
    * - build/lib/CORNER/VIEW/fresh/CELL.lib
      - fresh Liberty of one cell
-   * - lib/CORNER/fresh/CELL.lib and CELL.json
-     - committed samples, copied from the two above by ``make``
+   * - build/CORNER/VIEW/LAW/aged/CELL_bCODE.spice and .json
+     - aged netlist of one bin and its record of probabilities and shifts
+   * - build/lib/CORNER/VIEW/LAW/aged/CELL_bCODE.lib
+     - aged Liberty of one bin
+   * - lib/CORNER/fresh/ and lib/CORNER/LAW/
+     - committed samples (Liberty and tables), copied from the build by ``make``
    * - lib/CORNER/grids.json
      - frozen grids, written by ``make grids``
 
-6 Rules for parts not built yet
-===============================
+6 Threshold shift and aged netlists
+===================================
+
+The shift table of law1 (tests/cases/bti_shift_table.csv, written by
+``python3 -m egret.stress table``) holds rows every 0.05 in p and, because the
+law is steepest at the rails, more rows at 0.001, 0.005, 0.01, 0.02, 0.03 and
+0.04 and their mirrors near 1. With rows only every 0.05 the lookup read
+14.57 mV at p = 0.97, where the law gives 22.30 mV, and the worst binning error
+over 0.01 to 0.99 was 9.71 mV. With the added rows it is 3.73 mV, the same as
+binning on the formula itself (reports/stress.rst). The plan gives its limits of
+3.7 mV and 9.7 mV to 0.1 mV, and the tests compare at that precision.
+
+The gate probability of each transistor is the level of its input pin, or, for
+an inner gate net, the probability that the net is high. That is found from one
+ngspice operating point per input vector, each vector weighted by the product
+of its pin probabilities. Stack nodes between channels drive no gate and need
+no probability. An inner gate net that sits between 10% and 90% of the supply at
+an operating point fails the step.
+
+An aged netlist is the C view renamed to the aged cell, with each gate moved to
+a node behind a DC source that raises a pfet's gate by its shift and lowers
+an nfet's gate by its shift. Its header
+and a record beside it (.json) list every device with its gate net, probability
+and shift. Aged netlists, tables and Liberty are keyed by corner, view, law and
+bin (build/CORNER/VIEW/LAW/aged/CELL_bCODE.spice).
+
+7 Shift proof
+=============
+
+For every distinct device and shift of the given records, ngspice sweeps Id
+against Vg in 1 mV steps at a drain-source voltage of 50 mV and of 1.8 V in
+magnitude, with and without the
+source read from the aged netlist. The threshold is taken at 100 nA times W/L,
+and the measured shift must equal the applied one within 1 mV. The proof alone
+cannot see a wrong table lookup, since it measures what was applied, so its
+test reads the expected shift from the table file with its own parsing and
+interpolation.
+
+8 Invariants
+============
+
+A bin written with the all-zero table (tests/cases/bti_shift_zero.csv) must
+reproduce the committed fresh tables within 0.1% or 0.1 ps at every entry.
+
+For each arc, side state and output edge of a bin, the shifts of the devices
+that conduct that edge are scaled by 0, 0.5, 1 and 1.5 with the others held,
+and no delay may fall. The devices that conduct an edge are the devices on a
+path of conducting channels, in the final state, from the output to the rail it
+ends at, together with, for each such device whose gate net switched, the
+devices that conduct that gate net's own edge. A device that only turns off, or
+that feeds charge in from a side node (the B1 pfet of a21boi_1 on an A1 fall),
+is not among them. The scale enters the aged netlist as a global parameter on
+each shift source, so one ngspice process serves every scale.
+
+CI runs the zero-shift check on every entry of a21boi_1_b336 and the scaling
+check at the four corners and the middle of each committed bin's grid. The main
+job (``make invariants``) runs the scaling check on every entry and writes
+reports/aged.rst, which also gives the whole-table change per edge.
+
+9 Mapping
+=========
+
+Yosys lowers a design to $_NAND_, $_NOR_ and $_NOT_ (synth -noabc, then
+abc -g cmos2), checks that no other gate is left, and a techmap
+(tcl/techmap_gates.v) places NAND2 on a21boi_1 with B1_N tied high, NOR2 on
+nor3_4 with C tied low and NOT on nor3_4 with B and C tied low. The cell of each
+gate is a parameter, so the same map places the aged bins of those uses
+(a21boi_1_b336, nor3_4_b330 and nor3_4_b300). The mapped netlist must hold only
+cells of the given Liberty files, is proved equal to the RTL by a SAT miter on
+the cells' Liberty functions, and is timed in OpenSTA against a 2 ns virtual
+clock with no warning and no unconstrained endpoint.
+
+10 Rules for parts not built yet
+================================
 
 The second review of the plan raised three cases, which change the plan for
 parts that are not built yet. Their rules are stated here and stand on

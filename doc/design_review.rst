@@ -31,8 +31,11 @@ its test, and its part stands on signoff/pending.
      - Yosys lowers to internal gates and a project techmap places them with
        tied pins (NAND2 on a21boi_1, NOR2 and NOT on nor3_4, XOR2 on ha_2 SUM,
        MUX2 on mux2i_2 with a NOT).
-     - Not built yet (build steps 1 and 3, issue 3 item 9).
-       Pending row egret:mapping:techmap.
+     - tests/test_mapping.py and ``make mapping`` in CI: cmp4
+       (tests/cases/design/cmp4.v) mapped onto the fresh cells and onto the
+       aged bins a21boi_1_b336, nor3_4_b330 and nor3_4_b300, each proved equal
+       to the RTL and timed in OpenSTA with no warning. XOR2, MUX2 and
+       dfflibmap are not built yet (pending row egret:mapping:techmap).
    * - 2
      - Scaling the whole shift table lowers the a21boi_1 A1 to Y fall delay
        (43.9 ps to 27.4 ps at 1.5 ns and 0.5 fF), because the shifted pfets
@@ -40,7 +43,10 @@ its test, and its part stands on signoff/pending.
      - The invariant as first written fails on correct physics.
      - The invariant is checked per edge, scaling only the devices that
        conduct that edge. The whole-table change is reported as a histogram.
-     - Not built yet (build step 2). Pending row egret:aged:invariants.
+     - egret/aged/invariants.py with tests/test_invariants.py. CI checks
+       every committed bin at five entries, the main job every entry
+       (reports/aged.rst), which also names the whole-table case: a21boi_1_b006
+       A1 to Y fall at 1.5 ns and 0.5 fF falls as the table is scaled.
    * - 3
      - BSIM4's .op charges are intrinsic only. For a 0.65 um nfet the
        overlap and junction charge is about four times the intrinsic part.
@@ -54,7 +60,9 @@ its test, and its part stands on signoff/pending.
      - Wrong result (ageing decided by rounding).
      - Seven levels, two of them for constant nets only, each net rounded by
        shift distance.
-     - Not built yet (build step 2). Pending row egret:aged:shift_table.
+     - tests/test_stress.py (hand case p = 0.88, both orders of near ties,
+       binning error over 0.01 to 0.99 and up to 0.999) and the binning error
+       table in reports/stress.rst.
    * - 5
      - With ha_2's SUM arcs removed OpenSTA reads the library without a
        warning and the worst path shrinks from 1.03 ns to 0.78 ns.
@@ -114,7 +122,8 @@ its test, and its part stands on signoff/pending.
      - Every built file is keyed by corner, view and law as well as cell and
        bin.
      - egret/paths.py with tests/test_paths.py (two corners, two laws and two
-       views give distinct paths).
+       views give distinct paths). Aged netlists, tables and Liberty carry
+       corner, view, law and bin.
 
 2 Cases of the second review
 ============================
@@ -298,3 +307,37 @@ dfrtp_1. Sixteen findings were raised.
      - Low
      - Section 3 now defers non-unate arcs to rule 2 of section 6.
      - doc/design.rst section 3.
+
+4 Findings while building the aged bins
+=======================================
+
+Two findings came from the tests of the shift table.
+
+.. list-table:: Findings while building the aged bins
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 31
+     - With rows only every 0.05 the linear lookup reads 14.57 mV at
+       p = 0.97 where the law gives 22.30 mV, and the worst binning error is
+       9.71 mV over 0.01 to 0.99 and 14.08 mV up to 0.999, against the plan's
+       3.7 mV and 9.7 mV.
+     - Wrong result (shifts near the rails off by a third).
+     - Rows added at 0.001, 0.005, 0.01 to 0.04 and their mirrors, where the
+       law is steepest. The worst errors are then 3.73 mV and 9.65 mV, those
+       of binning on the formula itself.
+     - tests/test_stress.py and reports/stress.rst (``python3 -m egret.stress
+       report``).
+   * - 32
+     - Binning on the formula itself gives 3.73 mV over 0.01 to 0.99, so the
+       plan's "at most 3.7 mV" holds only as a figure to 0.1 mV.
+     - Low (a stated figure, not a fault in the levels).
+     - The tests compare the worst error with 3.7 mV and 9.7 mV at the 0.1 mV
+       to which the plan gives them, and the report prints the unrounded
+       figures.
+     - tests/test_stress.py.

@@ -42,11 +42,14 @@ def compare_tables(aged, fresh):
     if aged["index_1"] != fresh["index_1"] or aged["index_2"] != fresh["index_2"]:
         raise EgretError("the two tables files have different grids")
     fresh_arcs = {(arc["related_pin"], arc["pin"]): arc for arc in fresh["arcs"]}
+    aged_arcs = [(arc["related_pin"], arc["pin"]) for arc in aged["arcs"]]
+    if len(set(aged_arcs)) != len(aged_arcs) or set(aged_arcs) != set(fresh_arcs):
+        differ = sorted(f"{related}-{pin}" for related, pin in set(aged_arcs) ^ set(fresh_arcs))
+        raise EgretError("the two tables files hold different arcs"
+                         + (f" ({', '.join(differ)})" if differ else " (one is listed twice)"))
     rows = []
     for arc in aged["arcs"]:
-        other = fresh_arcs.get((arc["related_pin"], arc["pin"]))
-        if other is None:
-            raise EgretError(f"arc {arc['related_pin']}-{arc['pin']} is not in the fresh tables")
+        other = fresh_arcs[(arc["related_pin"], arc["pin"])]
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             for i, row in enumerate(arc[name]):
                 for j, value in enumerate(row):
@@ -54,8 +57,6 @@ def compare_tables(aged, fresh):
                     rows.append({"table": f"{arc['related_pin']}-{arc['pin']}/{name}", "i": i, "j": j,
                                  "aged": value, "fresh": reference,
                                  "excess": zero_excess(value, reference)})
-    if len(aged["arcs"]) != len(fresh["arcs"]):
-        raise EgretError("the two tables files hold different arcs")
     return rows
 
 
@@ -295,7 +296,9 @@ def change_histogram(aged_tables, fresh_tables):
     fresh_arcs = {(arc["related_pin"], arc["pin"]): arc for arc in fresh_tables["arcs"]}
     counts = {}
     for arc in aged_tables["arcs"]:
-        other = fresh_arcs[(arc["related_pin"], arc["pin"])]
+        other = fresh_arcs.get((arc["related_pin"], arc["pin"]))
+        if other is None:
+            raise EgretError(f"arc {arc['related_pin']}-{arc['pin']} is not in the fresh tables")
         for edge in ("rise", "fall"):
             bins = counts.setdefault(edge, [0] * (len(HISTOGRAM_PCT) + 1))
             for row, reference_row in zip(arc[f"cell_{edge}"], other[f"cell_{edge}"]):
@@ -385,11 +388,12 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
     lines += [""]
 
     name, arc_name, edge, point = NAMED_CASE
+    number = 3
     if whole is not None:
         state, delays = whole
         lines += [
-            "3 Whole-table scaling",
-            "=====================",
+            f"{number} Whole-table scaling",
+            "=" * (len(str(number)) + 20),
             "",
             "Scaling every shift of a bin together is not expected to slow every edge.",
             f"For {name} {arc_name.replace('-', ' to ')} {edge} ({state}) at {point[0]:g} ns and "
@@ -400,19 +404,22 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
             "section 2 is checked per edge.",
             "",
         ]
+        number += 1
     lines += [
-        "4 Change from the fresh cell",
-        "============================",
-        "",
-        "Table 3 counts the delay entries of each committed bin by their change from",
-        "the fresh entry, in percent, per output edge.",
+        f"{number} Change from the fresh cell",
+        "=" * (len(str(number)) + 27),
         "",
     ]
-    header = ["Change (%)"] + [f"{cells.short(n)} {e}" for n in histograms for e in ("rise", "fall")]
-    rows = []
-    for index, label in enumerate(_histogram_labels()):
-        rows.append([label] + [histograms[n][e][index] for n in histograms for e in ("rise", "fall")])
-    lines += _table("Delay change from fresh", header, rows)
+    if not histograms:
+        lines += ["No committed bin was found, so no change is counted.", ""]
+    else:
+        lines += ["Table 3 counts the delay entries of each committed bin by their change from",
+                  "the fresh entry, in percent, per output edge.", ""]
+        header = ["Change (%)"] + [f"{cells.short(n)} {e}" for n in histograms for e in ("rise", "fall")]
+        rows = []
+        for index, label in enumerate(_histogram_labels()):
+            rows.append([label] + [histograms[n][e][index] for n in histograms for e in ("rise", "fall")])
+        lines += _table("Delay change from fresh", header, rows)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 

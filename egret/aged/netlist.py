@@ -133,8 +133,8 @@ def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="
         table = laws.read_table(table_path)
     except EgretError as error:
         raise StepError(STEP, cell, str(error)) from None
-    digits = _digits(digits)
     try:
+        digits = _digits(digits)
         aged_cell = levels.aged_name(cell, digits)
     except EgretError as error:
         raise StepError(STEP, cell, str(error)) from None

@@ -1,0 +1,272 @@
+# ---------------------------------------------------------------------------
+# test_aged_netlist.py  Aged netlists, their shift sources and records
+# ---------------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+
+import pytest
+
+from egret import paths
+from egret.aged.netlist import _digits, aged_text, main, scale_parameter, write_aged
+from egret.aged.probability import devices
+from egret.errors import EgretError, StepError
+from egret.stress import law as laws
+
+CASES = paths.ROOT / "tests" / "cases" / "aged"
+TABLE = paths.ROOT / "tests" / "cases" / "bti_shift_table.csv"
+
+A21BOI = "sky130_fd_sc_hd__a21boi_1"
+NOR3   = "sky130_fd_sc_hd__nor3_4"
+INNER  = "a_27_413#"
+
+# hand shifts in mV of the case netlist
+SHIFTS_MV = {
+    "X0": 40.0,
+    "X1": 12.0,
+    "X2": 0.0,
+    "X3": 0.0,
+    "X4": 35.6359,
+    "X5": 10.6907,
+    "X6": 7.5,
+    "X7": 0.000001,
+}
+SOURCES = {
+    "X0": "Vshift_X0 shift_X0 a_27_413# 0.040000000",
+    "X1": "Vshift_X1 shift_X1 A2 -0.012000000",
+    "X2": "Vshift_X2 shift_X2 B1_N 0.000000000",
+    "X3": "Vshift_X3 shift_X3 a_27_413# 0.000000000",
+    "X4": "Vshift_X4 shift_X4 A1 0.035635900",
+    "X5": "Vshift_X5 shift_X5 A1 -0.010690700",
+    "X6": "Vshift_X6 shift_X6 B1_N -0.007500000",
+    "X7": "Vshift_X7 shift_X7 A2 0.000000001",
+}
+
+
+def case_netlist(name="a21boi_1.spice"):
+    return (CASES / name).read_text()
+
+
+def shifted(text=None):
+    _, found = devices(text or case_netlist(), A21BOI)
+    return [{**device, "shift_mV": SHIFTS_MV[device["name"]]} for device in found]
+
+
+def lines_of(text):
+    return text.splitlines()
+
+
+# ---------------------------------------------------------------------------
+# Bin digits
+# ---------------------------------------------------------------------------
+
+def test_digits_from_text():
+    assert _digits("336") == (3, 3, 6)
+    assert _digits("006") == (0, 0, 6)
+
+
+def test_digits_from_tuple():
+    assert _digits((3, 0, 0)) == (3, 0, 0)
+
+
+@pytest.mark.parametrize("code", ["3a6", "", "3 6", "-36"])
+def test_digits_not_made_of_digits_fail(code):
+    with pytest.raises(EgretError, match="digits"):
+        _digits(code)
+
+
+def test_scale_parameter_is_lower_case():
+    assert scale_parameter("X12") == "scale_x12"
+
+
+# ---------------------------------------------------------------------------
+# Aged text of a hand-written netlist
+# ---------------------------------------------------------------------------
+
+def test_subckt_is_renamed():
+    text = aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), shifted(), ["title"])
+    heads = [line for line in lines_of(text) if line.lower().startswith(".subckt")]
+    assert heads == [f".subckt {A21BOI}_b336 A1 A2 B1_N VGND VNB VPB VPWR Y", ".subckt load_probe Y VGND VNB"]
+
+
+def test_header_lines_are_comments():
+    text = aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), shifted(), ["first line", "", "last line"])
+    assert lines_of(text)[:3] == ["* first line", "*", "* last line"]
+
+
+def test_gate_moves_behind_its_source():
+    text = aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), shifted(), ["title"])
+    lines = lines_of(text)
+    for device in shifted():
+        name = device["name"]
+        line = next(line for line in lines if line.startswith(name + " "))
+        words = line.split()
+        assert words[2] == f"shift_{name}"
+        original = next(raw.split() for raw in lines_of(case_netlist()) if raw.startswith(name + " "))
+        assert words[:2] + words[3:] == original[:2] + original[3:]
+        assert lines[lines.index(line) + 1] == SOURCES[name]
+
+
+def test_zero_shift_has_no_sign():
+    text = aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), shifted(), ["title"])
+    assert "-0.000000000" not in text
+    assert SOURCES["X3"] in lines_of(text)
+
+
+def test_only_the_cell_is_aged():
+    text = aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), shifted(), ["title"])
+    lines = lines_of(text)
+    assert "X0 Y Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    assert sum(1 for line in lines if line.startswith("Vshift_")) == 8
+    assert "C0 Y VGND 0.12552f" in lines
+    assert len(lines) == 1 + len(lines_of(case_netlist())) + 8
+
+
+def test_scalable_sources():
+    text = aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), shifted(), ["title"], scalable=True)
+    lines = lines_of(text)
+    assert "Vshift_X0 shift_X0 a_27_413# {0.040000000*scale_x0}" in lines
+    assert "Vshift_X1 shift_X1 A2 {-0.012000000*scale_x1}" in lines
+    assert "Vshift_X3 shift_X3 a_27_413# {0.000000000*scale_x3}" in lines
+
+
+def test_device_absent_from_netlist_fails():
+    extra = shifted() + [{**shifted()[0], "name": "X8"}]
+    with pytest.raises(EgretError, match="X8"):
+        aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), extra, ["title"])
+
+
+def test_gate_mismatch_fails():
+    devices_found = shifted()
+    devices_found[3] = {**devices_found[3], "gate": "a_300_297#"}
+    with pytest.raises(EgretError, match="X3"):
+        aged_text(A21BOI, f"{A21BOI}_b336", case_netlist(), devices_found, ["title"])
+
+
+def test_continuation_line_fails():
+    text = case_netlist("continuation.spice")
+    found = [device for device in shifted(case_netlist()) if device["name"] in ("X0", "X3")]
+    with pytest.raises(EgretError, match="continuation"):
+        aged_text(A21BOI, f"{A21BOI}_b336", text, found, ["title"])
+
+
+# ---------------------------------------------------------------------------
+# Bad bins
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code", ["36", "3366", "337"])
+def test_bad_bin_code_names_the_cell(tmp_path, code):
+    with pytest.raises(StepError, match=A21BOI) as caught:
+        write_aged(A21BOI, code, "law1", build=tmp_path)
+    assert caught.value.cell == A21BOI
+
+
+def test_code_not_made_of_digits_names_the_cell(tmp_path):
+    with pytest.raises(StepError, match=A21BOI):
+        write_aged(A21BOI, "3a6", "law1", build=tmp_path)
+
+
+def test_missing_netlist_names_the_cell(tmp_path):
+    with pytest.raises(StepError, match=A21BOI) as caught:
+        write_aged(A21BOI, "336", "law1", build=tmp_path)
+    assert "missing" in str(caught.value)
+
+
+def test_command_line_bad_bin(tmp_path, capsys):
+    assert main([f"{A21BOI}_b06", "--build", str(tmp_path)]) == 1
+    assert f"{A21BOI}_b06" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Aged netlists of extracted cells
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    command = [sys.executable, "-m", "egret.extract", "--build", str(folder), A21BOI, NOR3]
+    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return folder
+
+
+@pytest.fixture(scope="module")
+def b336(build):
+    return write_aged(A21BOI, "336", "law1", TABLE, build=build)
+
+
+def by_gate_and_kind(record):
+    found = {}
+    for device in record["devices"]:
+        found.setdefault((device["gate"], device["kind"]), []).append(device)
+    return found
+
+
+def test_written_files(build, b336):
+    target, record = b336
+    assert target == paths.aged_netlist("tt", "c", "law1", f"{A21BOI}_b336", build)
+    assert json.loads(target.with_suffix(".json").read_text()) == record
+    assert not list(target.parent.glob("*.part"))
+
+    text = target.read_text()
+    assert f".subckt {A21BOI}_b336 A1 A2 B1_N VGND VNB VPB VPWR Y" in lines_of(text)
+    assert sum(1 for line in lines_of(text) if line.startswith("Vshift_X")) == 8
+
+
+def test_record_fields(b336):
+    _, record = b336
+    assert record["digits"] == "336"
+    assert record["law"] == "law1"
+    assert record["shift_table"] == "tests/cases/bti_shift_table.csv"
+    assert record["cell"] == A21BOI
+    assert record["aged_cell"] == f"{A21BOI}_b336"
+    assert record["pins"] == {"A1": 0.5, "A2": 0.5, "B1_N": 1.0}
+
+
+def test_record_probabilities(b336):
+    _, record = b336
+    expected = {"A1": 0.5, "A2": 0.5, "B1_N": 1.0, INNER: 0.0}
+    for device in record["devices"]:
+        assert device["p"] == pytest.approx(expected[device["gate"]], abs=1e-9)
+
+
+def test_record_shift_is_table_lookup(b336):
+    _, record = b336
+    table = laws.read_table(TABLE)
+    for device in record["devices"]:
+        assert device["shift_mV"] == pytest.approx(table.shift(device["kind"], device["p"]), abs=1e-6)
+
+
+def test_netlist_sources_match_record(b336):
+    target, record = b336
+    lines = lines_of(target.read_text())
+    for device in record["devices"]:
+        sign = 1 if device["kind"] == "pfet" else -1
+        source = next(line for line in lines if line.startswith(f"Vshift_{device['name']} "))
+        assert source.split()[1:3] == [f"shift_{device['name']}", device["gate"]]
+        assert float(source.split()[3]) == pytest.approx(sign * device["shift_mV"] / 1000, abs=1e-12)
+
+
+def test_a21boi_b006_from_command_line(build, capsys):
+    assert main([f"{A21BOI}_b006", "--build", str(build)]) == 0
+    assert capsys.readouterr().out.startswith("a21boi_1_b006: 8 devices")
+    record = json.loads(paths.aged_netlist("tt", "c", "law1", f"{A21BOI}_b006", build)
+                        .with_suffix(".json").read_text())
+    found = by_gate_and_kind(record)
+    for pin in ("A1", "A2"):
+        assert [device["shift_mV"] for device in found[(pin, "pfet")]] == [40.0]
+        assert [device["shift_mV"] for device in found[(pin, "nfet")]] == [0.0]
+        assert all(device["p"] == 0 for device in found[(pin, "pfet")] + found[(pin, "nfet")])
+
+
+def test_nor3_b300(build):
+    _, record = write_aged(NOR3, "300", "law1", TABLE, build=build)
+    assert len(record["devices"]) == 24
+    found = by_gate_and_kind(record)
+    for pin in ("B", "C"):
+        pfets = found[(pin, "pfet")]
+        assert len(pfets) == 4
+        assert {device["shift_mV"] for device in pfets} == {40.0}
+        assert {device["shift_mV"] for device in found[(pin, "nfet")]} == {0.0}
+    assert {device["p"] for device in found[("A", "pfet")]} == {0.5}

@@ -1,0 +1,361 @@
+# ---------------------------------------------------------------------------
+# test_invariants.py  Zero-shift and per-edge scaling checks
+# ---------------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+
+import docutils.core
+import docutils.utils
+import pytest
+
+from egret import cells, paths
+from egret.aged import invariants
+from egret.aged.invariants import (HISTOGRAM_PCT, SCALES, ZERO_FLOOR_NS, ZERO_FRACTION, _paths_to_rail,
+                                   change_histogram, compare_tables, conducting, falls, monotonic_check,
+                                   net_levels, report_text, sample_points, zero_excess)
+from egret.aged.probability import devices
+from egret.characterise.grid import cell_grid
+from egret.errors import EgretError
+
+A21BOI = "sky130_fd_sc_hd__a21boi_1"
+BIN    = "sky130_fd_sc_hd__a21boi_1_b336"
+INNER  = "a_27_413#"
+PORTS  = ("A1", "A2", "B1_N", "VGND", "VNB", "VPB", "VPWR", "Y")
+RUN    = "python3 -m egret.aged.invariants --report reports/aged.rst"
+
+# a21boi_1 as extracted, Y = !((A1 & A2) | !B1_N)
+A21BOI_DEVICES = [
+    {"name": "X0", "kind": "pfet", "drain": "a_300_297#", "gate": INNER,  "source": "Y"},
+    {"name": "X1", "kind": "nfet", "drain": "VGND",       "gate": "A2",   "source": "a_384_47#"},
+    {"name": "X2", "kind": "pfet", "drain": "VPWR",       "gate": "B1_N", "source": INNER},
+    {"name": "X3", "kind": "nfet", "drain": "Y",          "gate": INNER,  "source": "VGND"},
+    {"name": "X4", "kind": "pfet", "drain": "VPWR",       "gate": "A1",   "source": "a_300_297#"},
+    {"name": "X5", "kind": "nfet", "drain": "a_384_47#",  "gate": "A1",   "source": "Y"},
+    {"name": "X6", "kind": "nfet", "drain": "VGND",       "gate": "B1_N", "source": INNER},
+    {"name": "X7", "kind": "pfet", "drain": "a_300_297#", "gate": "A2",   "source": "VPWR"},
+]
+
+
+def a21boi_levels(a1, a2, b1_n):
+    """Every net level of a21boi_1, worked by hand."""
+    return {"A1": a1, "A2": a2, "B1_N": b1_n, INNER: 1 - b1_n, "Y": int((not (a1 and a2)) and b1_n),
+            "VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+
+
+def rst_problem(text):
+    """The first docutils warning or error in a document, or an empty string."""
+    try:
+        docutils.core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 5})
+    except docutils.utils.SystemMessage as message:
+        return str(message)
+    return ""
+
+
+# ---------------------------------------------------------------------------
+# Zero-shift bound
+# ---------------------------------------------------------------------------
+
+def test_bound_constants():
+    assert ZERO_FRACTION == 0.001
+    assert ZERO_FLOOR_NS == 0.0001
+
+
+@pytest.mark.parametrize("fresh, difference, inside", [
+    (0.2,   0.000199, True),
+    (0.2,   0.000201, False),
+    (0.2,  -0.000199, True),
+    (0.2,  -0.000201, False),
+    (0.05,  0.000099, True),
+    (0.05,  0.000101, False),
+    (0.05, -0.000099, True),
+    (0.05, -0.000101, False),
+])
+def test_zero_excess_at_the_bound(fresh, difference, inside):
+    excess = zero_excess(fresh + difference, fresh)
+    assert (excess <= 0) == inside
+    bound = max(0.001 * fresh, 0.0001)
+    assert excess == pytest.approx(abs(difference) - bound, abs=1e-12)
+
+
+def test_zero_excess_of_equal_entries():
+    assert zero_excess(0.3, 0.3) == pytest.approx(-0.0003, abs=1e-15)
+    assert zero_excess(0.02, 0.02) == pytest.approx(-0.0001, abs=1e-15)
+
+
+# ---------------------------------------------------------------------------
+# Table comparison
+# ---------------------------------------------------------------------------
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def tables_file(arcs=(("A1", "Y"), ("A2", "Y")), index_1=(0.01, 0.1), index_2=(0.0005, 0.005, 0.05)):
+    found = {"index_1": list(index_1), "index_2": list(index_2), "arcs": []}
+    for number, (related, pin) in enumerate(arcs):
+        arc = {"related_pin": related, "pin": pin}
+        for offset, name in enumerate(TABLE_NAMES):
+            arc[name] = [[0.05 + 0.1 * i + 0.01 * j + 0.02 * offset + 0.03 * number for j in range(len(index_2))]
+                         for i in range(len(index_1))]
+        found["arcs"].append(arc)
+    return found
+
+
+def test_compare_reports_every_entry():
+    fresh = tables_file()
+    aged = tables_file()
+    aged["arcs"][1]["cell_fall"][1][2] += 0.001
+    rows = compare_tables(aged, fresh)
+
+    assert len(rows) == 2 * 4 * 2 * 3
+    expected = {(f"{related}-Y/{name}", i, j) for related in ("A1", "A2") for name in TABLE_NAMES
+                for i in range(2) for j in range(3)}
+    assert {(row["table"], row["i"], row["j"]) for row in rows} == expected
+
+    past = [row for row in rows if row["excess"] > 0]
+    assert [(row["table"], row["i"], row["j"]) for row in past] == [("A2-Y/cell_fall", 1, 2)]
+    fresh_value = fresh["arcs"][1]["cell_fall"][1][2]
+    assert past[0]["fresh"] == fresh_value
+    assert past[0]["excess"] == pytest.approx(0.001 - 0.001 * fresh_value, abs=1e-12)
+
+
+def test_compare_matches_arcs_by_pins():
+    fresh = tables_file()
+    aged = tables_file()
+    fresh["arcs"].reverse()
+    assert all(row["excess"] <= 0 for row in compare_tables(aged, fresh))
+
+
+@pytest.mark.parametrize("index", ["index_1", "index_2"])
+def test_compare_fails_on_different_grids(index):
+    aged = tables_file()
+    aged[index][-1] *= 1.01
+    with pytest.raises(EgretError, match="grids"):
+        compare_tables(aged, tables_file())
+
+
+def test_compare_fails_on_arc_missing_from_fresh():
+    aged = tables_file(arcs=(("A1", "Y"), ("B1_N", "Y")))
+    with pytest.raises(EgretError, match="B1_N-Y"):
+        compare_tables(aged, tables_file())
+
+
+def test_compare_fails_on_extra_fresh_arc():
+    fresh = tables_file(arcs=(("A1", "Y"), ("A2", "Y"), ("B1_N", "Y")))
+    with pytest.raises(EgretError, match="different arcs"):
+        compare_tables(tables_file(), fresh)
+
+
+# ---------------------------------------------------------------------------
+# Falls
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("delays, expected", [
+    ([1, 2, 2, 3],                     []),
+    ([1, 3, 2],                        [2]),
+    ([3, 1, 2, 4],                     [1]),
+    ([4, 3, 2, 1],                     [1, 2, 3]),
+    ([0.2, 0.2 - 1e-15, 0.3, 0.4],     [1]),
+    ([0.1, 0.2, 0.3, 0.3 - 1e-15],     [3]),
+    ([0.1],                            []),
+])
+def test_falls(delays, expected):
+    assert falls(delays) == expected
+
+
+# ---------------------------------------------------------------------------
+# Conducting devices
+# ---------------------------------------------------------------------------
+
+def on_devices(levels):
+    return [device for device in A21BOI_DEVICES
+            if levels[device["gate"]] == (1 if device["kind"] == "nfet" else 0)]
+
+
+def test_path_through_series_stack():
+    levels = a21boi_levels(1, 1, 1)
+    assert _paths_to_rail("Y", "VGND", "VPWR", on_devices(levels)) == {"X1", "X5"}
+    assert _paths_to_rail("Y", "VPWR", "VGND", on_devices(levels)) == set()
+
+
+def test_path_through_parallel_pair():
+    levels = a21boi_levels(0, 0, 1)
+    assert _paths_to_rail("Y", "VPWR", "VGND", on_devices(levels)) == {"X0", "X4", "X7"}
+
+
+def test_path_stops_at_the_other_rail():
+    shorted = [{"name": "P", "drain": "Y", "source": "VPWR"},
+               {"name": "N", "drain": "VPWR", "source": "VGND"},
+               {"name": "M", "drain": "Y", "source": "n1"}]
+    assert _paths_to_rail("Y", "VGND", "VPWR", shorted) == set()
+    assert _paths_to_rail("Y", "VPWR", "VGND", shorted) == {"P"}
+
+
+def test_path_does_not_reuse_a_net():
+    ring = [{"name": "A", "drain": "Y", "source": "n1"},
+            {"name": "B", "drain": "n1", "source": "n2"},
+            {"name": "C", "drain": "n2", "source": "Y"},
+            {"name": "D", "drain": "n2", "source": "VGND"}]
+    assert _paths_to_rail("Y", "VGND", "VPWR", ring) == {"A", "B", "C", "D"}
+
+
+@pytest.mark.parametrize("before, after, edge, expected", [
+    # A1 rises under A2 and B1_N high, not the B1 pfet X0 on the dead pull-up node
+    ((0, 1, 1), (1, 1, 1), "fall", {"X1", "X5"}),
+    # A1 falls under A2 and B1_N high
+    ((1, 1, 1), (0, 1, 1), "rise", {"X0", "X4"}),
+    # B1_N rises under A1 high and A2 low, with the inverter nfet that pulls the inner net low
+    ((1, 0, 0), (1, 0, 1), "rise", {"X0", "X6", "X7"}),
+    # B1_N rises under A1 and A2 low, both parallel pfets
+    ((0, 0, 0), (0, 0, 1), "rise", {"X0", "X4", "X6", "X7"}),
+    # B1_N falls under A1 high and A2 low, with the inverter pfet that pulls the inner net high
+    ((1, 0, 1), (1, 0, 0), "fall", {"X2", "X3"}),
+])
+def test_conducting(before, after, edge, expected):
+    found = conducting(A21BOI_DEVICES, a21boi_levels(*after), a21boi_levels(*before), "Y", edge, PORTS)
+    assert found == expected
+
+
+def test_output_without_conducting_path():
+    levels = a21boi_levels(1, 1, 1)
+    assert conducting(A21BOI_DEVICES, levels, a21boi_levels(0, 1, 1), "Y", "rise", PORTS) == set()
+
+
+def test_net_levels():
+    info = cells.get(A21BOI)
+    for vector in ((0, 0, 0), (1, 1, 1), (1, 0, 1), (1, 1, 0)):
+        found = net_levels(info.inputs, vector, {INNER: 1 - vector[2]}, info)
+        assert found == a21boi_levels(*vector)
+
+
+# ---------------------------------------------------------------------------
+# Change histogram
+# ---------------------------------------------------------------------------
+
+def histogram_tables():
+    """Two arcs of 2 x 2 delays whose changes land exactly on or between the bin bounds."""
+    fresh = {"arcs": [
+        {"related_pin": "A1", "pin": "Y",
+         "cell_rise": [[1.0, 1.0], [0.125, 1.0]], "cell_fall": [[1.0, 2.0], [4.0, 50.0]]},
+        {"related_pin": "A2", "pin": "Y",
+         "cell_rise": [[10.0, 20.0], [1.0, 1.0]], "cell_fall": [[1.0, 1.0], [1.0, 1.0]]},
+    ]}
+    aged = {"arcs": [
+        {"related_pin": "A2", "pin": "Y",
+         "cell_rise": [[9.0, 19.0], [1.0, 1.5]], "cell_fall": [[1.0, 1.0], [1.0, 1.0]]},
+        {"related_pin": "A1", "pin": "Y",
+         "cell_rise": [[1.0, 1.5], [0.25, 0.75]], "cell_fall": [[0.96875, 2.0625], [3.75, 49.5]]},
+    ]}
+    return aged, fresh
+
+
+def test_histogram_bins():
+    labels = invariants._histogram_labels()
+    assert len(labels) == len(HISTOGRAM_PCT) + 1
+    assert (labels[0], labels[5], labels[-1]) == ("below -10", "0 to 1", "100 and above")
+
+
+def test_change_histogram():
+    # changes in percent: rise 0, 50, 100, -25, -10, -5, 0, 50 and fall -3.125, 3.125, -6.25, -1, 0 (x4)
+    counts = change_histogram(*histogram_tables())
+    rise = [0] * 13
+    for index, count in ((0, 1), (1, 1), (2, 1), (5, 2), (11, 2), (12, 1)):
+        rise[index] = count
+    fall = [0] * 13
+    for index, count in ((1, 1), (2, 1), (4, 1), (5, 4), (7, 1)):
+        fall[index] = count
+    assert counts == {"rise": rise, "fall": fall}
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+def hand_histograms():
+    return {BIN: change_histogram(*histogram_tables())}
+
+
+def test_report_without_zero_or_scaling_data():
+    text = report_text(RUN, {}, {}, None, hand_histograms())
+    assert rst_problem(text) == ""
+    assert f"``{RUN}``" in text
+    assert "0.1% or 0.1 ps" in text
+
+
+def test_report_without_any_data():
+    text = report_text(RUN, {}, {}, None, {})
+    assert RUN in text
+    assert rst_problem(text) == ""
+
+
+def test_report_with_data():
+    rows = compare_tables(tables_file(), tables_file())
+    scaling = [{"arc": "A1-Y", "state": "A2=1 B1_N=1", "edge": "rise", "devices": ["X0", "X4"],
+                "slew_ns": 0.01, "load_pf": 0.0005, "delays_ns": delays, "falls": falls(delays)}
+               for delays in ([0.1, 0.11, 0.12, 0.13], [0.1, 0.11, 0.105, 0.13])]
+    whole = ("A2=1 B1_N=1", [0.05, 0.049, 0.048, 0.047])
+    text = report_text(RUN, {BIN: rows}, {(BIN, "sample"): scaling}, whole, hand_histograms())
+    assert rst_problem(text) == ""
+    assert "* sky130_fd_sc_hd__a21boi_1_b336 A1-Y rise (A2=1 B1_N=1) at 0.01 ns, 0.0005 pF: " \
+           "100.000, 110.000, 105.000, 130.000 ps" in text
+    assert "3 Whole-table scaling" in text
+
+
+def test_command_line_report(tmp_path):
+    report = tmp_path / "aged.rst"
+    assert invariants.main(["--report", str(report)]) == 0
+    text = report.read_text()
+    assert rst_problem(text) == ""
+    assert f"python3 -m egret.aged.invariants --report {report}" in text
+    assert not list(tmp_path.glob("*.part"))
+
+
+def test_sample_points():
+    grids = json.loads(paths.grids("tt").read_text())["cells"][A21BOI]
+    index_1, index_2 = grids["index_1"], grids["index_2"]
+    assert sample_points(A21BOI) == [(index_1[0], index_2[0]), (index_1[0], index_2[-1]),
+                                     (index_1[-1], index_2[0]), (index_1[-1], index_2[-1]),
+                                     (index_1[len(index_1) // 2], index_2[len(index_2) // 2])]
+
+
+# ---------------------------------------------------------------------------
+# Per-edge scaling in ngspice
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def scaling(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    command = [sys.executable, "-m", "egret.extract", "--build", str(folder), A21BOI]
+    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    index_1, index_2 = cell_grid(paths.grids("tt"), A21BOI)
+    point = (index_1[4], index_2[3])
+    assert point == pytest.approx((0.1224745, 0.00616436), abs=1e-6)
+    rows = monotonic_check(BIN, [point], folder, jobs=4)
+    _, found = devices(paths.extracted("c", A21BOI, folder).read_text(), A21BOI)
+    return rows, found
+
+
+def test_scaling_has_no_falls(scaling):
+    rows, _ = scaling
+    # A1, A2 one side state each, B1_N three, two output edges each
+    assert len(rows) == 10
+    for row in rows:
+        assert len(row["delays_ns"]) == len(SCALES)
+        assert row["falls"] == []
+        assert row["falls"] == falls(row["delays_ns"])
+
+
+def test_a1_rise_grows_with_scale(scaling):
+    rows, _ = scaling
+    row = next(row for row in rows if row["arc"] == "A1-Y" and row["edge"] == "rise")
+    delays = row["delays_ns"]
+    assert all(later > earlier for earlier, later in zip(delays, delays[1:]))
+
+
+def test_a1_fall_is_conducted_by_the_series_nfets(scaling):
+    rows, found = scaling
+    row = next(row for row in rows if row["arc"] == "A1-Y" and row["edge"] == "fall")
+    series = sorted(d["name"] for d in found if d["kind"] == "nfet" and d["gate"] in ("A1", "A2"))
+    assert row["devices"] == series

@@ -13,18 +13,20 @@ Based on the Monitoring of Run-Time Stress Using DfT Infrastructure"
 (sections IV to VI).
 
 Built so far: the fresh tt library of sky130_fd_sc_hd__a21boi_1 and
-sky130_fd_sc_hd__nor3_4. Everything else of the plan is listed, with its reason,
-in signoff/pending.
+sky130_fd_sc_hd__nor3_4, four aged bins of them under the first shift law with
+the shift proof and the invariants, and the mapping of a small design onto them
+with Yosys. Everything else of the plan is listed, with its reason, in
+signoff/pending.
 
 ## Commands
 
 On a fresh machine, from the repository root:
 
-    make         # main job: extraction and the fresh library of the cells built so far
+    make         # main job: extraction, the fresh library and the aged bins built so far
     make test    # tests and the CI flow (what .ci/run calls)
 
 `make` rewrites the committed samples under lib/ (Liberty and the tables they
-were written from). `make grids` refines the index grids against ngspice and
+were written from) and reports/aged.rst. `make grids` refines the index grids against ngspice and
 rewrites lib/tt/grids.json; it is run once per cell, and the grids are then
 frozen. `EGRET_JOBS` sets the number of ngspice workers (default: one per core).
 
@@ -34,8 +36,8 @@ frozen. `EGRET_JOBS` sets the number of ngspice workers (default: one per core).
 |---|---|
 | Magic 8.3 | extraction of the kit layouts (C and RC views) |
 | ngspice | characterisation, one single-threaded process per worker |
-| OpenSTA (`sta`) | reading the written Liberty in tests |
-| Yosys | reading the written Liberty in tests |
+| OpenSTA (`sta`) | reading the written Liberty, timing the mapped design |
+| Yosys | reading the written Liberty, mapping and the equivalence proof |
 | signoff | the project's sign-off |
 | Python 3.11 | numpy, liberty-parser and pytest, installed by .ci/run |
 | GNU make, patch | the flow, and signoff's planted faults |
@@ -49,7 +51,8 @@ naming it.
 `signoff` is the project's sign-off command. `signoff run signoff/fresh.toml`
 judges the committed fresh Liberty against fresh ngspice runs on the same
 extracted netlists, against the kit's own tables, and against a copy rebuilt in
-CI. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+CI. `signoff run signoff/aged.toml` does the same for the aged bins on their
+aged netlists, without the kit comparison. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on signoff/pending, the one list of what is not met or not
 built yet.
 
