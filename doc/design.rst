@@ -68,7 +68,7 @@ the point ends. A failed point fails its cell, and nothing is written for it.
 
 The side states of an arc are the input vectors of the other pins under which
 the output follows the related pin, found from the cell's function. A non-unate
-arc is measured per data state under rule 2 of section 6 when it is built. Each table
+arc is measured per data state under rule 2 of section 10 when it is built. Each table
 entry takes the slowest side state at that entry, and its slew is the slew of
 that same state. Equal delays keep the first state in sorted order. The chosen
 states of each table are recorded in the tables file.
@@ -134,8 +134,10 @@ binning on the formula itself (reports/stress.rst). The plan gives its limits of
 
 The gate probability of each transistor is the level of its input pin, or, for
 an inner gate net, the probability that the net is high. That is found from one
-ngspice operating point per input vector, each vector weighted by the product
-of its pin probabilities. Stack nodes between channels drive no gate and need
+ngspice operating point per input vector of a combinational cell, each vector
+weighted by the product of its pin probabilities. A cell with state (dfrtp_1)
+needs the seeded random transient of the plan instead, because its latches
+have no unique operating point. Stack nodes between channels drive no gate and need
 no probability. An inner gate net that sits between 10% and 90% of the supply at
 an operating point fails the step.
 
@@ -161,8 +163,9 @@ interpolation.
 8 Invariants
 ============
 
-A bin written with the all-zero table (tests/cases/bti_shift_zero.csv) must
-reproduce the committed fresh tables within 0.1% or 0.1 ps at every entry.
+A bin written with the all-zero table (tests/cases/bti_shift_zero.csv, filed
+under the law name zero) must reproduce the fresh tables of the same build
+within 0.1% or 0.1 ps at every entry.
 
 For each arc, side state and output edge of a bin, the shifts of the devices
 that conduct that edge are scaled by 0, 0.5, 1 and 1.5 with the others held,
@@ -170,9 +173,15 @@ and no delay may fall. The devices that conduct an edge are the devices on a
 path of conducting channels, in the final state, from the output to the rail it
 ends at, together with, for each such device whose gate net switched, the
 devices that conduct that gate net's own edge. A device that only turns off, or
-that feeds charge in from a side node (the B1 pfet of a21boi_1 on an A1 fall),
-is not among them. The scale enters the aged netlist as a global parameter on
-each shift source, so one ngspice process serves every scale.
+that feeds charge in from a side node (the B1 pfet of a21boi_1 when A1 rises
+and Y falls), is not among them. Only delays are gated, because a slower device
+can legitimately narrow an output transition (a21boi_1_b336 A1 to Y rise
+transition at 1.5 ns and 0.5 fF narrows from 193.4 ps to 189.5 ps as its
+conducting pfets are scaled). An edge whose conducting devices all have a zero
+shift is reported as not exercised. For this check the aged netlist is written
+again with each shift source multiplied by a global parameter of its own
+(1 in the deck unless scaled), so one ngspice process serves every scale. The committed aged
+netlist is the same netlist at every scale of 1.
 
 CI runs the zero-shift check on every entry of a21boi_1_b336 and the scaling
 check at the four corners and the middle of each committed bin's grid. The main

@@ -341,3 +341,112 @@ Two findings came from the tests of the shift table.
        to which the plan gives them, and the report prints the unrounded
        figures.
      - tests/test_stress.py.
+
+5 Review of the aged-cell method
+================================
+
+The new sections of doc/design.rst (shift table, gate probabilities, aged
+netlists, shift proof, invariants and mapping) were read against the plan, the
+requirements and the signoff manual, without the code, with short ngspice runs
+on a21boi_1_b336 that reproduce the committed tables. Twelve findings were
+raised.
+
+.. list-table:: Findings on the aged-cell method
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - a21boi_1_b336 A1 to Y rise at 1.5 ns and 0.5 fF: as the conducting
+       pfets are scaled, cell_rise grows (405.6 to 480.7 ps) but
+       rise_transition narrows (193.4 to 189.5 ps), so "no entry falls" read
+       over transitions fails on correct physics.
+     - Medium
+     - Only cell_rise and cell_fall are gated. Transitions and capacitance
+       are reported, not gated.
+     - doc/design.rst section 8, reports/aged.rst.
+   * - 34
+     - The text read as one global scale on every source, which would scale
+       the whole table.
+     - Medium
+     - Each source has a parameter of its own. The text now says so, and
+       that the committed netlist is the scalable one at every scale of 1.
+     - tests/test_aged_netlist.py (scalable sources),
+       tests/test_invariants.py (real scaling of a21boi_1_b336).
+   * - 35
+     - If the expected shift were read at the record's own p, a wrong inner
+       net probability (a_27_413# of a21boi_1) or swapped shifts between
+       devices of one geometry would pass.
+     - Medium
+     - The table test works out each gate's p from the bin digits and the
+       cell's schematic, checks the record's p against it, and reads the
+       expected shift at that p.
+     - tests/test_shift_proof.py (test_shift_matches_table).
+   * - 36
+     - For dfrtp_1 the conducting-device recursion loops through the latch
+       feedback, the final state has no unique operating point, constraints
+       have no output edge, and the keeper is never scaled.
+     - Medium
+     - Not built yet (build step 3). Added to pending row of dfrtp_1.
+     - Pending row egret:cells:sky130_fd_sc_hd__dfrtp_1.
+   * - 37
+     - The zero table named no law, and a zero build filed under law1 would
+       overwrite the netlist that signoff simulates.
+     - Medium
+     - The zero build is filed under the law name zero, and the file says so.
+     - tests/cases/bti_shift_zero.csv, egret/aged/invariants.py (ZERO_LAW).
+   * - 38
+     - The zero check compared with the committed fresh tables at 0.1%, where
+       [[rebuilt]] allows 1%, so a tool drift of 0.3% would fail it on a
+       correct writer.
+     - Low
+     - The zero check compares with the fresh tables of the same build, and
+       fails when they are missing.
+     - ``python3 -m egret.aged.invariants --zero`` in CI after the rebuild.
+   * - 39
+     - Placing NOT on nor3_4_b330 instead of b300 passes the SAT proof and
+       OpenSTA, while B's pfets then age at 35.6 mV instead of 40.
+     - Medium
+     - The cell check of the mapping requires a pin tied to 1'b0 to carry
+       digit 0, one tied to 1'b1 digit 6, and a pin on a net a toggling digit.
+     - tests/test_mapping.py
+       (test_bin_whose_digits_disagree_with_its_ties_fails).
+   * - 40
+     - The example of a side-node device named the wrong edge (the B1 pfet
+       conducts the rise when A1 falls).
+     - Low
+     - The example now names the A1 rise with Y falling.
+     - doc/design.rst section 8.
+   * - 41
+     - Between p = 0.999 and 1 the linear table falls to 0 where the law is
+       still 11.3 mV at 0.9995, so an inner net there gets about 5 mV too
+       little.
+     - Low
+     - None yet. No committed bin has a gate between 0.999 and 1, and
+       dfrtp_1's sampled probabilities will need it.
+     - Pending row egret:aged:table_last_interval.
+   * - 42
+     - In b006 every Y fall edge is conducted by nfets at 0 mV, so the
+       scaling check of that edge sees four equal netlists.
+     - Low
+     - Such edges are counted as not exercised in the report.
+     - reports/aged.rst, table 2.
+   * - 43
+     - The added table rows change the requirement's 0.05 steps, and
+       comparing at 0.1 mV accepts up to 3.749 mV.
+     - Low
+     - Recorded as a change of the requirement in finding 31. The worst
+       error is printed unrounded (3.73 mV).
+     - reports/stress.rst.
+   * - 44
+     - A stale section reference, the operating points not limited to
+       combinational cells, and no CI budget line for the zero build and the
+       scaling sample.
+     - Low
+     - The reference and the limit are in doc/design.rst, and every CI part
+       prints its time.
+     - CI log (``part NAME: N s``) and doc/datasheet.rst section 7.

@@ -39,7 +39,7 @@ A21BOI_DEVICES = [
 
 
 def a21boi_levels(a1, a2, b1_n):
-    """Every net level of a21boi_1, worked by hand."""
+    """Every net level of a21boi_1, written out from its function."""
     return {"A1": a1, "A2": a2, "B1_N": b1_n, INNER: 1 - b1_n, "Y": int((not (a1 and a2)) and b1_n),
             "VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
 
@@ -292,7 +292,8 @@ def test_report_without_any_data():
 def test_report_with_data():
     rows = compare_tables(tables_file(), tables_file())
     scaling = [{"arc": "A1-Y", "state": "A2=1 B1_N=1", "edge": "rise", "devices": ["X0", "X4"],
-                "slew_ns": 0.01, "load_pf": 0.0005, "delays_ns": delays, "falls": falls(delays)}
+                "slew_ns": 0.01, "load_pf": 0.0005, "delays_ns": delays, "falls": falls(delays),
+                "exercised": True}
                for delays in ([0.1, 0.11, 0.12, 0.13], [0.1, 0.11, 0.105, 0.13])]
     whole = ("A2=1 B1_N=1", [0.05, 0.049, 0.048, 0.047])
     text = report_text(RUN, {BIN: rows}, {(BIN, "sample"): scaling}, whole, hand_histograms())

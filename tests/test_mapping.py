@@ -345,6 +345,37 @@ def test_renamed_cells_map_prove_and_time(renamed, tmp_path):
     assert "Warning" not in report and "Error" not in report
 
 
+@pytest.mark.parametrize("swap", [("_b300", "_b330"), ("_b330", "_b300"), ("_b336", "_b006")])
+def test_bin_whose_digits_disagree_with_its_ties_fails(renamed, tmp_path, swap):
+    out = tmp_path / "design" / "aged"
+    arguments = ["--out", str(out)]
+    for library in renamed:
+        arguments += ["--lib", str(library)]
+    for gate, (_, aged_cell) in AGED.items():
+        arguments += ["--gate", f"{gate}={aged_cell}"]
+    assert subprocess.run([sys.executable, "-m", "egret.mapping", *arguments],
+                          env={**os.environ, "PYTHONPATH": str(paths.ROOT)}, capture_output=True).returncode == 0
+    text = (out / "mapped.v").read_text()
+    old, new = swap
+    wrong = re.sub(rf"(sky130_fd_sc_hd__\w+){old}\b", rf"\g<1>{new}", text, count=1)
+    assert wrong != text
+    netlist = tmp_path / "wrong.v"
+    netlist.write_text(wrong)
+    extra = [] if any(path.stem.endswith(new) for path in renamed) else [_renamed_extra(tmp_path, new)]
+    cells = mapping.read_cells(renamed + extra)
+    with pytest.raises(StepError, match="bin digit"):
+        mapping.check_cells(netlist, "cmp4", cells)
+
+
+def _renamed_extra(tmp_path, suffix):
+    """One more renamed copy, so the wrong bin is a known cell."""
+    fresh_cell = "sky130_fd_sc_hd__a21boi_1" if suffix in ("_b336", "_b006") else "sky130_fd_sc_hd__nor3_4"
+    path = tmp_path / f"extra{suffix}.lib"
+    text = paths.committed_liberty("tt", fresh_cell).read_text()
+    path.write_text(text.replace(fresh_cell, fresh_cell + suffix))
+    return path
+
+
 def test_failed_step_places_nothing(renamed, tmp_path):
     # fresh cell names against the renamed libraries
     out = tmp_path / "design" / "aged"

@@ -264,15 +264,32 @@ def bins(tmp_path_factory):
     return Bins(tmp_path_factory.mktemp("build"))
 
 
+# stress levels by digit, and the inner gate nets worked out from each cell's
+# schematic: a21boi_1's a_27_413# is the inverter output of B1_N
+LEVELS = {0: 0.0, 1: 0.03, 2: 0.15, 3: 0.5, 4: 0.85, 5: 0.97, 6: 1.0}
+PINS = {"sky130_fd_sc_hd__a21boi_1": ("A1", "A2", "B1_N"), "sky130_fd_sc_hd__nor3_4": ("A", "B", "C")}
+INNER = {"sky130_fd_sc_hd__a21boi_1": {"a_27_413#": lambda pins: 1 - pins["B1_N"]}}
+
+
+def gate_probability(cell, digits, gate):
+    pins = {pin: LEVELS[int(digit)] for pin, digit in zip(PINS[cell], digits)}
+    if gate in pins:
+        return pins[gate]
+    return INNER[cell][gate](pins)
+
+
 @pytest.mark.parametrize("name", BINS)
 def test_shift_matches_table(bins, name):
     result = bins.proof(name)
     record = result.records[0]
+    cell, digits = BINS[name]
     misses = []
     for device in record["devices"]:
         pair = result.pair_of(record["aged_cell"], device["name"])
         assert not pair.error, pair.error
-        expected = table_shift(device["kind"], device["p"])
+        p = gate_probability(cell, digits, device["gate"])
+        assert device["p"] == pytest.approx(p, abs=1e-9), f"{device['name']}: gate probability"
+        expected = table_shift(device["kind"], p)
         for vds, measured in sorted(pair.measured.items()):
             if abs(measured - expected) > proof.LIMIT_MV:
                 misses.append(f"{device['name']} ({device['kind']}, p = {device['p']:g}) at |Vds| = {vds:g} V: "

@@ -61,15 +61,19 @@ def compare_tables(aged, fresh):
 
 
 def zero_check(name, build=paths.BUILD, jobs=None, corner_name="tt", view="c"):
-    """The bin written with the all-zero table must reproduce the committed fresh tables."""
+    """The bin written with the all-zero table must reproduce the fresh tables of the same build."""
     from egret.characterise.grid import cell_grid
     from egret.characterise.tables import build_tables
 
     cell, digits = levels.parse_aged_name(name)
     write_aged(cell, digits, ZERO_LAW, ZERO_TABLE, corner_name, view, build, jobs or 1)
     index_1, index_2 = cell_grid(paths.grids(corner_name), cell)
+    # the fresh tables of the same build, so that both sides come from one tool run
+    fresh_path = paths.tables(corner_name, view, paths.FRESH, cell, build)
+    if not fresh_path.is_file():
+        raise StepError(STEP, name, f"fresh tables missing: {fresh_path} (build them first)")
+    fresh = json.loads(fresh_path.read_text())
     aged = build_tables(cell, index_1, index_2, corner_name, view, build, jobs, "zero", ZERO_LAW, name)
-    fresh = json.loads(paths.committed_tables(corner_name, cell).read_text())
     try:
         return compare_tables(aged, fresh)
     except EgretError as error:
@@ -150,6 +154,20 @@ def net_levels(inputs, vector, logic_levels, cell_info):
 # Monotonic check
 # ---------------------------------------------------------------------------
 
+def _scalable(name, shifted, job, build, jobs, law_name, corner_name, view):
+    """Runner and deck fields of a netlist whose every shift source is times its own parameter."""
+    cell, _ = levels.parse_aged_name(name)
+    netlist = paths.extracted(view, cell, build)
+    target = Path(build) / corner_name / view / law_name / "scalable" / f"{name}.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(aged_text(cell, name, netlist.read_text(), shifted, [f"{name}: scalable aged netlist"],
+                                scalable=True))
+    runner = CellRunner(cell, corner_name, view, build, jobs, job, target, name)
+    fields = arcdefs.deck_fields(runner.info, runner.corner, target, runner.ports, runner.span, name)
+    fields["input_sources"] += "\n.param " + " ".join(f"{scale_parameter(d['name'])}=1" for d in shifted)
+    return runner, fields
+
+
 def monotonic_check(name, grid_points, build=paths.BUILD, jobs=None, law_name="law1", corner_name="tt",
                     view="c"):
     """Delays of every arc, side state and output edge of a bin as the shifts of the
@@ -167,18 +185,9 @@ def monotonic_check(name, grid_points, build=paths.BUILD, jobs=None, law_name="l
     gates = inner_gates(ports, shifted)
     netlist = paths.extracted(view, cell, build)
     inputs, logic = operating_points(cell, netlist, ports, gates, corner_name, build, jobs or 1)
+    runner, fields = _scalable(name, shifted, "monotonic", build, jobs, law_name, corner_name, view)
 
-    # scalable netlist: every shift source times its own parameter
-    target = Path(build) / corner_name / view / law_name / "scalable" / f"{name}.spice"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    text = aged_text(cell, name, netlist.read_text(), shifted, [f"{name}: scalable aged netlist"],
-                     scalable=True)
-    target.write_text(text)
-
-    runner = CellRunner(cell, corner_name, view, build, jobs, "monotonic", target, name)
-    fields = arcdefs.deck_fields(info, runner.corner, target, runner.ports, runner.span, name)
-    fields["input_sources"] += "\n.param " + " ".join(f"{scale_parameter(d['name'])}=1" for d in shifted)
-
+    shift = {device["name"]: device["shift_mV"] for device in shifted}
     cases = []
     batch = []
     for arc in runner.arcs:
@@ -219,7 +228,7 @@ def monotonic_check(name, grid_points, build=paths.BUILD, jobs=None, law_name="l
                 delays.append(result.values[f"delay_{tag}"] * 1e9)
             rows.append({"arc": arc_name, "state": arcdefs.state_label(state), "edge": out_edge,
                          "devices": list(devices), "slew_ns": x, "load_pf": y, "delays_ns": delays,
-                         "falls": falls(delays)})
+                         "falls": falls(delays), "exercised": any(shift[d] != 0 for d in devices)})
     return rows
 
 
@@ -238,15 +247,8 @@ def whole_table_delays(name, arc_name, out_edge, point, build=paths.BUILD, jobs=
     cell, digits = levels.parse_aged_name(name)
     info = cells.get(cell)
     table = laws.read_table(laws.LAWS[law_name])
-    ports, shifted, _ = gate_shifts(cell, digits, table, corner_name, view, build, jobs or 1)
-    netlist = paths.extracted(view, cell, build)
-    target = Path(build) / corner_name / view / law_name / "scalable" / f"{name}.spice"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(aged_text(cell, name, netlist.read_text(), shifted, [f"{name}: scalable aged netlist"],
-                                scalable=True))
-    runner = CellRunner(cell, corner_name, view, build, jobs, "whole", target, name)
-    fields = arcdefs.deck_fields(info, runner.corner, target, runner.ports, runner.span, name)
-    fields["input_sources"] += "\n.param " + " ".join(f"{scale_parameter(d['name'])}=1" for d in shifted)
+    _, shifted, _ = gate_shifts(cell, digits, table, corner_name, view, build, jobs or 1)
+    runner, fields = _scalable(name, shifted, "whole", build, jobs, law_name, corner_name, view)
     arc = next(a for a in runner.arcs if a.name == arc_name)
     state = arc.side_states[0]
     tag = "a" if arcdefs.output_edges(arc.sense)[0] == out_edge else "b"
@@ -348,14 +350,14 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
         "1 Zero shift",
         "============",
         "",
-        "A bin written with the all-zero table must reproduce the committed fresh",
-        f"tables within {ZERO_FRACTION:.1%} or {ZERO_FLOOR_NS * 1e3:g} ps at every entry of every table. "
+        "A bin written with the all-zero table must reproduce the fresh tables of",
+        f"the same build within {ZERO_FRACTION:.1%} or {ZERO_FLOOR_NS * 1e3:g} ps at every entry of every table. "
         "Table 1 gives the result.",
         "",
     ]
     rows = []
     for name, entries in zero.items():
-        worst = max(entries, key=lambda row: row["excess"])
+        worst = max(entries, key=lambda row: abs(row["aged"] - row["fresh"]))
         rows.append([name, len(entries), sum(1 for row in entries if row["excess"] > 0),
                      f"{abs(worst['aged'] - worst['fresh']) * 1e3:.4f}", worst["table"]])
     lines += _table("Zero shift against the fresh tables",
@@ -376,10 +378,15 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
     rows = []
     for (name, points_label), entries in monotonic.items():
         cases = {(row["arc"], row["state"], row["edge"]) for row in entries}
+        idle = {(row["arc"], row["state"], row["edge"]) for row in entries if not row["exercised"]}
         falling = [row for row in entries if row["falls"]]
-        rows.append([name, points_label, len(cases), len(entries), len(falling)])
-    lines += _table("Per-edge scaling", ["Bin", "Points", "Arc edges and states", "Delays checked", "Falls"],
-                    rows)
+        rows.append([name, points_label, len(cases), len(idle), len(entries), len(falling)])
+    lines += _table("Per-edge scaling", ["Bin", "Points", "Arc edges and states", "Not exercised",
+                                         "Delays checked", "Falls"], rows)
+    lines += ["An arc edge is not exercised where every device that conducts it has a zero",
+              "shift in the bin, so that its four scales give the same netlist. Transitions",
+              "and pin capacitance are not gated by this check, because a slower device can",
+              "legitimately narrow an output transition.", ""]
     for (name, _), entries in monotonic.items():
         for row in entries:
             if row["falls"]:
@@ -420,7 +427,19 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
         for index, label in enumerate(_histogram_labels()):
             rows.append([label] + [histograms[n][e][index] for n in histograms for e in ("rise", "fall")])
         lines += _table("Delay change from fresh", header, rows)
-    return "\n".join(lines).rstrip("\n") + "\n"
+    return "\n".join(_wrapped(lines)).rstrip("\n") + "\n"
+
+
+def _wrapped(lines):
+    """Prose lines folded to 79 columns; tables, titles and comments kept as they are."""
+    import textwrap
+    found = []
+    for line in lines:
+        if len(line) <= 79 or line.startswith((" ", "..", "=", "*")):
+            found.append(line)
+        else:
+            found.extend(textwrap.wrap(line, 79, break_on_hyphens=False))
+    return found
 
 
 def main(argv=None):

@@ -17,7 +17,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from egret import paths, tools
-from egret.errors import StepError, ToolMissing
+from egret.errors import EgretError, StepError, ToolMissing
+from egret.stress import levels
 
 STEP = "mapping"
 SCRIPT = paths.TCL / "map.tcl"
@@ -292,6 +293,25 @@ def synthesise(design, top, libraries, gates, folder):
     return Counter({internal[kind]: count for kind, count in counts.items()})
 
 
+def tie_mismatch(instance):
+    """Why a stress bin's pins disagree with its digits, or None.
+
+    A pin tied to 1'b0 must carry digit 0 and one tied to 1'b1 digit 6, and a
+    pin on a net must carry a toggling level (1 to 5). A fresh cell has no digits.
+    """
+    try:
+        cell, digits = levels.parse_aged_name(instance.type)
+    except EgretError:
+        return None
+    for pin, digit in zip(levels.coded_pins(cell), digits):
+        value = constant(instance.pins.get(pin, ""))
+        if value is None and digit in (0, 6):
+            return f"has {pin} on a net, but its bin digit {digit} is for a tied pin"
+        if value is not None and digit != (6 if value else 0):
+            return f"ties {pin} to {value}, but its bin digit is {digit}"
+    return None
+
+
 def check_cells(netlist, top, cells):
     """Count the instances of each cell; fail on any cell outside the libraries."""
     netlist = Path(netlist)
@@ -324,6 +344,9 @@ def check_cells(netlist, top, cells):
                              if kind == "input" and not instance.pins.get(pin))
         if open_inputs:
             raise StepError(STEP, top, f"{label} leaves input {' '.join(open_inputs)} open")
+        mismatch = tie_mismatch(instance)
+        if mismatch:
+            raise StepError(STEP, top, f"{label} {mismatch}")
         counts[instance.type] += 1
     if not counts:
         raise StepError(STEP, top, f"netlist {netlist} holds no cell instance")

@@ -121,8 +121,9 @@ def report_text(table, table_path):
               "   nfet shift (PBTI) = 12 mV * p^(1/6)", ""]
     lines += _paragraph(
         "The law is a stated assumption and not a calibrated model, because the kits carry "
-        f"no BTI data. It is tabulated at p = 0, 0.05, ..., 1 in {table_file}, and every "
-        "shift is read from that table by linear interpolation between rows.")
+        f"no BTI data. It is tabulated at p = 0, 0.05, ..., 1, with more rows near 0 and 1 "
+        f"where the law is steepest, in {table_file}, and every shift is read from that "
+        "table by linear interpolation between rows.")
 
     # levels
     lines += _section("2 Stress levels")
