@@ -188,8 +188,9 @@ negative and small at the slowest input edge.
 
 Table 7 gives the figures of ``signoff run signoff/aged.toml`` and of the
 project's own checks, from ``make test`` in .ci/run on a clean clone on
-2026-12-19 at the commit that added the aged bins, and the shift proof from
-``python3 -m egret.aged proof`` on the four bins (reports/shift_proof.rst).
+2026-12-19 at commit 278e69e, the shift proof from ``python3 -m egret.aged
+proof`` on the four bins (reports/shift_proof.rst), and the scaling check on
+every entry from ``make invariants`` (reports/aged.rst, 984 s on 8 workers).
 
 .. list-table:: Sign-off and checks of the aged bins
    :header-rows: 1
@@ -206,6 +207,11 @@ project's own checks, from ``make test`` in .ci/run on a clean clone on
        (limit 1 mV)
    * - Zero shift against fresh, a21boi_1_b336
      - 1,188 entries, worst 0.0038 ps (limit 0.1% or 0.1 ps)
+   * - Per-edge scaling, every entry of the four bins (reports/aged.rst)
+     - 3,696 delays, none falls; 11 of 32 arc edges and states not exercised
+       (their conducting devices carry no shift)
+   * - Whole-table scaling, a21boi_1_b006 A1 to Y fall, 1.5 ns, 0.5 fF
+     - 98.83, 94.15, 89.77 and 85.68 ps at scales 0, 0.5, 1 and 1.5
    * - Binning error (reports/stress.rst)
      - 3.73 mV over p of 0.01 to 0.99, 9.65 mV up to 0.999
 
