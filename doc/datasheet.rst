@@ -220,7 +220,7 @@ every entry from ``make invariants`` (reports/aged.rst, 984 s on 8 workers).
 
 Table 8 gives the time of each part of .ci/run on a clean clone with an empty
 HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
-2026-12-19 at commit 5f20414.
+2026-12-19 at commit 4bf8fb1.
 
 .. list-table:: CI parts (seconds)
    :header-rows: 1
@@ -229,23 +229,38 @@ HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
      - 8 cores
      - 2 cores
    * - install
-     - 1
+     - 2
      - 2
    * - tools
      - 0.1
-     - 0.0
+     - 0.1
    * - extraction (five cells, two views)
+     - 2.5
      - 2.8
-     - 2.9
-   * - unit tests
-     - 32.4
-     - 28.4
-   * - rebuild of a21boi_1 (990 runs)
-     - 33.4
-     - 108.6
+   * - aged netlists of the four bins
+     - 18.7
+     - 26.1
+   * - unit tests (613)
+     - 134.6
+     - 178.7
+   * - shift proof of the four bins
+     - 5.5
+     - 6.2
+   * - rebuild of a21boi_1 and a21boi_1_b336 (1,980 runs)
+     - 65.6
+     - 276.2
+   * - invariants (zero shift on every entry, scaling at five entries)
+     - 194.2
+     - 527.6
+   * - mapping of cmp4, fresh and aged
+     - 2.6
+     - 2.6
    * - signoff fresh.toml with its fault
-     - 7.1
-     - 6.1
+     - 7.5
+     - 6.8
+   * - signoff aged.toml with its fault
+     - 34.2
+     - 32.7
    * - total
-     - 78
-     - 148
+     - 469
+     - 1063

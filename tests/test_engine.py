@@ -3,10 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import os
-import subprocess
-import sys
 
 import pytest
+from helpers import extract
 
 from egret import paths
 from egret.characterise import engine
@@ -148,12 +147,7 @@ def test_render_names_missing_placeholder():
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    command = [sys.executable, "-m", "egret.extract", "--build", str(folder), CELL]
-    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    assert paths.extracted("c", CELL, folder).is_file()
-    return folder
+    return extract(tmp_path_factory.mktemp("build"), CELL)
 
 
 def test_a21boi_fall_is_faster_than_rise(build):

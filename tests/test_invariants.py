@@ -3,12 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import json
-import subprocess
-import sys
 
 import docutils.core
 import docutils.utils
 import pytest
+from helpers import extract
 
 from egret import cells, paths
 from egret.aged import invariants
@@ -326,10 +325,7 @@ def test_sample_points():
 
 @pytest.fixture(scope="module")
 def scaling(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    command = [sys.executable, "-m", "egret.extract", "--build", str(folder), A21BOI]
-    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
+    folder = extract(tmp_path_factory.mktemp("build"), A21BOI)
     index_1, index_2 = cell_grid(paths.grids("tt"), A21BOI)
     point = (index_1[4], index_2[3])
     assert point == pytest.approx((0.1224745, 0.00616436), abs=1e-6)

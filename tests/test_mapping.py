@@ -317,8 +317,8 @@ def renamed(tmp_path):
     return files
 
 
-def test_renamed_cells_map_prove_and_time(renamed, tmp_path):
-    out = tmp_path / "design" / "aged"
+def map_renamed(renamed, out):
+    """Map cmp4 onto the renamed libraries through the command line."""
     arguments = ["--out", str(out)]
     for library in renamed:
         arguments += ["--lib", str(library)]
@@ -328,6 +328,12 @@ def test_renamed_cells_map_prove_and_time(renamed, tmp_path):
                             env={**os.environ, "PYTHONPATH": str(paths.ROOT)},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+    return result
+
+
+def test_renamed_cells_map_prove_and_time(renamed, tmp_path):
+    out = tmp_path / "design" / "aged"
+    result = map_renamed(renamed, out)
     assert [line.split()[1] for line in result.stdout.splitlines()] == \
         ["map", "cells", "proof", "timing"]
 
@@ -348,13 +354,7 @@ def test_renamed_cells_map_prove_and_time(renamed, tmp_path):
 @pytest.mark.parametrize("swap", [("_b300", "_b330"), ("_b330", "_b300"), ("_b336", "_b006")])
 def test_bin_whose_digits_disagree_with_its_ties_fails(renamed, tmp_path, swap):
     out = tmp_path / "design" / "aged"
-    arguments = ["--out", str(out)]
-    for library in renamed:
-        arguments += ["--lib", str(library)]
-    for gate, (_, aged_cell) in AGED.items():
-        arguments += ["--gate", f"{gate}={aged_cell}"]
-    assert subprocess.run([sys.executable, "-m", "egret.mapping", *arguments],
-                          env={**os.environ, "PYTHONPATH": str(paths.ROOT)}, capture_output=True).returncode == 0
+    map_renamed(renamed, out)
     text = (out / "mapped.v").read_text()
     old, new = swap
     wrong = re.sub(rf"(sky130_fd_sc_hd__\w+){old}\b", rf"\g<1>{new}", text, count=1)

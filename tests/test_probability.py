@@ -4,10 +4,9 @@
 
 import itertools
 import math
-import subprocess
-import sys
 
 import pytest
+from helpers import extract
 
 from egret import paths
 from egret.aged.probability import SUPPLIES, devices, inner_gates, net_probabilities, operating_points
@@ -114,10 +113,7 @@ def test_netlist_without_the_cell_fails():
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    command = [sys.executable, "-m", "egret.extract", "--build", str(folder), CELL]
-    done = subprocess.run(command, cwd=paths.ROOT, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
+    folder = extract(tmp_path_factory.mktemp("build"), CELL)
     netlist = paths.extracted("c", CELL, folder)
     ports, found = devices(netlist.read_text(), CELL)
     gates = inner_gates(ports, found)
