@@ -50,6 +50,11 @@ def spinit():
     return _existing(pdk_root() / PROCESS / "libs.tech" / "combined" / "spinit")
 
 
+def write_spiceinit(folder):
+    """The kit's ngspice start-up lines in a run folder, with one thread per run."""
+    (Path(folder) / ".spiceinit").write_text(spinit().read_text() + "\nset num_threads=1\n")
+
+
 def cdl_file():
     return _existing(library_dir() / "cdl" / f"{LIBRARY}.cdl")
 

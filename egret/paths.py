@@ -14,6 +14,12 @@ VIEWS = ("c", "rc")
 FRESH = "fresh"
 
 
+def shown(path):
+    """A path as reports and headers print it: from the repository root where it lies inside."""
+    resolved = Path(path).resolve()
+    return str(resolved.relative_to(ROOT)) if resolved.is_relative_to(ROOT) else str(path)
+
+
 def extracted(view, cell, build=BUILD):
     return Path(build) / "extract" / view / f"{cell}.spice"
 

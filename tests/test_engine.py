@@ -208,3 +208,11 @@ def test_nonzero_exit_fails_every_point(tmp_path, monkeypatch, code):
     else:
         assert not result.ok and result.values == {}
         assert f"ngspice exit {code}" in result.error
+
+
+def test_spiceinit_sets_one_thread(tmp_path):
+    from egret import kit
+    kit.write_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "set num_threads=1" in lines
+    assert any("ngbehavior" in line for line in lines)

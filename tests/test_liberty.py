@@ -260,27 +260,21 @@ def test_comment_aged(tmp_path, tables):
     assert _text(library.get_group("cell").args[0]) == f"{CELL}_b336"
 
 
-@pytest.mark.parametrize("shift", [None, "", 3])
-def test_comment_aged_without_shift_table(tmp_path, tables, shift):
+# a missing value, an empty or wrong one, and one of the wrong type
+AGED_FAULTS = [("shift_table", value, "shift_table") for value in (None, "", 3)] + \
+              [("base_cell", value, "names no base_cell") for value in (None, "sky130_fd_sc_hd__nor3_4", 3)]
+
+
+@pytest.mark.parametrize("key, value, telltale", AGED_FAULTS)
+def test_aged_identity_faults_fail(tmp_path, tables, key, value, telltale):
     tables = _aged(tables)
-    del tables["shift_table"]
-    if shift is not None:
-        tables["shift_table"] = shift
+    del tables[key]
+    if value is not None:
+        tables[key] = value
     with pytest.raises(StepError) as caught:
         writer.write_liberty(tables, tmp_path / "aged.lib", str(SOURCE))
     assert caught.value.cell == CELL + "_b336"
-    assert "shift_table" in str(caught.value)
-    assert not (tmp_path / "aged.lib").exists()
-
-
-@pytest.mark.parametrize("base", [None, "sky130_fd_sc_hd__nor3_4", 3])
-def test_aged_without_its_base_cell_fails(tmp_path, tables, base):
-    tables = _aged(tables)
-    del tables["base_cell"]
-    if base is not None:
-        tables["base_cell"] = base
-    with pytest.raises(StepError, match="names no base_cell"):
-        writer.write_liberty(tables, tmp_path / "aged.lib", str(SOURCE))
+    assert telltale in str(caught.value)
     assert not (tmp_path / "aged.lib").exists()
 
 

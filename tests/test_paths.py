@@ -86,3 +86,9 @@ def test_committed_files_sit_under_lib():
 def test_runs_are_per_job(tmp_path):
     assert paths.runs("grids", tmp_path) != paths.runs("characterise", tmp_path)
     assert paths.runs("grids", tmp_path).is_relative_to(tmp_path)
+
+
+def test_shown_is_relative_inside_the_repository(tmp_path):
+    assert paths.shown(paths.ROOT / "tests" / "cases" / "bti_shift_table.csv") == "tests/cases/bti_shift_table.csv"
+    outside = tmp_path / "x.json"
+    assert paths.shown(outside) == str(outside)

@@ -14,16 +14,10 @@ from egret.errors import run_step
 REPORT = paths.ROOT / "reports" / "shift_proof.rst"
 
 
-def _shown(path):
-    path = Path(path)
-    resolved = path.resolve()
-    return str(resolved.relative_to(paths.ROOT)) if resolved.is_relative_to(paths.ROOT) else str(path)
-
-
 def run_proof(arguments):
-    words = ["python3 -m egret.aged proof"] + [shlex.quote(_shown(record)) for record in arguments.records]
+    words = ["python3 -m egret.aged proof"] + [shlex.quote(paths.shown(record)) for record in arguments.records]
     if arguments.report != REPORT:
-        words += ["--report", shlex.quote(_shown(arguments.report))]
+        words += ["--report", shlex.quote(paths.shown(arguments.report))]
     result = proof.prove(arguments.records, paths.runs("proof", arguments.build), arguments.jobs)
     target = proof.write_report(result, " ".join(words), arguments.report)
     for failure in result.failures:
@@ -31,7 +25,7 @@ def run_proof(arguments):
     worst = max((abs(value) for pair in result.pairs for value in pair.differences().values()), default=None)
     verdict = "passed" if result.passed else "FAILED"
     worst_text = f", worst |measured - applied| {worst:.4f} mV" if worst is not None else ""
-    print(f"shift proof {verdict}: {len(result.pairs)} device/shift pairs{worst_text}, report {_shown(target)}")
+    print(f"shift proof {verdict}: {len(result.pairs)} device/shift pairs{worst_text}, report {paths.shown(target)}")
     return result.passed
 
 

@@ -388,10 +388,6 @@ def read_sweep(text, count, points):
     return data[:, 0], data[:, 1:]
 
 
-def _spiceinit(folder):
-    (folder / ".spiceinit").write_text(kit.spinit().read_text() + "\nset num_threads=1\n")
-
-
 def run_model(model, kind, pairs, corner, folder):
     """Sweep every pair of one model in one ngspice run and fill in its results."""
     sizes = {}
@@ -403,7 +399,7 @@ def run_model(model, kind, pairs, corner, folder):
     deck, columns = deck_text(model, kind, sizes, corner)
 
     folder.mkdir(parents=True)
-    _spiceinit(folder)
+    kit.write_spiceinit(folder)
     (folder / "deck.sp").write_text(deck)
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     with open(folder / "ngspice.log", "w") as log:
@@ -500,11 +496,6 @@ def prove(record_paths, run_dir, jobs=None):
 # Report
 # ---------------------------------------------------------------------------
 
-def _relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(paths.ROOT)) if path.is_relative_to(paths.ROOT) else str(path)
-
-
 def histogram(values, width=BIN_MV):
     """Counts per bin of width mV, keyed by the bin's index (lower edge / width)."""
     return Counter(math.floor(value / width) for value in values)
@@ -576,7 +567,7 @@ def report_text(proof, command):
               "   " + " \\\n     ".join(command_lines), ""]
     lines += _paragraph("Table 1 lists the aged records it ran on.")
     lines += _table("Aged records", ["Record", "Aged cell", "Devices"],
-                    [[_relative(record["path"]), record["aged_cell"], str(len(record["devices"]))]
+                    [[paths.shown(record["path"]), record["aged_cell"], str(len(record["devices"]))]
                      for record in proof.records])
 
     # result

@@ -74,9 +74,8 @@ def make_tables(names, corner_name, view, build, jobs, grids_file, job, law=path
         data = build_tables(cell, index_1, index_2, corner_name, view, build, jobs, job, law, aged_cell)
         out = paths.tables(corner_name, view, law, name, build)
         write_json(data, out)
-        shown = out.relative_to(paths.ROOT) if out.is_relative_to(paths.ROOT) else out
         print(f"{cells.short(name)}: {len(index_1)}x{len(index_2)} grid, {data['runs']} runs, "
-              f"{time.time() - started:.0f} s -> {shown}")
+              f"{time.time() - started:.0f} s -> {paths.shown(out)}")
 
 
 def main(argv=None):

@@ -154,10 +154,6 @@ class Ngspice:
         self.run_dir = Path(run_dir)
         self.jobs = jobs or workers()
 
-    def _spiceinit(self, folder):
-        text = kit.spinit().read_text()
-        (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-
     def run(self, template_name, fields, points, reader=_measure_line):
         if not points:
             return {}
@@ -169,7 +165,7 @@ class Ngspice:
         def one(number):
             folder = self.run_dir / f"w{number}"
             folder.mkdir(parents=True)
-            self._spiceinit(folder)
+            kit.write_spiceinit(folder)
             chunk = chunks[number]
             blocks = "\n".join(point_block(i, p) for i, p in enumerate(chunk))
             deck = render(template_name, {**fields, "points": blocks})
