@@ -14,7 +14,6 @@ class Cell:
     name: str
     inputs: tuple
     outputs: dict
-    built: bool = True
     notes: str = ""
     power: tuple = ("VGND", "VNB", "VPB", "VPWR")
 
@@ -25,10 +24,15 @@ class Arc:
     pin: str
     sense: str
     side_states: tuple = field(default=())
+    split: bool = False
 
     @property
     def name(self):
-        return f"{self.related_pin}-{self.pin}"
+        """Pin pair, with the sense for one half of a non-unate pair (S-Y/pos, S-Y/neg)."""
+        pair = f"{self.related_pin}-{self.pin}"
+        if self.split:
+            return f"{pair}/{'pos' if self.sense == 'positive_unate' else 'neg'}"
+        return pair
 
 
 # Catalogue
@@ -43,17 +47,16 @@ CATALOGUE = {
         {"Y": "(!A&!B&!C)"}),
     "sky130_fd_sc_hd__mux2i_2": Cell(
         "sky130_fd_sc_hd__mux2i_2", ("A0", "A1", "S"),
-        {"Y": "(!A0&!S) | (!A1&S)"}, built=False),
+        {"Y": "(!A0&!S) | (!A1&S)"}),
     "sky130_fd_sc_hd__ha_2": Cell(
         "sky130_fd_sc_hd__ha_2", ("A", "B"),
-        {"COUT": "(A&B)", "SUM": "(A&!B) | (!A&B)"}, built=False),
+        {"COUT": "(A&B)", "SUM": "(A&!B) | (!A&B)"}),
     "sky130_fd_sc_hd__dfrtp_1": Cell(
         "sky130_fd_sc_hd__dfrtp_1", ("CLK", "D", "RESET_B"),
-        {"Q": "IQ"}, built=False, notes="sequential"),
+        {"Q": "IQ"}, notes="sequential"),
 }
 
-BUILT = tuple(name for name, cell in CATALOGUE.items() if cell.built)
-EXTRACTED = tuple(CATALOGUE)
+NAMES = tuple(CATALOGUE)
 
 
 def get(name):
@@ -157,27 +160,44 @@ def truth_table(function, inputs):
     return tuple(rows)
 
 
-def arcs(cell):
-    """Every input-to-output arc of a combinational cell with its sense and side states.
+def senses(cell):
+    """Sense of every input-to-output pair of a combinational cell, from its function.
 
-    A side state is an assignment of the other inputs under which the output
-    follows the related pin.
+    Each entry maps (related pin, output) to (sense, side states), where a side
+    state is an assignment of the other inputs under which the output follows
+    the related pin, paired with the sense it gives there.
     """
-    found = []
+    found = {}
     for pin, function in cell.outputs.items():
         for related in cell.inputs:
             others = [name for name in cell.inputs if name != related]
             states = []
-            senses = set()
             for bits in itertools.product((0, 1), repeat=len(others)):
                 state = dict(zip(others, bits))
                 low = evaluate(function, {**state, related: 0})
                 high = evaluate(function, {**state, related: 1})
                 if low != high:
-                    states.append(tuple(sorted(state.items())))
-                    senses.add("positive_unate" if high else "negative_unate")
+                    states.append((tuple(sorted(state.items())), "positive_unate" if high else "negative_unate"))
             if not states:
                 continue
-            sense = senses.pop() if len(senses) == 1 else "non_unate"
-            found.append(Arc(related, pin, sense, tuple(states)))
+            kinds = {sense for _, sense in states}
+            found[(related, pin)] = (kinds.pop() if len(kinds) == 1 else "non_unate", tuple(states))
+    return found
+
+
+def arcs(cell):
+    """Timing arcs of a combinational cell, each with one sense and its side states.
+
+    A non-unate pair is split into a positive_unate and a negative_unate arc,
+    each holding only the side states that give its sense, as Liberty writes
+    it in two timing groups.
+    """
+    found = []
+    for (related, pin), (sense, states) in senses(cell).items():
+        if sense != "non_unate":
+            found.append(Arc(related, pin, sense, tuple(state for state, _ in states)))
+            continue
+        for half in ("positive_unate", "negative_unate"):
+            found.append(Arc(related, pin, half, tuple(state for state, kind in states if kind == half),
+                             split=True))
     return found

@@ -137,6 +137,24 @@ def test_slowest_tie_is_independent_of_order(order):
 def test_slowest_of_nothing_fails():
     with pytest.raises(EgretError):
         arcs.slowest({})
+    with pytest.raises(EgretError):
+        arcs.worst({})
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+def test_worst_takes_each_figure_at_its_own_worst(order):
+    entries = {LOW: {"delay": 0.21, "slew": 0.05}, HIGH: {"delay": 0.19, "slew": 0.30}}
+    delay_state, slew_state, entry = arcs.worst({name: entries[name] for name in order})
+    assert (delay_state, slew_state) == (LOW, HIGH)
+    assert entry == {"delay": 0.21, "slew": 0.30}
+
+
+@pytest.mark.parametrize("order", [(LOW, HIGH), (HIGH, LOW)])
+def test_worst_slew_tie_is_independent_of_order(order):
+    entries = {LOW: {"delay": 0.2, "slew": 0.30}, HIGH: {"delay": 0.1, "slew": 0.30}}
+    _, slew_state, entry = arcs.worst({name: entries[name] for name in order})
+    assert slew_state == LOW
+    assert entry["slew"] == 0.30
 
 
 # ---------------------------------------------------------------------------

@@ -69,17 +69,19 @@ def test_unparsable_measure_names_step_and_cell(monkeypatch, netlist_build):
     monkeypatch.setattr(Ngspice, "run", _failing_run("unparsable value: delay_a = 1.2.3e-9"))
     runner = CellRunner(CELL, build=netlist_build, jobs=1)
     with pytest.raises(StepError, match=f"characterise: {CELL}: .*unparsable value"):
-        runner.measure([(0.1224745, 0.006164363)])
+        runner.measure({"Y": [(0.1224745, 0.006164363)]})
 
 
-def test_failed_run_leaves_built_tables_alone(monkeypatch, netlist_build, tmp_path):
+def test_failed_run_leaves_built_tables_alone(monkeypatch, netlist_build, tmp_path, capsys):
     grids = tmp_path / "grids.json"
-    grids.write_text(json.dumps({"cells": {CELL: {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.001]}}}))
+    grid = {"index_1": [0.01, 0.1], "index_2": [0.0005, 0.001]}
+    grids.write_text(json.dumps({"cells": {CELL: {"pins": {"Y": grid}}}}))
     target = paths.tables("tt", "c", paths.FRESH, CELL, netlist_build)
     target.parent.mkdir(parents=True)
     target.write_text("earlier tables\n")
     monkeypatch.setattr(Ngspice, "run", _failing_run("no output (ngspice stopped before this point ended)"))
     code = main(["tables", CELL, "--build", str(netlist_build), "--grids", str(grids), "--jobs", "1"])
     assert code == 1
+    assert "ngspice stopped before this point ended" in capsys.readouterr().err
     assert target.read_text() == "earlier tables\n"
     assert [path.name for path in target.parent.iterdir()] == [target.name]

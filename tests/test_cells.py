@@ -28,7 +28,7 @@ def _kit_pins(cell):
 
 
 def _senses(cell):
-    return {(arc.related_pin, arc.pin): arc.sense for arc in cells.arcs(cells.get(cell))}
+    return {pair: sense for pair, (sense, _) in cells.senses(cells.get(cell)).items()}
 
 
 # ---------------------------------------------------------------------------
@@ -70,6 +70,13 @@ def test_arc_senses_match_kit_timing(cell):
             kit_senses.setdefault(key, set()).add(_text(timing["timing_sense"]))
     expected = {key: senses.pop() if len(senses) == 1 else "non_unate" for key, senses in kit_senses.items()}
     assert _senses(cell) == expected
+
+
+@pytest.mark.parametrize("cell", COMBINATIONAL)
+def test_arcs_are_the_kit_timing_groups(cell):
+    groups = sorted((_text(timing["related_pin"]), name, _text(timing["timing_sense"]))
+                    for name, pin in _kit_pins(cell).items() for timing in pin.get_groups("timing"))
+    assert sorted((arc.related_pin, arc.pin, arc.sense) for arc in cells.arcs(cells.get(cell))) == groups
 
 
 # ---------------------------------------------------------------------------
@@ -122,7 +129,22 @@ def test_a21boi_side_states():
 
 def test_arc_names():
     found = [arc.name for arc in cells.arcs(cells.get("sky130_fd_sc_hd__ha_2"))]
-    assert found == ["A-COUT", "B-COUT", "A-SUM", "B-SUM"]
+    assert found == ["A-COUT", "B-COUT", "A-SUM/pos", "A-SUM/neg", "B-SUM/pos", "B-SUM/neg"]
+
+
+def test_non_unate_halves_hold_their_own_data_states():
+    found = {arc.name: arc for arc in cells.arcs(cells.get("sky130_fd_sc_hd__mux2i_2"))}
+    assert found["S-Y/pos"].sense == "positive_unate"
+    assert found["S-Y/pos"].side_states == ((("A0", 1), ("A1", 0)),)
+    assert found["S-Y/neg"].sense == "negative_unate"
+    assert found["S-Y/neg"].side_states == ((("A0", 0), ("A1", 1)),)
+    assert found["A0-Y"].side_states == ((("A1", 0), ("S", 0)), (("A1", 1), ("S", 0)))
+    assert not found["A0-Y"].split and found["S-Y/neg"].split
+
+    ha = {arc.name: arc for arc in cells.arcs(cells.get("sky130_fd_sc_hd__ha_2"))}
+    assert ha["A-SUM/pos"].side_states == ((("B", 0),),)
+    assert ha["A-SUM/neg"].side_states == ((("B", 1),),)
+    assert ha["B-COUT"].side_states == ((("A", 1),),)
 
 
 # ---------------------------------------------------------------------------
@@ -199,12 +221,12 @@ def test_read_subckt_faults():
         kit.read_subckt(SUBCKT.replace(".ends", ""), "cut_inv")
 
 
-@pytest.mark.parametrize("cell", cells.EXTRACTED)
+@pytest.mark.parametrize("cell", cells.NAMES)
 def test_lef_area_matches_kit_liberty(cell):
     assert kit.lef_area(cell) == pytest.approx(float(kit.liberty_cell("tt", cell)["area"]))
 
 
-@pytest.mark.parametrize("cell", cells.EXTRACTED)
+@pytest.mark.parametrize("cell", cells.NAMES)
 def test_cdl_ports_match_catalogue(cell):
     info = cells.get(cell)
     ports, devices = kit.cdl(cell)

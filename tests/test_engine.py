@@ -152,7 +152,7 @@ def build(tmp_path_factory):
 
 def test_a21boi_fall_is_faster_than_rise(build):
     runner = CellRunner(CELL, build=build, jobs=1)
-    table, _ = runner.measure([POINT])
+    table, _ = runner.measure({"Y": [POINT]})
     x, y = (float(f"{value:.9g}") for value in POINT)
     rise = table[("A1-Y", "rise", x, y)]["delay"]
     fall = table[("A1-Y", "fall", x, y)]["delay"]

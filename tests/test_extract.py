@@ -39,13 +39,13 @@ def devices_by_model(devices):
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
-    for cell in cells.EXTRACTED:
+    for cell in cells.NAMES:
         extract_cell(cell, kit.mag(cell), folder)
     return folder
 
 
 @pytest.mark.parametrize("view", paths.VIEWS)
-@pytest.mark.parametrize("cell", cells.EXTRACTED)
+@pytest.mark.parametrize("cell", cells.NAMES)
 def test_view_matches_cdl(build, cell, view):
     text = paths.extracted(view, cell, build).read_text()
     ports, devices = kit.read_subckt(text, cell)

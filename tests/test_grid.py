@@ -259,15 +259,16 @@ def test_refine_fails_on_short_evaluate():
 # Frozen grid file
 # ---------------------------------------------------------------------------
 
-def test_cell_grid_reads_good_file():
-    index_1, index_2 = grid.cell_grid(CASES / "good.json", CELL)
+def test_cell_grids_reads_good_file():
+    (pin, (index_1, index_2)), = grid.cell_grids(CASES / "good.json", CELL).items()
+    assert pin == "Y"
     assert index_1 == [0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5]
     assert len(index_2) == 7
     assert grid.load_grids(CASES / "good.json")["corner"] == "tt"
 
 
-def test_cell_grid_takes_thirteen_values():
-    _, index_2 = grid.cell_grid(CASES / "thirteen_values.json", CELL)
+def test_cell_grids_takes_thirteen_values():
+    _, index_2 = grid.cell_grids(CASES / "thirteen_values.json", CELL)["Y"]
     assert len(index_2) == 13
 
 
@@ -280,15 +281,16 @@ def test_cell_grid_takes_thirteen_values():
     ("fourteen_values.json", CELL,                      "2 to 13 values"),
     ("zero.json",            CELL,                      "not a positive number"),
     ("decreasing.json",      CELL,                      "not increasing"),
+    ("no_pins.json",         CELL,                      "no grid per output pin"),
 ])
-def test_cell_grid_fault_fails(name, cell, telltale):
+def test_cell_grids_fault_fails(name, cell, telltale):
     path = CASES / name
     assert path.exists() == (name != "absent.json")
     with pytest.raises(EgretError, match=telltale):
-        grid.cell_grid(path, cell)
+        grid.cell_grids(path, cell)
 
 
 # json reads NaN, and NaN passes both the sign and the order comparisons
-def test_cell_grid_rejects_nan():
+def test_cell_grids_rejects_nan():
     with pytest.raises(EgretError):
-        grid.cell_grid(CASES / "nan.json", CELL)
+        grid.cell_grids(CASES / "nan.json", CELL)

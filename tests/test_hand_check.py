@@ -2,13 +2,9 @@
 # test_hand_check.py  Second ngspice deck against the engine
 # ---------------------------------------------------------------------------
 
-import os
-import shutil
-import subprocess
-import sys
-
 import numpy
 import pytest
+from helpers import crossing, extract, kit_models, run_second_deck
 
 from egret.characterise.tables import CellRunner
 from egret.paths import ROOT
@@ -26,18 +22,6 @@ SETTLED  = 0.01           # of VDD, before the A1 edge and at the end
 TIMING_LIMIT      = 0.01
 CAPACITANCE_LIMIT = 0.02
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
-def crossing(time, wave, level, edge, after=0.0):
-    """Time of the first crossing of level on the given edge after a start time."""
-    above = wave - level if edge == "rise" else level - wave
-    found = numpy.nonzero((time[:-1] >= after) & (above[:-1] < 0) & (above[1:] >= 0))[0]
-    assert found.size, f"no {edge} crossing of {level:g} V after {after:g} s"
-    index = found[0]
-    share = -above[index] / (above[index + 1] - above[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
 
 def relative(value, reference):
     return abs(value - reference) / abs(reference)
@@ -49,31 +33,18 @@ def relative(value, reference):
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("hand_check")
-    process = subprocess.run([sys.executable, "-m", "egret.extract", "--build", str(folder), CELL],
-                             cwd=ROOT, capture_output=True, text=True)
-    assert process.returncode == 0, process.stdout + process.stderr
-    netlist = folder / "extract" / "c" / f"{CELL}.spice"
-    assert netlist.is_file()
-    return folder
+    return extract(tmp_path_factory.mktemp("hand_check"), CELL)
 
 
 @pytest.fixture(scope="module")
 def product(build):
-    return CellRunner(CELL, build=build, jobs=1).measure([(SLEW, LOAD)])
+    return CellRunner(CELL, build=build, jobs=1).measure({"Y": [(SLEW, LOAD)]})
 
 
 @pytest.fixture(scope="module")
 def second(build):
-    binary = shutil.which("ngspice")
-    if binary is None:
-        pytest.fail("ngspice is not on PATH, so the second deck cannot run")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set, so the second deck has no models")
-
     # one run per input edge, each from its DC operating point
-    models = os.path.join(pdk_root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    models = kit_models()
     netlist = build / "extract" / "c" / f"{CELL}.spice"
     template = DECK.read_text()
     for marker in ("@MODELS@", "@NETLIST@", "@FROM@", "@TO@"):
@@ -81,16 +52,8 @@ def second(build):
     waves = {}
     for edge, start, end in (("rise", "0", "1.8"), ("fall", "1.8", "0")):
         folder = build / f"second_{edge}"
-        folder.mkdir()
-        text = (template.replace("@MODELS@", models).replace("@NETLIST@", str(netlist))
-                .replace("@FROM@", start).replace("@TO@", end))
-        (folder / "deck.sp").write_text(text)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        process = subprocess.run([binary, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                 stdin=subprocess.DEVNULL)
-        log = process.stdout + process.stderr
-        assert process.returncode == 0, log[-3000:]
-        assert "error" not in log.lower(), log[-3000:]
+        run_second_deck(folder, template.replace("@MODELS@", models).replace("@NETLIST@", str(netlist))
+                        .replace("@FROM@", start).replace("@TO@", end))
         waves[edge] = numpy.loadtxt(folder / "waves.txt", skiprows=1, unpack=True)
 
     # output settled before the edge and at the end

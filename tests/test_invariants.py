@@ -2,6 +2,7 @@
 # test_invariants.py  Zero-shift and per-edge scaling checks
 # ---------------------------------------------------------------------------
 
+import copy
 import json
 
 import docutils.core
@@ -15,7 +16,7 @@ from egret.aged.invariants import (HISTOGRAM_PCT, SCALES, ZERO_FLOOR_NS, ZERO_FR
                                    change_histogram, compare_tables, conducting, falls, monotonic_check,
                                    net_levels, report_text, sample_points, zero_excess)
 from egret.aged.probability import devices
-from egret.characterise.grid import cell_grid
+from egret.characterise.grid import cell_grids
 from egret.errors import EgretError
 
 A21BOI = "sky130_fd_sc_hd__a21boi_1"
@@ -91,9 +92,10 @@ TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def tables_file(arcs=(("A1", "Y"), ("A2", "Y")), index_1=(0.01, 0.1), index_2=(0.0005, 0.005, 0.05)):
-    found = {"index_1": list(index_1), "index_2": list(index_2), "arcs": []}
+    found = {"arcs": []}
     for number, (related, pin) in enumerate(arcs):
-        arc = {"related_pin": related, "pin": pin}
+        arc = {"related_pin": related, "pin": pin, "timing_sense": "negative_unate",
+               "timing_type": "combinational", "index_1": list(index_1), "index_2": list(index_2)}
         for offset, name in enumerate(TABLE_NAMES):
             arc[name] = [[0.05 + 0.1 * i + 0.01 * j + 0.02 * offset + 0.03 * number for j in range(len(index_2))]
                          for i in range(len(index_1))]
@@ -129,7 +131,7 @@ def test_compare_matches_arcs_by_pins():
 @pytest.mark.parametrize("index", ["index_1", "index_2"])
 def test_compare_fails_on_different_grids(index):
     aged = tables_file()
-    aged[index][-1] *= 1.01
+    aged["arcs"][1][index][-1] *= 1.01
     with pytest.raises(EgretError, match="grids"):
         compare_tables(aged, tables_file())
 
@@ -144,6 +146,64 @@ def test_compare_fails_on_extra_fresh_arc():
     fresh = tables_file(arcs=(("A1", "Y"), ("A2", "Y"), ("B1_N", "Y")))
     with pytest.raises(EgretError, match="different arcs"):
         compare_tables(tables_file(), fresh)
+
+
+def _split(tables):
+    """The A2-Y arc as the two halves of a non-unate pair."""
+    half = copy.deepcopy(tables["arcs"][1])
+    half["timing_sense"] = "positive_unate"
+    half["cell_rise"] = [[value + 0.5 for value in row] for row in half["cell_rise"]]
+    tables["arcs"].append(half)
+    return tables
+
+
+def _constraints(tables, offset=0.0):
+    tables["constraints"] = [
+        {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "index_1": [0.01, 0.5],
+         "index_2": [0.01, 0.5, 1.5], "rise_constraint": [[0.1, 0.2, 0.3], [0.0, -0.1, 0.2]],
+         "fall_constraint": [[0.4, 0.5, 0.6], [0.7, 0.8, 0.9 + offset]]},
+        {"pin": "CLK", "related_pin": "CLK", "related_output_pin": "Q", "timing_type": "min_pulse_width",
+         "index_1": [0.01, 0.5], "rise_constraint": [0.15, 0.25]},
+    ]
+    return tables
+
+
+def test_compare_labels_the_halves_of_a_non_unate_pair():
+    aged, fresh = _split(tables_file()), _split(tables_file())
+    aged["arcs"][2]["cell_rise"][0][1] += 0.002
+    rows = compare_tables(aged, fresh)
+    tables = {row["table"] for row in rows}
+    assert "A2-Y negative_unate/cell_rise" in tables and "A2-Y positive_unate/cell_rise" in tables
+    assert "A1-Y/cell_rise" in tables
+    past = [(row["table"], row["i"], row["j"]) for row in rows if row["excess"] > 0]
+    assert past == [("A2-Y positive_unate/cell_rise", 0, 1)]
+
+
+def test_compare_fails_on_a_missing_half():
+    with pytest.raises(EgretError, match="different arcs"):
+        compare_tables(tables_file(), _split(tables_file()))
+
+
+def test_compare_covers_constraints_and_pulse_widths():
+    aged, fresh = _constraints(tables_file(), 0.0011), _constraints(tables_file())
+    rows = compare_tables(aged, fresh)
+    assert sum(1 for row in rows if row["table"].startswith("D-CLK setup_rising/")) == 12
+    assert sum(1 for row in rows if row["table"] == "CLK-CLK min_pulse_width/rise_constraint") == 2
+    past = [(row["table"], row["i"], row["j"]) for row in rows if row["excess"] > 0]
+    assert past == [("D-CLK setup_rising/fall_constraint", 1, 2)]
+
+    # just inside the bound: 0.1% of 0.9 ns is 0.0009 ns
+    inside = compare_tables(_constraints(tables_file(), 0.00089), fresh)
+    assert all(row["excess"] <= 0 for row in inside)
+
+
+def test_compare_fails_on_a_constraint_table_in_one_file_only():
+    aged, fresh = _constraints(tables_file()), _constraints(tables_file())
+    del aged["constraints"][0]["fall_constraint"]
+    with pytest.raises(EgretError, match="fall_constraint is in only one"):
+        compare_tables(aged, fresh)
+    with pytest.raises(EgretError, match="different constraints"):
+        compare_tables(tables_file(), _constraints(tables_file()))
 
 
 # ---------------------------------------------------------------------------
@@ -234,16 +294,17 @@ def test_net_levels():
 
 def histogram_tables():
     """Two arcs of 2 x 2 delays whose changes land exactly on or between the bin bounds."""
+    kind = {"timing_sense": "negative_unate", "timing_type": "combinational"}
     fresh = {"arcs": [
-        {"related_pin": "A1", "pin": "Y",
+        {"related_pin": "A1", "pin": "Y", **kind,
          "cell_rise": [[1.0, 1.0], [0.125, 1.0]], "cell_fall": [[1.0, 2.0], [4.0, 50.0]]},
-        {"related_pin": "A2", "pin": "Y",
+        {"related_pin": "A2", "pin": "Y", **kind,
          "cell_rise": [[10.0, 20.0], [1.0, 1.0]], "cell_fall": [[1.0, 1.0], [1.0, 1.0]]},
     ]}
     aged = {"arcs": [
-        {"related_pin": "A2", "pin": "Y",
+        {"related_pin": "A2", "pin": "Y", **kind,
          "cell_rise": [[9.0, 19.0], [1.0, 1.5]], "cell_fall": [[1.0, 1.0], [1.0, 1.0]]},
-        {"related_pin": "A1", "pin": "Y",
+        {"related_pin": "A1", "pin": "Y", **kind,
          "cell_rise": [[1.0, 1.5], [0.25, 0.75]], "cell_fall": [[0.96875, 2.0625], [3.75, 49.5]]},
     ]}
     return aged, fresh
@@ -312,11 +373,11 @@ def test_command_line_report(tmp_path):
 
 
 def test_sample_points():
-    grids = json.loads(paths.grids("tt").read_text())["cells"][A21BOI]
-    index_1, index_2 = grids["index_1"], grids["index_2"]
-    assert sample_points(A21BOI) == [(index_1[0], index_2[0]), (index_1[0], index_2[-1]),
-                                     (index_1[-1], index_2[0]), (index_1[-1], index_2[-1]),
-                                     (index_1[len(index_1) // 2], index_2[len(index_2) // 2])]
+    grids = json.loads(paths.grids("tt").read_text())["cells"][A21BOI]["pins"]
+    index_1, index_2 = grids["Y"]["index_1"], grids["Y"]["index_2"]
+    assert sample_points(A21BOI) == {"Y": [(index_1[0], index_2[0]), (index_1[0], index_2[-1]),
+                                           (index_1[-1], index_2[0]), (index_1[-1], index_2[-1]),
+                                           (index_1[len(index_1) // 2], index_2[len(index_2) // 2])]}
 
 
 # ---------------------------------------------------------------------------
@@ -326,10 +387,10 @@ def test_sample_points():
 @pytest.fixture(scope="module")
 def scaling(tmp_path_factory):
     folder = extract(tmp_path_factory.mktemp("build"), A21BOI)
-    index_1, index_2 = cell_grid(paths.grids("tt"), A21BOI)
+    index_1, index_2 = cell_grids(paths.grids("tt"), A21BOI)["Y"]
     point = (index_1[4], index_2[3])
     assert point == pytest.approx((0.1224745, 0.00616436), abs=1e-6)
-    rows = monotonic_check(BIN, [point], folder, jobs=4)
+    rows = monotonic_check(BIN, {"Y": [point]}, folder, jobs=4)
     _, found = devices(paths.extracted("c", A21BOI, folder).read_text(), A21BOI)
     return rows, found
 

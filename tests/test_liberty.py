@@ -14,7 +14,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from egret import kit
+from egret import cells, kit
 from egret.errors import StepError
 from egret.liberty import writer
 from egret.paths import ROOT
@@ -23,6 +23,11 @@ CASES   = ROOT / "tests" / "cases" / "liberty"
 CELL    = "sky130_fd_sc_hd__a21boi_1"
 SOURCE  = CASES / f"{CELL}.json"
 LIBRARY = "egret_sky130_fd_sc_hd__a21boi_1_tt"
+MUX2I   = "sky130_fd_sc_hd__mux2i_2"
+HA      = "sky130_fd_sc_hd__ha_2"
+DFRTP   = "sky130_fd_sc_hd__dfrtp_1"
+NEW     = (MUX2I, HA, DFRTP)
+CHECKS  = ("rise_constraint", "fall_constraint")
 
 
 @pytest.fixture
@@ -41,9 +46,9 @@ def _text(value):
     return value.value if isinstance(value, EscapedString) else value
 
 
-def _read(path):
+def _read(path, name=CELL):
     library = parse_liberty(path.read_text())
-    return library, library.get_group("cell", CELL)
+    return library, library.get_group("cell", name)
 
 
 def _vector(group, key):
@@ -79,10 +84,10 @@ def _flagged(output):
 # ---------------------------------------------------------------------------
 
 def test_case_entries_all_differ(tables):
-    rows, columns = len(tables["index_1"]), len(tables["index_2"])
-    assert (rows, columns) == (3, 4)
     entries = []
     for arc in tables["arcs"]:
+        rows, columns = len(arc["index_1"]), len(arc["index_2"])
+        assert (rows, columns) == (3, 4)
         for name in writer.TABLES:
             assert [len(row) for row in arc[name]] == [columns] * rows
             entries += [value for row in arc[name] for value in row]
@@ -98,8 +103,8 @@ def test_tables_round_trip(written, tables):
     template = library.get_group("lu_table_template", "delay_3x4")
     assert _text(template["variable_1"]) == "input_net_transition"
     assert _text(template["variable_2"]) == "total_output_net_capacitance"
-    assert _vector(template, "index_1") == tables["index_1"]
-    assert _vector(template, "index_2") == tables["index_2"]
+    assert _vector(template, "index_1") == tables["arcs"][0]["index_1"]
+    assert _vector(template, "index_2") == tables["arcs"][0]["index_2"]
 
     timings = _timings(cell.get_group("pin", "Y"))
     assert sorted(timings) == sorted(arc["related_pin"] for arc in tables["arcs"])
@@ -112,8 +117,8 @@ def test_tables_round_trip(written, tables):
         for name in writer.TABLES:
             table = timing.get_group(name)
             assert _text(table.args[0]) == "delay_3x4"
-            assert _vector(table, "index_1") == tables["index_1"]
-            assert _vector(table, "index_2") == tables["index_2"]
+            assert _vector(table, "index_1") == arc["index_1"]
+            assert _vector(table, "index_2") == arc["index_2"]
             assert table.get_array("values").tolist() == arc[name]
 
     # Liberty to JSON
@@ -141,10 +146,12 @@ def test_pins(written, tables):
             assert pin["fall_capacitance"] == given["fall_capacitance"]
             mean = (given["rise_capacitance"] + given["fall_capacitance"]) / 2
             assert pin["capacitance"] == pytest.approx(mean, abs=1e-6)
-            assert pin["max_transition"] == max(tables["index_1"])
+            assert pin["max_transition"] == max(value for arc in tables["arcs"] if arc["related_pin"] == name
+                                                for value in arc["index_1"])
         else:
             assert _text(pin["function"]) == given["function"]
-            assert pin["max_capacitance"] == max(tables["index_2"])
+            assert pin["max_capacitance"] == max(value for arc in tables["arcs"] if arc["pin"] == name
+                                                 for value in arc["index_2"])
 
 
 def test_capacitance_mean_either_order(written, tables):
@@ -379,14 +386,15 @@ BAD = {
     "zero":                  _set(("arcs", 2, "fall_transition", 1, 2), 0.0),
     "zero_when_printed":     _set(("arcs", 2, "fall_transition", 0, 0), 4e-7),
     "text_value":            _set(("arcs", 0, "cell_rise", 0, 1), "0.094317"),
-    "index_1_repeated":      _set(("index_1",), [0.01, 0.12, 0.12]),
-    "index_1_equal_printed": _set(("index_1",), [0.01, 0.12, 0.1200004]),
-    "index_2_decreasing":    _set(("index_2",), [0.0005, 0.0185, 0.0042, 0.0526]),
-    "index_2_zero":          _set(("index_2",), [0.0, 0.0042, 0.0185, 0.0526]),
-    "index_1_negative":      _set(("index_1",), [-0.01, 0.12, 0.6]),
-    "index_1_nan":           _set(("index_1",), [0.01, float("nan"), 0.6]),
-    "index_1_empty":         _set(("index_1",), []),
-    "index_2_missing":       _delete(("index_2",)),
+    "index_1_repeated":      _set(("arcs", 1, "index_1"), [0.01, 0.12, 0.12]),
+    "index_1_equal_printed": _set(("arcs", 0, "index_1"), [0.01, 0.12, 0.1200004]),
+    "index_2_decreasing":    _set(("arcs", 2, "index_2"), [0.0005, 0.0185, 0.0042, 0.0526]),
+    "index_2_zero":          _set(("arcs", 1, "index_2"), [0.0, 0.0042, 0.0185, 0.0526]),
+    "index_1_negative":      _set(("arcs", 0, "index_1"), [-0.01, 0.12, 0.6]),
+    "index_1_nan":           _set(("arcs", 2, "index_1"), [0.01, float("nan"), 0.6]),
+    "index_1_empty":         _set(("arcs", 1, "index_1"), []),
+    "index_1_past_table":    _set(("arcs", 1, "index_1"), [0.01, 0.12, 0.6, 1.5]),
+    "index_2_missing":       _delete(("arcs", 1, "index_2")),
     "rise_capacitance":      _delete(("pins", "A2", "rise_capacitance")),
     "fall_capacitance":      _delete(("pins", "B1_N", "fall_capacitance")),
     "capacitance_zero":      _set(("pins", "A1", "fall_capacitance"), 0.0),
@@ -426,11 +434,18 @@ def test_bad_input_fails(change, tables, written):
     assert [path.name for path in written.parent.iterdir()] == [written.name]
 
 
+def _every_arc(key, value):
+    def change(tables):
+        for arc in tables["arcs"]:
+            arc[key] = list(value)
+    return change
+
+
 GOOD = {
     "negative_delay":     _set(("arcs", 0, "cell_fall", 0, 0), -0.0012),
     "smallest_printed":   _set(("arcs", 2, "fall_transition", 0, 0), 6e-7),
-    "index_1_one_step":   _set(("index_1",), [0.01, 0.12, 0.120001]),
-    "index_2_small":      _set(("index_2",), [0.000001, 0.0042, 0.0185, 0.0526]),
+    "index_1_one_step":   _every_arc("index_1", [0.01, 0.12, 0.120001]),
+    "index_2_small":      _every_arc("index_2", [0.000001, 0.0042, 0.0185, 0.0526]),
 }
 
 
@@ -443,7 +458,8 @@ def test_just_inside_limits(change, tables, tmp_path):
     timing = _timings(cell.get_group("pin", "Y"))["B1_N"]
     table = timing.get_group("fall_transition")
     assert table.get_array("values").min() > 0
-    assert _vector(table, "index_1") == tables["index_1"]
+    (arc,) = [arc for arc in tables["arcs"] if arc["related_pin"] == "B1_N"]
+    assert _vector(table, "index_1") == arc["index_1"]
 
 
 def test_missing_cell_name(tables, tmp_path):
@@ -472,6 +488,384 @@ def test_kit_missing(tables, tmp_path, monkeypatch):
 
 
 # ---------------------------------------------------------------------------
+# Two outputs, non-unate pairs and the flip-flop
+# ---------------------------------------------------------------------------
+
+def _case(name):
+    return json.loads((CASES / f"{name}.json").read_text())
+
+
+def _write(tables, folder):
+    path = folder / f"{tables['cell']}.lib"
+    writer.write_liberty(tables, path, str(CASES / f"{tables['cell']}.json"))
+    return path
+
+
+def _entries(group):
+    """Every number of the tables of one arc or constraint entry."""
+    found = []
+    for name in writer.TABLES + CHECKS:
+        for row in group.get(name, []):
+            found += row if isinstance(row, list) else [row]
+    return found
+
+
+def _groups(cell):
+    """Timing groups of a written cell by (related pin, pin, timing_sense, timing_type)."""
+    found = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            key = (_text(timing["related_pin"]), _text(pin.args[0]),
+                   _text(timing.get("timing_sense")), _text(timing["timing_type"]))
+            assert key not in found, key
+            found[key] = timing
+    return found
+
+
+def _transitions(tables):
+    """Largest transition of every input, over each table it is the related or constrained pin of."""
+    found = {}
+    for arc in tables["arcs"]:
+        found.setdefault(arc["related_pin"], []).extend(arc["index_1"])
+    for entry in tables.get("constraints", []):
+        found.setdefault(entry["related_pin"], []).extend(entry["index_1"])
+        found.setdefault(entry["pin"], []).extend(entry.get("index_2", []))
+    return {pin: max(values) for pin, values in found.items()}
+
+
+@pytest.mark.parametrize("name", NEW)
+def test_new_case_entries_all_differ(name):
+    tables = _case(name)
+    entries = []
+    for group in tables["arcs"] + tables.get("constraints", []):
+        rows = len(group["index_1"])
+        for table in writer.TABLES + CHECKS:
+            if table not in group:
+                continue
+            if "index_2" in group:
+                assert [len(row) for row in group[table]] == [len(group["index_2"])] * rows
+            else:
+                assert len(group[table]) == rows
+        entries += _entries(group)
+    assert len(entries) == len(set(entries)) > 100
+
+
+@pytest.mark.parametrize("name", NEW)
+def test_every_entry_round_trips(name, tmp_path):
+    tables = _case(name)
+    _, cell = _read(_write(tables, tmp_path), tables["cell"])
+    groups = _groups(cell)
+    assert len(groups) == len(tables["arcs"]) + len(tables.get("constraints", []))
+    for arc in tables["arcs"]:
+        timing = groups[(arc["related_pin"], arc["pin"], arc["timing_sense"], arc["timing_type"])]
+        template = f"delay_{len(arc['index_1'])}x{len(arc['index_2'])}"
+        names = [name for name in writer.TABLES if name in arc]
+        assert sorted(group.group_name for group in timing.groups) == sorted(names)
+        for table in timing.groups:
+            assert _text(table.args[0]) == template
+            assert _vector(table, "index_1") == arc["index_1"]
+            assert _vector(table, "index_2") == arc["index_2"]
+            assert table.get_array("values").tolist() == arc[table.group_name]
+    for entry in tables.get("constraints", []):
+        timing = groups[(entry["related_pin"], entry["pin"], None, entry["timing_type"])]
+        assert sorted(group.group_name for group in timing.groups) == sorted(n for n in CHECKS if n in entry)
+        for table in timing.groups:
+            assert _vector(table, "index_1") == entry["index_1"]
+            if "index_2" in entry:
+                assert _vector(table, "index_2") == entry["index_2"]
+                assert table.get_array("values").tolist() == entry[table.group_name]
+            else:
+                assert "index_2" not in table
+                assert _vector(table, "values") == entry[table.group_name]
+
+
+def test_two_outputs_own_grids(tmp_path):
+    tables = _case(HA)
+    library, cell = _read(_write(tables, tmp_path), tables["cell"])
+    grids = {arc["pin"]: (arc["index_1"], arc["index_2"]) for arc in tables["arcs"]}
+    assert [len(axis) for axis in grids["COUT"]] == [3, 4]
+    assert [len(axis) for axis in grids["SUM"]] == [4, 3]
+
+    # one delay template per shape, each with its own output's index
+    for pin, template in (("COUT", "delay_3x4"), ("SUM", "delay_4x3")):
+        group = library.get_group("lu_table_template", template)
+        assert _text(group["variable_1"]) == "input_net_transition"
+        assert _text(group["variable_2"]) == "total_output_net_capacitance"
+        assert (_vector(group, "index_1"), _vector(group, "index_2")) == grids[pin]
+        for timing in cell.get_group("pin", pin).get_groups("timing"):
+            for table in timing.groups:
+                assert _text(table.args[0]) == template
+                assert (_vector(table, "index_1"), _vector(table, "index_2")) == grids[pin]
+
+    # COUT has the larger load and SUM the larger transition, so neither grid can stand for both
+    assert cell.get_group("pin", "COUT")["max_capacitance"] == max(grids["COUT"][1]) == 0.061
+    assert cell.get_group("pin", "SUM")["max_capacitance"] == max(grids["SUM"][1]) == 0.038
+
+    # A lists its SUM arcs first and B its COUT arc first
+    first = {}
+    for arc in tables["arcs"]:
+        first.setdefault(arc["related_pin"], arc["pin"])
+    assert first == {"A": "SUM", "B": "COUT"}
+    for name in ("A", "B"):
+        assert cell.get_group("pin", name)["max_transition"] == _transitions(tables)[name] == 1.4
+
+
+@pytest.mark.parametrize("name, related, pin", [(MUX2I, "S", "Y"), (HA, "A", "SUM"), (HA, "B", "SUM")])
+def test_non_unate_pair_in_two_groups(name, related, pin, tmp_path):
+    assert cells.senses(cells.get(name))[(related, pin)][0] == "non_unate"
+    tables = _case(name)
+    _, cell = _read(_write(tables, tmp_path), tables["cell"])
+    timings = [timing for timing in cell.get_group("pin", pin).get_groups("timing")
+               if _text(timing["related_pin"]) == related]
+    assert sorted(_text(timing["timing_sense"]) for timing in timings) == ["negative_unate", "positive_unate"]
+    given = {arc["timing_sense"]: arc for arc in tables["arcs"]
+             if (arc["related_pin"], arc["pin"]) == (related, pin)}
+    for timing in timings:
+        arc = given[_text(timing["timing_sense"])]
+        assert _text(timing["timing_type"]) == "combinational"
+        for table in writer.TABLES:
+            assert timing.get_group(table).get_array("values").tolist() == arc[table]
+    assert given["positive_unate"]["cell_rise"] != given["negative_unate"]["cell_rise"]
+
+
+def test_unate_pairs_in_one_group(tmp_path):
+    _, cell = _read(_write(_case(MUX2I), tmp_path), MUX2I)
+    senses = {}
+    for timing in cell.get_group("pin", "Y").get_groups("timing"):
+        senses.setdefault(_text(timing["related_pin"]), []).append(_text(timing["timing_sense"]))
+    assert senses == {"A0": ["negative_unate"], "A1": ["negative_unate"],
+                      "S": ["positive_unate", "negative_unate"]}
+
+
+@pytest.fixture
+def flip_flop(tmp_path):
+    tables = _case(DFRTP)
+    path = _write(tables, tmp_path)
+    library, cell = _read(path, DFRTP)
+    return tables, path, library, cell
+
+
+def test_flip_flop_ff_group(flip_flop):
+    _, _, _, cell = flip_flop
+    ff = cell.get_group("ff")
+    assert [_text(argument) for argument in ff.args] == ["IQ", "IQ_N"]
+    assert {item.name: _text(item.value) for item in ff.attributes} == {
+        "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert _text(cell.get_group("pin", "Q")["function"]) == "IQ"
+    assert {name: _text(cell.get_group("pin", name)["clock"]) for name in ("CLK", "D", "RESET_B")} == {
+        "CLK": "true", "D": "false", "RESET_B": "false"}
+    assert "clock" not in cell.get_group("pin", "Q")
+
+
+def test_flip_flop_delay_groups(flip_flop):
+    _, _, _, cell = flip_flop
+    timings = {_text(timing["timing_type"]): timing
+               for timing in cell.get_group("pin", "Q").get_groups("timing")}
+    assert sorted(timings) == ["clear", "rising_edge"]
+    assert _text(timings["rising_edge"]["related_pin"]) == "CLK"
+    assert sorted(group.group_name for group in timings["rising_edge"].groups) == sorted(writer.TABLES)
+    assert _text(timings["clear"]["related_pin"]) == "RESET_B"
+    assert _text(timings["clear"]["timing_sense"]) == "positive_unate"
+    assert sorted(group.group_name for group in timings["clear"].groups) == ["cell_fall", "fall_transition"]
+
+
+def test_flip_flop_checks(flip_flop):
+    _, _, library, cell = flip_flop
+    found = {}
+    for name in ("CLK", "D", "RESET_B"):
+        for timing in cell.get_group("pin", name).get_groups("timing"):
+            tables = {group.group_name: _text(group.args[0]) for group in timing.groups}
+            found[(name, _text(timing["timing_type"]))] = (_text(timing["related_pin"]),
+                                                           _text(timing.get("related_output_pin")), tables)
+    both = {"rise_constraint": "constraint_3x3", "fall_constraint": "constraint_3x3"}
+    assert found == {
+        ("D", "setup_rising"):         ("CLK", None, both),
+        ("D", "hold_rising"):          ("CLK", None, both),
+        ("RESET_B", "recovery_rising"): ("CLK", None, {"rise_constraint": "constraint_2x3"}),
+        ("RESET_B", "removal_rising"):  ("CLK", None, {"rise_constraint": "constraint_2x3"}),
+        ("CLK", "min_pulse_width"):     ("CLK", "Q", {"rise_constraint": "pulse_3",
+                                                      "fall_constraint": "pulse_3"}),
+        ("RESET_B", "min_pulse_width"): ("RESET_B", "Q", {"fall_constraint": "pulse_3"}),
+    }
+
+    templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["constraint_2x3", "constraint_3x3", "delay_3x4", "driver_waveform_template",
+                                 "pulse_3"]
+    for name in ("constraint_2x3", "constraint_3x3"):
+        assert _text(templates[name]["variable_1"]) == "related_pin_transition"
+        assert _text(templates[name]["variable_2"]) == "constrained_pin_transition"
+    assert _text(templates["pulse_3"]["variable_1"]) == "related_pin_transition"
+    assert "variable_2" not in templates["pulse_3"]
+    assert "index_2" not in templates["pulse_3"]
+
+
+def test_flip_flop_negative_constraints_printed(flip_flop):
+    tables, path, _, cell = flip_flop
+    (hold,) = [entry for entry in tables["constraints"] if entry["timing_type"] == "hold_rising"]
+    value = hold["rise_constraint"][0][0]
+    assert value < 0
+    assert f"\"{value:.6f}, " in path.read_text()
+    timing = [timing for timing in cell.get_group("pin", "D").get_groups("timing")
+              if _text(timing["timing_type"]) == "hold_rising"][0]
+    assert timing.get_group("rise_constraint").get_array("values").tolist() == hold["rise_constraint"]
+    assert (timing.get_group("rise_constraint").get_array("values") < 0).any()
+
+
+def test_flip_flop_limits(flip_flop):
+    tables, _, _, cell = flip_flop
+    # CLK takes its largest transition from its pulse width table, D and RESET_B from a constrained axis
+    assert _transitions(tables) == {"CLK": 1.2, "D": 1.3, "RESET_B": 1.6}
+    for name, largest in _transitions(tables).items():
+        assert cell.get_group("pin", name)["max_transition"] == largest
+    assert cell.get_group("pin", "Q")["max_capacitance"] == 0.08
+
+
+def _constraint(tables, pin, kind):
+    (entry,) = [entry for entry in tables["constraints"]
+                if (entry["pin"], entry["timing_type"]) == (pin, kind)]
+    return entry
+
+
+def _pulse(pin, table, position, value):
+    def change(tables):
+        _constraint(tables, pin, "min_pulse_width")[table][position] = value
+    return change
+
+
+def _no_ff(tables):
+    del tables["ff"]
+
+
+def _no_clocked_on(tables):
+    del tables["ff"]["clocked_on"]
+
+
+def _unknown_constraint_pin(tables):
+    _constraint(tables, "D", "setup_rising")["pin"] = "E"
+
+
+def _output_as_related(tables):
+    _constraint(tables, "D", "hold_rising")["related_pin"] = "Q"
+
+
+def _no_related_output(tables):
+    del _constraint(tables, "CLK", "min_pulse_width")["related_output_pin"]
+
+
+def _short_setup(tables):
+    del _constraint(tables, "D", "setup_rising")["fall_constraint"][1]
+
+
+def _transposed_recovery(tables):
+    entry = _constraint(tables, "RESET_B", "recovery_rising")
+    entry["rise_constraint"] = [list(column) for column in zip(*entry["rise_constraint"])]
+
+
+def _pulse_as_rows(tables):
+    entry = _constraint(tables, "RESET_B", "min_pulse_width")
+    entry["fall_constraint"] = [entry["fall_constraint"]]
+
+
+def _pulse_with_index_2(tables):
+    _constraint(tables, "CLK", "min_pulse_width")["index_2"] = [0.01, 0.4]
+
+
+def _constraint_twice(tables):
+    tables["constraints"].append(copy.deepcopy(_constraint(tables, "D", "hold_rising")))
+
+
+def _rise_on_clear(tables):
+    clear = next(arc for arc in tables["arcs"] if arc["timing_type"] == "clear")
+    clear["cell_rise"] = copy.deepcopy(clear["cell_fall"])
+
+
+def _fall_on_recovery(tables):
+    recovery = _constraint(tables, "RESET_B", "recovery_rising")
+    recovery["fall_constraint"] = copy.deepcopy(recovery["rise_constraint"])
+
+
+def _setup_on_combinational(tables):
+    tables["constraints"] = [{"pin": "A1", "related_pin": "A2", "timing_type": "setup_rising",
+                              "index_1": [0.01, 0.6], "index_2": [0.01, 0.6],
+                              "rise_constraint": [[0.11, 0.12], [0.13, 0.14]],
+                              "fall_constraint": [[0.15, 0.16], [0.17, 0.18]]}]
+
+
+def _clock_on_combinational(tables):
+    tables["pins"]["A1"]["clock"] = True
+
+
+def _half_twice(tables):
+    (positive,) = [arc for arc in tables["arcs"]
+                   if (arc["related_pin"], arc["timing_sense"]) == ("S", "positive_unate")]
+    again = copy.deepcopy(positive)
+    again["cell_rise"][0][0] += 0.001
+    tables["arcs"].append(again)
+
+
+# each case names the fault in its message
+NEW_BAD = {
+    "constraint_unknown_pin":    (DFRTP, _unknown_constraint_pin,
+                                  "names 'E', which is no input pin"),
+    "constraint_output_related": (DFRTP, _output_as_related,
+                                  "names 'Q', which is no input pin"),
+    "pulse_no_related_output":   (DFRTP, _no_related_output,
+                                  "related_output_pin None, which is no output pin"),
+    "constraint_short_table":    (DFRTP, _short_setup,
+                                  "fall_constraint of setup_rising of D to CLK has 2 rows, index_1 has 3"),
+    "constraint_transposed":     (DFRTP, _transposed_recovery,
+                                  "recovery_rising of RESET_B to CLK has 3 rows, index_1 has 2"),
+    "pulse_as_rows":             (DFRTP, _pulse_as_rows,
+                                  "fall_constraint of min_pulse_width of RESET_B to RESET_B has 1 entries"),
+    "pulse_with_index_2":        (DFRTP, _pulse_with_index_2,
+                                  "has an index_2, a pulse width has none"),
+    "pulse_zero":                (DFRTP, _pulse("CLK", "rise_constraint", 1, 0.0),
+                                  "min_pulse_width of CLK to CLK [1] is 0.0, not above zero"),
+    "pulse_negative":            (DFRTP, _pulse("RESET_B", "fall_constraint", 2, -0.05),
+                                  "[2] is -0.05, not above zero"),
+    "pulse_zero_when_printed":   (DFRTP, _pulse("CLK", "fall_constraint", 0, 4e-7),
+                                  "[0] is 4e-07, not above zero"),
+    "ff_no_clocked_on":          (DFRTP, _no_clocked_on,
+                                  "ff has no clocked_on"),
+    "ff_missing":                (DFRTP, _no_ff,
+                                  "names unknown pin IQ"),
+    "constraint_twice":          (DFRTP, _constraint_twice,
+                                  "hold_rising of D is given twice"),
+    "constraints_without_ff":    (CELL,  _setup_on_combinational,
+                                  "constraints are given for a cell with no ff group"),
+    "clock_without_ff":          (CELL,  _clock_on_combinational,
+                                  "pin A1 is a clock of a cell with no ff group"),
+    "clear_with_rise":           (DFRTP, _rise_on_clear,
+                                  "is clear and cannot carry cell_rise"),
+    "recovery_with_fall":        (DFRTP, _fall_on_recovery,
+                                  "recovery_rising of RESET_B to CLK cannot carry fall_constraint"),
+    "non_unate_half_twice":      (MUX2I, _half_twice,
+                                  "arc S->Y (positive_unate, combinational) is given twice"),
+}
+
+
+@pytest.mark.parametrize("name, change, telltale", list(NEW_BAD.values()), ids=list(NEW_BAD))
+def test_new_bad_input_names_fault(name, change, telltale, tmp_path):
+    tables = _case(name)
+    change(tables)
+    path = tmp_path / f"{name}.lib"
+    with pytest.raises(StepError) as caught:
+        writer.write_liberty(tables, path, str(CASES / f"{name}.json"))
+    assert caught.value.step == "liberty"
+    assert caught.value.cell == name
+    assert telltale in str(caught.value)
+    assert not path.exists()
+
+
+def test_smallest_printed_pulse_width(tmp_path):
+    tables = _case(DFRTP)
+    _pulse("CLK", "fall_constraint", 0, 6e-7)(tables)
+    _, cell = _read(_write(tables, tmp_path), tables["cell"])
+    timing = cell.get_group("pin", "CLK").get_groups("timing")[0]
+    assert _vector(timing.get_group("fall_constraint"), "values")[0] == 0.000001
+
+
+# ---------------------------------------------------------------------------
 # Readers
 # ---------------------------------------------------------------------------
 
@@ -479,40 +873,28 @@ EDGE = re.compile(r"^(\w+) ([v^]) -> (\w+) ([v^])$")
 VALUE = re.compile(r"^(Delay|Slew) = ([-0-9.]+)$")
 
 
-def test_opensta_reads(written, tmp_path):
-    sta = _tool("sta")
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {written}\n"
-                      f"puts \"egret cells [llength [get_lib_cells {LIBRARY}/*]]\"\n")
-    result = subprocess.run([sta, "-no_init", "-exit", str(script)], cwd=tmp_path,
+def _sta(script, folder):
+    result = subprocess.run([_tool("sta"), "-no_init", "-exit", str(script)], cwd=folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert not _flagged(output), output
-    assert "egret cells 1" in result.stdout.splitlines(), output
+    return result.stdout
 
 
-def test_opensta_delays(written, tables, tmp_path):
-    # Input slew and load sit on interior grid points, so each delay is a table entry.
-    sta = _tool("sta")
-    row, column = 1, 2
-    script = tmp_path / "delay.tcl"
-    script.write_text(f"read_liberty {written}\n"
-                      f"read_verilog {CASES / 'top.v'}\n"
-                      "link_design top\n"
-                      f"set_input_transition {tables['index_1'][row]} [all_inputs]\n"
-                      f"set_load {tables['index_2'][column]} [get_ports y]\n"
-                      "report_dcalc -from u1/A1 -to u1/Y -digits 6\n"
-                      "report_dcalc -from u1/B1_N -to u1/Y -digits 6\n")
-    result = subprocess.run([sta, "-no_init", "-exit", str(script)], cwd=tmp_path,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not _flagged(output), output
+def _sta_reads(path, library, folder):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"puts \"egret cells [llength [get_lib_cells {library}/*]]\"\n")
+    stdout = _sta(script, folder)
+    assert "egret cells 1" in stdout.splitlines(), stdout
 
+
+def _dcalc(stdout):
+    """Delay and slew of each edge that report_dcalc printed, keyed by (edge, Delay or Slew)."""
     found = {}
     edge = None
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         line = line.strip()
         match = EDGE.match(line)
         if match:
@@ -521,6 +903,42 @@ def test_opensta_delays(written, tables, tmp_path):
         match = VALUE.match(line)
         if match and edge is not None:
             found.setdefault((edge, match.group(1)), float(match.group(2)))
+    return found
+
+
+def _yosys_reads(path, cell):
+    yosys = _tool("yosys")
+    script = f"read_liberty -lib {path}; select -assert-mod-count 1 ={cell}"
+    result = subprocess.run([yosys, "-q", "-p", script], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not _flagged(output), output
+
+
+def test_opensta_reads(written, tmp_path):
+    _sta_reads(written, LIBRARY, tmp_path)
+
+
+@pytest.mark.parametrize("name", NEW)
+def test_opensta_reads_new_cases(name, tmp_path):
+    _sta_reads(_write(_case(name), tmp_path), writer.library_name(name, "tt"), tmp_path)
+
+
+def test_opensta_delays(written, tables, tmp_path):
+    # Input slew and load sit on interior grid points, so each delay is a table entry.
+    row, column = 1, 2
+    index_1, index_2 = tables["arcs"][0]["index_1"], tables["arcs"][0]["index_2"]
+    assert all((arc["index_1"], arc["index_2"]) == (index_1, index_2) for arc in tables["arcs"])
+    script = tmp_path / "delay.tcl"
+    script.write_text(f"read_liberty {written}\n"
+                      f"read_verilog {CASES / 'top.v'}\n"
+                      "link_design top\n"
+                      f"set_input_transition {index_1[row]} [all_inputs]\n"
+                      f"set_load {index_2[column]} [get_ports y]\n"
+                      "report_dcalc -from u1/A1 -to u1/Y -digits 6\n"
+                      "report_dcalc -from u1/B1_N -to u1/Y -digits 6\n")
+    stdout = _sta(script, tmp_path)
+    found = _dcalc(stdout)
 
     arcs = {arc["related_pin"]: arc for arc in tables["arcs"]}
     expected = {}
@@ -529,16 +947,43 @@ def test_opensta_delays(written, tables, tmp_path):
         arc = arcs[related]
         expected[((related, into, "Y", out), "Delay")] = arc[f"cell_{side}"][row][column]
         expected[((related, into, "Y", out), "Slew")] = arc[f"{side}_transition"][row][column]
-    assert set(expected) <= set(found), output
+    assert set(expected) <= set(found), stdout
+    for key, value in expected.items():
+        assert found[key] == pytest.approx(value, abs=1e-6), key
+
+
+def test_opensta_non_unate_delays(tmp_path):
+    # S rising gives Y rising through the positive_unate group and Y falling through the negative_unate one
+    tables = _case(MUX2I)
+    row, column = 1, 2
+    halves = {arc["timing_sense"]: arc for arc in tables["arcs"] if arc["related_pin"] == "S"}
+    index_1, index_2 = halves["positive_unate"]["index_1"], halves["positive_unate"]["index_2"]
+    script = tmp_path / "delay.tcl"
+    script.write_text(f"read_liberty {_write(tables, tmp_path)}\n"
+                      f"read_verilog {CASES / 'top_mux2i.v'}\n"
+                      "link_design top_mux2i\n"
+                      f"set_input_transition {index_1[row]} [all_inputs]\n"
+                      f"set_load {index_2[column]} [get_ports y]\n"
+                      "report_dcalc -from u1/S -to u1/Y -digits 6\n")
+    stdout = _sta(script, tmp_path)
+    found = _dcalc(stdout)
+
+    expected = {}
+    for into, out, sense in (("^", "^", "positive_unate"), ("v", "v", "positive_unate"),
+                             ("^", "v", "negative_unate"), ("v", "^", "negative_unate")):
+        side = "rise" if out == "^" else "fall"
+        arc = halves[sense]
+        expected[(("S", into, "Y", out), "Delay")] = arc[f"cell_{side}"][row][column]
+        expected[(("S", into, "Y", out), "Slew")] = arc[f"{side}_transition"][row][column]
+    assert set(found) == set(expected), stdout
     for key, value in expected.items():
         assert found[key] == pytest.approx(value, abs=1e-6), key
 
 
 def test_yosys_reads(written):
-    yosys = _tool("yosys")
-    result = subprocess.run([yosys, "-q", "-p",
-                             f"read_liberty -lib {written}; select -assert-mod-count 1 ={CELL}"],
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not _flagged(output), output
+    _yosys_reads(written, CELL)
+
+
+@pytest.mark.parametrize("name", NEW)
+def test_yosys_reads_new_cases(name, tmp_path):
+    _yosys_reads(_write(_case(name), tmp_path), name)

@@ -37,43 +37,68 @@ def zero_excess(aged, fresh, fraction=ZERO_FRACTION, floor=ZERO_FLOOR_NS):
     return abs(aged - fresh) - max(fraction * abs(fresh), floor)
 
 
+def _keyed(tables, kind):
+    if kind == "arcs":
+        return {(entry["related_pin"], entry["pin"], entry["timing_sense"], entry["timing_type"]): entry
+                for entry in tables.get("arcs", [])}
+    return {(entry["pin"], entry["related_pin"], entry["timing_type"]): entry
+            for entry in tables.get("constraints", [])}
+
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint")
+
+
 def compare_tables(aged, fresh):
     """Every entry of every table of two tables files, with its excess over the zero bound."""
-    if aged["index_1"] != fresh["index_1"] or aged["index_2"] != fresh["index_2"]:
-        raise EgretError("the two tables files have different grids")
-    fresh_arcs = {(arc["related_pin"], arc["pin"]): arc for arc in fresh["arcs"]}
-    aged_arcs = [(arc["related_pin"], arc["pin"]) for arc in aged["arcs"]]
-    if len(set(aged_arcs)) != len(aged_arcs) or set(aged_arcs) != set(fresh_arcs):
-        differ = sorted(f"{related}-{pin}" for related, pin in set(aged_arcs) ^ set(fresh_arcs))
-        raise EgretError("the two tables files hold different arcs"
-                         + (f" ({', '.join(differ)})" if differ else " (one is listed twice)"))
     rows = []
-    for arc in aged["arcs"]:
-        other = fresh_arcs[(arc["related_pin"], arc["pin"])]
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            for i, row in enumerate(arc[name]):
-                for j, value in enumerate(row):
-                    reference = other[name][i][j]
-                    rows.append({"table": f"{arc['related_pin']}-{arc['pin']}/{name}", "i": i, "j": j,
-                                 "aged": value, "fresh": reference,
-                                 "excess": zero_excess(value, reference)})
+    for kind in ("arcs", "constraints"):
+        aged_entries, fresh_entries = _keyed(aged, kind), _keyed(fresh, kind)
+        if len(aged_entries) != len(aged.get(kind, [])):
+            raise EgretError(f"the aged tables list one of their {kind} twice")
+        if set(aged_entries) != set(fresh_entries):
+            differ = sorted("-".join(key[:2]) for key in set(aged_entries) ^ set(fresh_entries))
+            raise EgretError(f"the two tables files hold different {kind} ({', '.join(differ)})")
+        pairs = [key[:2] for key in aged_entries]
+        for key, entry in aged_entries.items():
+            other = fresh_entries[key]
+            if kind == "constraints":
+                label = f"{key[0]}-{key[1]} {key[2]}"
+            elif pairs.count(key[:2]) > 1:
+                label = f"{key[0]}-{key[1]} {key[2]}"
+            else:
+                label = f"{key[0]}-{key[1]}"
+            if entry.get("index_1") != other.get("index_1") or entry.get("index_2") != other.get("index_2"):
+                raise EgretError(f"the two tables files have different grids for {label}")
+            for name in TABLE_NAMES:
+                if (name in entry) != (name in other):
+                    raise EgretError(f"{label}: {name} is in only one of the two tables files")
+                if name not in entry:
+                    continue
+                values, references = entry[name], other[name]
+                if values and not isinstance(values[0], list):
+                    values, references = [values], [references]
+                for i, row in enumerate(values):
+                    for j, value in enumerate(row):
+                        rows.append({"table": f"{label}/{name}", "i": i, "j": j, "aged": value,
+                                     "fresh": references[i][j], "excess": zero_excess(value, references[i][j])})
     return rows
 
 
 def zero_check(name, build=paths.BUILD, jobs=None, corner_name="tt", view="c"):
     """The bin written with the all-zero table must reproduce the fresh tables of the same build."""
-    from egret.characterise.grid import cell_grid
+    from egret.characterise.grid import cell_grids
     from egret.characterise.tables import build_tables
 
     cell, digits = levels.parse_aged_name(name)
     write_aged(cell, digits, ZERO_LAW, ZERO_TABLE, corner_name, view, build, jobs or 1)
-    index_1, index_2 = cell_grid(paths.grids(corner_name), cell)
+    grids = cell_grids(paths.grids(corner_name), cell)
     # the fresh tables of the same build, so that both sides come from one tool run
     fresh_path = paths.tables(corner_name, view, paths.FRESH, cell, build)
     if not fresh_path.is_file():
         raise StepError(STEP, name, f"fresh tables missing: {fresh_path} (build them first)")
     fresh = json.loads(fresh_path.read_text())
-    aged = build_tables(cell, index_1, index_2, corner_name, view, build, jobs, "zero", ZERO_LAW, name)
+    aged = build_tables(cell, grids, corner_name, view, build, jobs, "zero", ZERO_LAW, name)
     try:
         return compare_tables(aged, fresh)
     except EgretError as error:
@@ -168,15 +193,18 @@ def _scalable(name, shifted, job, build, jobs, law_name, corner_name, view):
     return runner, fields
 
 
-def monotonic_check(name, grid_points, build=paths.BUILD, jobs=None, law_name="law1", corner_name="tt",
+def monotonic_check(name, grids, build=paths.BUILD, jobs=None, law_name="law1", corner_name="tt",
                     view="c"):
     """Delays of every arc, side state and output edge of a bin as the shifts of the
     devices that conduct that edge are scaled by SCALES, the others held.
 
+    grids maps each output pin to the (slew ns, load pF) points of its arcs.
     Returns one row per (arc, state, edge, point) with the delays in scale order.
     """
     cell, digits = levels.parse_aged_name(name)
     info = cells.get(cell)
+    if info.notes == "sequential":
+        raise StepError(STEP, name, "the per-edge scaling check is not built for a cell with latches")
     try:
         table = laws.read_table(laws.LAWS[law_name])
     except (KeyError, EgretError) as error:
@@ -204,10 +232,10 @@ def monotonic_check(name, grid_points, build=paths.BUILD, jobs=None, law_name="l
                 devices = conducting(shifted, levels_after, levels_before, arc.pin, out_edge, ports)
                 if not devices:
                     raise StepError(STEP, name, f"{arc.name} {out_edge}: no device conducts the edge")
-                case = (arc.name, state, out_edge, tag, tuple(sorted(devices)))
+                case = (arc.name, arc.pin, state, out_edge, tag, tuple(sorted(devices)))
                 cases.append(case)
                 for factor in SCALES:
-                    for point in arcdefs.points(info, arc, state, grid_points, runner.corner.vdd, runner.span):
+                    for point in arcdefs.points(info, arc, state, grids[arc.pin], runner.corner.vdd, runner.span):
                         if point.key[-1] != tag:
                             continue
                         point.params.update({scale_parameter(d["name"]): factor if d["name"] in devices else 1.0
@@ -217,8 +245,8 @@ def monotonic_check(name, grid_points, build=paths.BUILD, jobs=None, law_name="l
     results = Ngspice(Path(build) / "runs" / "monotonic" / cells.short(name), jobs).run("cell.sp", fields, batch)
 
     rows = []
-    for arc_name, state, out_edge, tag, devices in cases:
-        for x, y in grid_points:
+    for arc_name, pin, state, out_edge, tag, devices in cases:
+        for x, y in grids[pin]:
             delays = []
             for factor in SCALES:
                 result = results[(arc_name, state, x, y, tag, out_edge, factor)]
@@ -279,30 +307,35 @@ HISTOGRAM_PCT = (-10, -5, -2, -1, 0, 1, 2, 5, 10, 20, 50, 100)
 
 
 def sample_points(cell, corner_name="tt"):
-    """The four corners and the middle entry of a cell's frozen grid."""
-    from egret.characterise.grid import cell_grid
-    index_1, index_2 = cell_grid(paths.grids(corner_name), cell)
-    middle = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
-    return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]),
-            (index_1[-1], index_2[-1]), middle]
+    """The four corners and the middle entry of each output's frozen grid."""
+    from egret.characterise.grid import cell_grids
+    found = {}
+    for pin, (index_1, index_2) in cell_grids(paths.grids(corner_name), cell).items():
+        middle = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
+        found[pin] = [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]),
+                      (index_1[-1], index_2[-1]), middle]
+    return found
 
 
 def all_points(cell, corner_name="tt"):
-    from egret.characterise.grid import cell_grid
-    index_1, index_2 = cell_grid(paths.grids(corner_name), cell)
-    return [(x, y) for x in index_1 for y in index_2]
+    from egret.characterise.grid import cell_grids
+    return {pin: [(x, y) for x in index_1 for y in index_2]
+            for pin, (index_1, index_2) in cell_grids(paths.grids(corner_name), cell).items()}
 
 
 def change_histogram(aged_tables, fresh_tables):
     """Counts of (aged - fresh) / fresh in percent per output edge, over every delay entry."""
-    fresh_arcs = {(arc["related_pin"], arc["pin"]): arc for arc in fresh_tables["arcs"]}
+    fresh_arcs = _keyed(fresh_tables, "arcs")
     counts = {}
-    for arc in aged_tables["arcs"]:
-        other = fresh_arcs.get((arc["related_pin"], arc["pin"]))
+    for key, arc in _keyed(aged_tables, "arcs").items():
+        other = fresh_arcs.get(key)
         if other is None:
-            raise EgretError(f"arc {arc['related_pin']}-{arc['pin']} is not in the fresh tables")
+            raise EgretError(f"arc {arc['related_pin']}-{arc['pin']} ({arc['timing_sense']}) "
+                             f"is not in the fresh tables")
         for edge in ("rise", "fall"):
             bins = counts.setdefault(edge, [0] * (len(HISTOGRAM_PCT) + 1))
+            if f"cell_{edge}" not in arc:
+                continue
             for row, reference_row in zip(arc[f"cell_{edge}"], other[f"cell_{edge}"]):
                 for value, reference in zip(row, reference_row):
                     change = (value - reference) / abs(reference) * 100
@@ -478,7 +511,8 @@ def main(argv=None):
             rows = monotonic_check(name, chosen, args.build, args.jobs)
             monotonic[(name, args.points)] = rows
             bad = [row for row in rows if row["falls"]]
-            print(f"per-edge scaling {cells.short(name)}: {len(rows)} delays at {len(chosen)} points, "
+            print(f"per-edge scaling {cells.short(name)}: {len(rows)} delays at "
+                  f"{sum(len(points) for points in chosen.values())} points, "
                   f"{len(bad)} fall", flush=True)
             for row in bad:
                 failed.append(f"{name} {row['arc']} {row['edge']} ({row['state']}) at {row['slew_ns']:g} ns, "

@@ -189,6 +189,22 @@ def slowest(by_state):
     return best, by_state[best]
 
 
+def worst(by_state):
+    """The slowest side state's delay and the largest slew of any side state.
+
+    Taking each figure at its own worst keeps a transition table continuous
+    where two states cross in delay but differ in slew (dfrtp_1 RESET_B to Q,
+    a21boi_1 B1_N to Y). Returns the delay's state, the slew's state and
+    {"delay": d, "slew": s}; equal values keep the first state in sorted order.
+    """
+    delay_state, entry = slowest(by_state)
+    slew_state = None
+    for state in sorted(by_state):
+        if slew_state is None or by_state[state]["slew"] > by_state[slew_state]["slew"]:
+            slew_state = state
+    return delay_state, slew_state, {"delay": entry["delay"], "slew": by_state[slew_state]["slew"]}
+
+
 def state_label(state):
     return " ".join(f"{pin}={level}" for pin, level in state)
 

@@ -164,18 +164,30 @@ def load_grids(path):
     return data
 
 
-def cell_grid(path, cell):
+def _checked(path, where, index_1, index_2):
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if not isinstance(index, list) or len(index) < 2 or len(index) > MAX_POINTS:
+            raise EgretError(f"{path}: {where} {name} must hold 2 to {MAX_POINTS} values")
+        if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0
+               for v in index):
+            raise EgretError(f"{path}: {where} {name} holds a value that is not a positive number")
+        if any(b <= a for a, b in zip(index, index[1:])):
+            raise EgretError(f"{path}: {where} {name} is not increasing")
+    return index_1, index_2
+
+
+def cell_grids(path, cell):
+    """Frozen delay grid of each output pin of a cell, as {pin: (index_1, index_2)}."""
     data = load_grids(path)
     entry = data["cells"].get(cell)
     if entry is None:
         raise EgretError(f"no frozen grid for {cell} in {path}")
-    index_1, index_2 = entry.get("index_1"), entry.get("index_2")
-    for name, index in (("index_1", index_1), ("index_2", index_2)):
-        if not isinstance(index, list) or len(index) < 2 or len(index) > MAX_POINTS:
-            raise EgretError(f"{path}: {cell} {name} must hold 2 to {MAX_POINTS} values")
-        if any(isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0
-               for v in index):
-            raise EgretError(f"{path}: {cell} {name} holds a value that is not a positive number")
-        if any(b <= a for a, b in zip(index, index[1:])):
-            raise EgretError(f"{path}: {cell} {name} is not increasing")
-    return index_1, index_2
+    pins = entry.get("pins") if isinstance(entry, dict) else None
+    if not isinstance(pins, dict) or not pins:
+        raise EgretError(f"{path}: {cell} has no grid per output pin")
+    found = {}
+    for pin, grid in pins.items():
+        if not isinstance(grid, dict):
+            raise EgretError(f"{path}: {cell} {pin} is not a grid")
+        found[pin] = _checked(path, f"{cell} {pin}", grid.get("index_1"), grid.get("index_2"))
+    return found

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from egret import cells, kit, paths
 from egret.characterise import arcs as arcdefs
-from egret.characterise.engine import Ngspice
+from egret.characterise.engine import Ngspice, workers
 from egret.corners import corner as get_corner
 from egret.errors import EgretError, StepError
 
@@ -22,6 +22,33 @@ def _key(value):
     return float(f"{value:.9g}")
 
 
+def open_netlist(cell, view, build, netlist=None, subckt=None):
+    """Path, subcircuit name and ports of the netlist that a runner simulates.
+
+    The default is the cell's extracted netlist of the view; a missing or
+    garbled netlist fails naming the subcircuit.
+    """
+    subckt = subckt or cell
+    path = Path(netlist) if netlist else paths.extracted(view, cell, Path(build))
+    if not path.is_file():
+        raise StepError(STEP, subckt, f"netlist missing: {path}")
+    try:
+        ports = kit.read_subckt(path.read_text(), subckt)[0]
+    except EgretError as error:
+        raise StepError(STEP, subckt, f"garbled netlist {path}: {error}") from None
+    return path, subckt, ports
+
+
+def kit_setup(cell, corner_name):
+    """Input ramp span and model file of the corner, read from the kit."""
+    try:
+        span = arcdefs.ramp_span(corner_name)
+        arcdefs.thresholds(corner_name)
+        return span, kit.models()
+    except EgretError as error:
+        raise StepError(STEP, cell, str(error)) from None
+
+
 class CellRunner:
     """ngspice runs of every arc and side state of one cell at any (slew, load) points."""
 
@@ -32,44 +59,39 @@ class CellRunner:
         self.corner = get_corner(corner_name)
         self.view = view
         self.build = Path(build)
-        self.subckt = subckt or cell
-        self.netlist = Path(netlist) if netlist else paths.extracted(view, cell, self.build)
-        if not self.netlist.is_file():
-            raise StepError(STEP, self.subckt, f"netlist missing: {self.netlist}")
-        try:
-            self.ports = kit.read_subckt(self.netlist.read_text(), self.subckt)[0]
-        except EgretError as error:
-            raise StepError(STEP, self.subckt, f"garbled netlist {self.netlist}: {error}") from None
-        try:
-            self.span = arcdefs.ramp_span(corner_name)
-            arcdefs.thresholds(corner_name)
-            self.models = kit.models()
-        except EgretError as error:
-            raise StepError(STEP, cell, str(error)) from None
+        self.netlist, self.subckt, self.ports = open_netlist(cell, view, self.build, netlist, subckt)
+        self.span, self.models = kit_setup(cell, corner_name)
         self.arcs = cells.arcs(self.info)
         self.jobs = jobs
         self.job = job
         self.runs = 0
 
-    def measure(self, grid_points):
-        """Per point, per arc and output edge, the slowest side state's delay and slew (ns).
+    def measure(self, grids):
+        """Per point, per arc and output edge, the slowest side state's delay and the largest slew (ns).
 
-        Also gives per arc, state and point the input charge (C) of each edge.
+        grids maps each output pin to its (slew ns, load pF) points, and an arc
+        runs on the points of its own output. Also gives per arc, state and
+        point the input charge (C) of each edge.
         """
-        grid_points = [(_key(x), _key(y)) for x, y in grid_points]
+        grids = {pin: [(_key(x), _key(y)) for x, y in points] for pin, points in grids.items()}
+        unknown = sorted(set(grids) - set(self.info.outputs))
+        if unknown:
+            raise StepError(STEP, self.subckt, f"no output pin {', '.join(unknown)}")
+        arcs = [arc for arc in self.arcs if arc.pin in grids]
         fields = arcdefs.deck_fields(self.info, self.corner, self.netlist, self.ports, self.span, self.subckt)
         batch = []
-        for arc in self.arcs:
+        for arc in arcs:
             for state in arc.side_states:
-                batch += arcdefs.points(self.info, arc, state, grid_points, self.corner.vdd, self.span)
+                batch += arcdefs.points(self.info, arc, state, grids[arc.pin], self.corner.vdd, self.span)
         folder = self.build / "runs" / self.job / cells.short(self.subckt)
+        print(f"{cells.short(self.subckt)}: {len(batch)} runs on {self.jobs or workers()} workers", flush=True)
         results = Ngspice(folder, self.jobs).run("cell.sp", fields, batch)
         self.runs += len(batch)
 
         table = {}
         charges = {}
-        for arc in self.arcs:
-            for x, y in grid_points:
+        for arc in arcs:
+            for x, y in grids[arc.pin]:
                 by_edge = {"rise": {}, "fall": {}}
                 for state in arc.side_states:
                     where = (f"{arc.name} ({arcdefs.state_label(state) or 'no side pins'}) "
@@ -88,16 +110,52 @@ class CellRunner:
                         by_edge[edge][state] = edges[edge]
                     charges[(arc.name, state, x, y)] = (edges["charge_rise"], edges["charge_fall"])
                 for edge in ("rise", "fall"):
-                    state, entry = arcdefs.slowest(by_edge[edge])
+                    state, slew_state, entry = arcdefs.worst(by_edge[edge])
                     table[(arc.name, edge, x, y)] = {"delay": entry["delay"] * 1e9,
                                                      "slew": entry["slew"] * 1e9,
-                                                     "state": arcdefs.state_label(state)}
+                                                     "state": arcdefs.state_label(state),
+                                                     "slew_state": arcdefs.state_label(slew_state)}
         return table, charges
 
 
-def build_tables(cell, index_1, index_2, corner_name="tt", view="c", build=paths.BUILD, jobs=None,
+def capacitance(runner, grids, charges):
+    """Input pins with their capacitance (pF) from the charge over a full swing.
+
+    Each pin is averaged over the distinct side states of all its arcs, each
+    state taken from the first arc that runs it, at the grid slew nearest
+    CAPACITANCE_SLEW_NS and the smallest load of that arc's output grid. A
+    settled swing draws a charge set by the two DC states alone, so the load
+    on the outputs does not enter.
+    """
+    vdd = runner.corner.vdd
+    pins = {}
+    for pin in runner.info.inputs:
+        taken = {}
+        for arc in runner.arcs:
+            if arc.related_pin != pin:
+                continue
+            index_1, index_2 = grids[arc.pin]
+            point = (min(index_1, key=lambda v: abs(v - CAPACITANCE_SLEW_NS)), index_2[0])
+            for state in arc.side_states:
+                taken.setdefault(arcdefs.state_label(state), (charges[(arc.name, state, *point)], arc.name, point))
+        if not taken:
+            raise StepError(STEP, runner.subckt, f"input {pin} has no arc to measure its capacitance on")
+        rises = [charge[0] for charge, _, _ in taken.values()]
+        falls = [charge[1] for charge, _, _ in taken.values()]
+        pins[pin] = {"direction": "input",
+                     "rise_capacitance": sum(rises) / len(rises) / vdd * 1e12,
+                     "fall_capacitance": sum(falls) / len(falls) / vdd * 1e12,
+                     "capacitance_point": {label: {"arc": arc, "slew_ns": x, "load_pf": y}
+                                           for label, (_, arc, (x, y)) in sorted(taken.items())}}
+    return pins
+
+
+def build_tables(cell, grids, corner_name="tt", view="c", build=paths.BUILD, jobs=None,
                  job="characterise", law=paths.FRESH, aged_cell=None):
-    """Tables of a fresh cell, or of one aged bin (law and aged_cell) from its aged netlist."""
+    """Tables of a fresh cell, or of one aged bin (law and aged_cell) from its aged netlist.
+
+    grids maps each output pin to its frozen (index_1, index_2).
+    """
     netlist = record = None
     if law != paths.FRESH:
         netlist = paths.aged_netlist(corner_name, view, law, aged_cell, build)
@@ -105,38 +163,19 @@ def build_tables(cell, index_1, index_2, corner_name="tt", view="c", build=paths
             record = json.loads(netlist.with_suffix(".json").read_text())
         except (OSError, ValueError) as error:
             raise StepError(STEP, aged_cell, f"no readable record beside {netlist}: {error}") from None
-    runner = CellRunner(cell, corner_name, view, build, jobs, job, netlist, aged_cell)
-    index_1 = [_key(v) for v in index_1]
-    index_2 = [_key(v) for v in index_2]
-    grid = [(x, y) for x in index_1 for y in index_2]
-    table, charges = runner.measure(grid)
+    grids = {pin: ([_key(v) for v in index_1], [_key(v) for v in index_2])
+             for pin, (index_1, index_2) in grids.items()}
+    info = cells.get(cell)
+    missing = sorted(set(info.outputs) - set(grids))
+    if missing:
+        raise StepError(STEP, aged_cell or cell, f"no frozen grid for output {', '.join(missing)}")
 
-    vdd = runner.corner.vdd
-    cap_slew = min(index_1, key=lambda v: abs(v - CAPACITANCE_SLEW_NS))
-    cap_load = index_2[0]
-    pins = {}
-    for pin in runner.info.inputs:
-        arc = next(a for a in runner.arcs if a.related_pin == pin)
-        rises = [charges[(arc.name, s, cap_slew, cap_load)][0] for s in arc.side_states]
-        falls = [charges[(arc.name, s, cap_slew, cap_load)][1] for s in arc.side_states]
-        pins[pin] = {"direction": "input",
-                     "rise_capacitance": sum(rises) / len(rises) / vdd * 1e12,
-                     "fall_capacitance": sum(falls) / len(falls) / vdd * 1e12}
-    for pin, function in runner.info.outputs.items():
-        pins[pin] = {"direction": "output", "function": function}
-
-    arc_tables = []
-    for arc in runner.arcs:
-        entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.sense,
-                 "timing_type": "combinational"}
-        for edge in ("rise", "fall"):
-            entry[f"cell_{edge}"] = [[table[(arc.name, edge, x, y)]["delay"] for y in index_2]
-                                     for x in index_1]
-            entry[f"{edge}_transition"] = [[table[(arc.name, edge, x, y)]["slew"] for y in index_2]
-                                           for x in index_1]
-            states = sorted({table[(arc.name, edge, x, y)]["state"] for x in index_1 for y in index_2})
-            entry[f"{edge}_states"] = states
-        arc_tables.append(entry)
+    if info.notes == "sequential":
+        from egret.characterise.sequential import sequential_tables
+        (pin,) = info.outputs
+        part = sequential_tables(cell, *grids[pin], corner_name, view, build, jobs, job, netlist, aged_cell)
+    else:
+        part = _combinational(cell, grids, corner_name, view, build, jobs, job, netlist, aged_cell)
 
     identity = {"cell": cell, "law": paths.FRESH}
     if record is not None:
@@ -146,12 +185,34 @@ def build_tables(cell, index_1, index_2, corner_name="tt", view="c", build=paths
         "generator": "egret.characterise",
         **identity, "corner": corner_name, "view": view,
         "units": {"time": "ns", "capacitance": "pF"},
-        "index_1": index_1, "index_2": index_2,
-        "capacitance_point": {"slew_ns": cap_slew, "load_pf": cap_load},
-        "pins": pins,
-        "arcs": arc_tables,
-        "runs": runner.runs,
+        **part,
     }
+
+
+def _combinational(cell, grids, corner_name, view, build, jobs, job, netlist, aged_cell):
+    runner = CellRunner(cell, corner_name, view, build, jobs, job, netlist, aged_cell)
+    table, charges = runner.measure({pin: [(x, y) for x in index_1 for y in index_2]
+                                     for pin, (index_1, index_2) in grids.items()})
+
+    pins = capacitance(runner, grids, charges)
+    for pin, function in runner.info.outputs.items():
+        pins[pin] = {"direction": "output", "function": function}
+
+    arc_tables = []
+    for arc in runner.arcs:
+        index_1, index_2 = grids[arc.pin]
+        entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_sense": arc.sense,
+                 "timing_type": "combinational", "index_1": index_1, "index_2": index_2}
+        for edge in ("rise", "fall"):
+            entry[f"cell_{edge}"] = [[table[(arc.name, edge, x, y)]["delay"] for y in index_2]
+                                     for x in index_1]
+            entry[f"{edge}_transition"] = [[table[(arc.name, edge, x, y)]["slew"] for y in index_2]
+                                           for x in index_1]
+            for field, key in (("states", "state"), ("slew_states", "slew_state")):
+                entry[f"{edge}_{field}"] = sorted({table[(arc.name, edge, x, y)][key]
+                                                   for x in index_1 for y in index_2})
+        arc_tables.append(entry)
+    return {"pins": pins, "arcs": arc_tables, "runs": runner.runs}
 
 
 def write_json(data, path):

@@ -21,7 +21,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def extract():
-        names = args.cells or list(cells.EXTRACTED)
+        names = args.cells or list(cells.NAMES)
         for name in names:
             cells.get(name)
         for name in names:

@@ -24,7 +24,23 @@ NUMBER        = "%.6f"
 
 TABLES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES        = ("positive_unate", "negative_unate", "non_unate")
-TIMING_TYPES  = ("combinational",)
+
+# delay tables each timing type carries
+TIMING_TYPES  = {
+    "combinational": TABLES,
+    "rising_edge":   TABLES,
+    "clear":         ("cell_fall", "fall_transition"),
+}
+
+# constraint tables each check carries, and whether it has a constrained-pin axis
+CONSTRAINTS   = {
+    "setup_rising":    (("rise_constraint", "fall_constraint"), 2),
+    "hold_rising":     (("rise_constraint", "fall_constraint"), 2),
+    "recovery_rising": (("rise_constraint",), 2),
+    "removal_rising":  (("rise_constraint",), 2),
+    "min_pulse_width": (("rise_constraint", "fall_constraint"), 1),
+}
+FF_KEYS       = ("clocked_on", "next_state", "clear")
 UNITS         = {"time": "ns", "capacitance": "pF"}
 KIT_UNITS     = {"time_unit": "1ns", "capacitive_load_unit": (1.0, "pf")}
 
@@ -92,27 +108,32 @@ def _positive(value, where):
     return text
 
 
-def _index(tables, key):
-    values = tables.get(key)
+def _index(group, key, label):
+    values = group.get(key)
     if not isinstance(values, list) or not values:
-        raise _Fault(f"{key} is missing or empty")
-    texts = [_positive(value, f"{key}[{position}]") for position, value in enumerate(values)]
+        raise _Fault(f"{key} of {label} is missing or empty")
+    texts = [_positive(value, f"{key}[{position}] of {label}") for position, value in enumerate(values)]
     for position in range(1, len(texts)):
         if float(texts[position]) <= float(texts[position - 1]):
-            raise _Fault(f"{key} does not increase at entry {position} "
+            raise _Fault(f"{key} of {label} does not increase at entry {position} "
                          f"({texts[position - 1]} then {texts[position]})")
     return texts
 
 
-def _table(arc, name, rows, columns):
-    label = f"{name} of arc {arc.get('related_pin')}->{arc.get('pin')}"
-    values = arc.get(name)
+def _table(group, name, label, rows, columns, check):
+    """Printed rows of one table; a one-axis table (columns None) is one row."""
+    label = f"{name} of {label}"
+    values = group.get(name)
     if values is None:
         raise _Fault(f"{label} is missing")
+    if columns is None:
+        if not isinstance(values, list) or len(values) != rows:
+            size = len(values) if isinstance(values, list) else "no"
+            raise _Fault(f"{label} has {size} entries, index_1 has {rows}")
+        return [", ".join(check(value, f"{label} [{column}]") for column, value in enumerate(values))]
     if not isinstance(values, list) or len(values) != rows:
         size = len(values) if isinstance(values, list) else "no"
         raise _Fault(f"{label} has {size} rows, index_1 has {rows}")
-    check = _finite if name.startswith("cell_") else _positive
     printed = []
     for row_number, row in enumerate(values):
         if not isinstance(row, list) or len(row) != columns:
@@ -221,6 +242,7 @@ def _check_pins(pins, kit_cell):
 
 
 def _read_pins(tables):
+    """Pins of the tables; an output function may name the ff group's variables."""
     pins = tables.get("pins")
     if not isinstance(pins, dict) or not pins:
         raise _Fault("pins are missing")
@@ -228,6 +250,9 @@ def _read_pins(tables):
         if not isinstance(pin, dict) or pin.get("direction") not in ("input", "output"):
             raise _Fault(f"pin {name} has no input or output direction")
     inputs = [name for name, pin in pins.items() if pin["direction"] == "input"]
+    ff = tables.get("ff")
+    if isinstance(ff, dict) and isinstance(ff.get("variables"), list):
+        inputs += [name for name in ff["variables"] if isinstance(name, str)]
     for name, pin in pins.items():
         if pin["direction"] == "output":
             function = pin.get("function")
@@ -240,7 +265,7 @@ def _read_pins(tables):
     return pins
 
 
-def _read_arcs(tables, pins, rows, columns):
+def _read_arcs(tables, pins):
     arcs = tables.get("arcs")
     if not isinstance(arcs, list) or not arcs:
         raise _Fault("arcs are missing")
@@ -255,47 +280,162 @@ def _read_arcs(tables, pins, rows, columns):
             raise _Fault(f"arc {related}->{pin} names unknown input pin {related}")
         if pin not in pins or pins[pin]["direction"] != "output":
             raise _Fault(f"arc {related}->{pin} names unknown output pin {pin}")
-        if arc.get("timing_sense") not in SENSES:
-            raise _Fault(f"arc {related}->{pin} has timing_sense {arc.get('timing_sense')!r}")
-        if arc.get("timing_type") not in TIMING_TYPES:
-            raise _Fault(f"arc {related}->{pin} has timing_type {arc.get('timing_type')!r}")
-        if (related, pin) in found:
-            raise _Fault(f"arc {related}->{pin} is given twice")
-        found[(related, pin)] = (arc, {name: _table(arc, name, rows, columns) for name in TABLES})
+        sense, kind = arc.get("timing_sense"), arc.get("timing_type")
+        if sense not in SENSES:
+            raise _Fault(f"arc {related}->{pin} has timing_sense {sense!r}")
+        if kind not in TIMING_TYPES:
+            raise _Fault(f"arc {related}->{pin} has timing_type {kind!r}")
+        key = (related, pin, sense, kind)
+        if key in found:
+            raise _Fault(f"arc {related}->{pin} ({sense}, {kind}) is given twice")
+        label = f"arc {related}->{pin} ({sense})"
+        index_1 = _index(arc, "index_1", label)
+        index_2 = _index(arc, "index_2", label)
+        extra = sorted(set(arc) & set(TABLES) - set(TIMING_TYPES[kind]))
+        if extra:
+            raise _Fault(f"{label} is {kind} and cannot carry {', '.join(extra)}")
+        measured = {}
+        for name in TIMING_TYPES[kind]:
+            check = _finite if name.startswith("cell_") else _positive
+            measured[name] = _table(arc, name, label, len(index_1), len(index_2), check)
+        found[key] = (arc, index_1, index_2, measured)
     for name, pin in pins.items():
         if pin["direction"] == "output" and not any(key[1] == name for key in found):
             raise _Fault(f"output {name} has no timing arc")
     return found
 
 
-def _timing(arc, tables, template, index_1, index_2):
+def _read_constraints(tables, pins):
+    constraints = tables.get("constraints", [])
+    if not isinstance(constraints, list):
+        raise _Fault("constraints are not a list")
+    found = {}
+    for entry in constraints:
+        if not isinstance(entry, dict):
+            raise _Fault(f"constraint {entry!r} is not an object")
+        pin, related, kind = entry.get("pin"), entry.get("related_pin"), entry.get("timing_type")
+        for name in (pin, related):
+            if not isinstance(name, str) or name not in pins or pins[name]["direction"] != "input":
+                raise _Fault(f"constraint {kind} of {pin!r} names {name!r}, which is no input pin")
+        if kind not in CONSTRAINTS:
+            raise _Fault(f"constraint of {pin} has timing_type {kind!r}")
+        if (pin, related, kind) in found:
+            raise _Fault(f"constraint {kind} of {pin} is given twice")
+        label = f"{kind} of {pin} to {related}"
+        names, axes = CONSTRAINTS[kind]
+        index_1 = _index(entry, "index_1", label)
+        index_2 = _index(entry, "index_2", label) if axes == 2 else None
+        if axes == 1:
+            if "index_2" in entry:
+                raise _Fault(f"{label} has an index_2, a pulse width has none")
+            output = entry.get("related_output_pin")
+            if output not in pins or pins[output]["direction"] != "output":
+                raise _Fault(f"{label} has related_output_pin {output!r}, which is no output pin")
+        extra = sorted({"rise_constraint", "fall_constraint"} & set(entry) - set(names))
+        if extra:
+            raise _Fault(f"{label} cannot carry {', '.join(extra)}")
+        present = [name for name in names if name in entry]
+        if not present:
+            raise _Fault(f"{label} holds neither {' nor '.join(names)}")
+        check = _positive if kind == "min_pulse_width" else _finite
+        measured = {name: _table(entry, name, label, len(index_1), len(index_2) if index_2 else None, check)
+                    for name in present}
+        found[(pin, related, kind)] = (entry, index_1, index_2, measured)
+    return found
+
+
+def _read_ff(tables, pins):
+    ff = tables.get("ff")
+    if ff is None:
+        return None
+    if not isinstance(ff, dict):
+        raise _Fault("ff is not an object")
+    variables = ff.get("variables")
+    if (not isinstance(variables, list) or len(variables) != 2
+            or not all(isinstance(name, str) and name.isidentifier() for name in variables)):
+        raise _Fault(f"ff variables {variables!r} are not two names")
+    for key in FF_KEYS:
+        if not isinstance(ff.get(key), str) or not ff[key].strip():
+            raise _Fault(f"ff has no {key}")
+    for key in ("clocked_on", "next_state"):
+        if ff[key] not in pins or pins[ff[key]]["direction"] != "input":
+            raise _Fault(f"ff {key} {ff[key]!r} is no input pin")
+    try:
+        truth_table(ff["clear"], [name for name, pin in pins.items() if pin["direction"] == "input"])
+    except EgretError as error:
+        raise _Fault(f"ff clear: {error}") from None
+    return ff
+
+
+def _template(kind, index_1, index_2):
+    """Template name and group for one table shape."""
+    if kind == "delay":
+        name = f"delay_{len(index_1)}x{len(index_2)}"
+        variables = ("input_net_transition", "total_output_net_capacitance")
+    elif index_2 is not None:
+        name = f"constraint_{len(index_1)}x{len(index_2)}"
+        variables = ("related_pin_transition", "constrained_pin_transition")
+    else:
+        name = f"pulse_{len(index_1)}"
+        variables = ("related_pin_transition",)
+    attributes = [Attribute(f"variable_{number}", EscapedString(variable))
+                  for number, variable in enumerate(variables, 1)]
+    attributes.append(Attribute("index_1", [EscapedString(", ".join(index_1))]))
+    if index_2 is not None:
+        attributes.append(Attribute("index_2", [EscapedString(", ".join(index_2))]))
+    return name, Group("lu_table_template", [EscapedString(name)], attributes)
+
+
+def _tables(measured, template, index_1, index_2):
     groups = []
-    for name in TABLES:
-        groups.append(Group(name, [EscapedString(template)], [
-            Attribute("index_1", [EscapedString(", ".join(index_1))]),
-            Attribute("index_2", [EscapedString(", ".join(index_2))]),
-            Attribute("values", [EscapedString(row) for row in tables[name]]),
-        ]))
+    for name, rows in measured.items():
+        attributes = [Attribute("index_1", [EscapedString(", ".join(index_1))])]
+        if index_2 is not None:
+            attributes.append(Attribute("index_2", [EscapedString(", ".join(index_2))]))
+        attributes.append(Attribute("values", [EscapedString(row) for row in rows]))
+        groups.append(Group(name, [EscapedString(template)], attributes))
+    return groups
+
+
+def _timing(arc, template, index_1, index_2, measured):
     return Group("timing", [], [
         Attribute("related_pin", EscapedString(arc["related_pin"])),
         Attribute("timing_sense", EscapedString(arc["timing_sense"])),
         Attribute("timing_type", EscapedString(arc["timing_type"])),
-    ], groups)
+    ], _tables(measured, template, index_1, index_2))
 
 
-def _input_pin(name, pin, max_transition):
+def _check(entry, template, index_1, index_2, measured):
+    attributes = [Attribute("related_pin", EscapedString(entry["related_pin"]))]
+    if entry["timing_type"] == "min_pulse_width":
+        attributes.append(Attribute("related_output_pin", EscapedString(entry["related_output_pin"])))
+    attributes.append(Attribute("timing_type", EscapedString(entry["timing_type"])))
+    return Group("timing", [], attributes, _tables(measured, template, index_1, index_2))
+
+
+def _input_pin(name, pin, max_transition, checks, sequential):
     rise = _positive(pin.get("rise_capacitance"), f"rise_capacitance of pin {name}")
     fall = _positive(pin.get("fall_capacitance"), f"fall_capacitance of pin {name}")
     mean = _positive((float(rise) + float(fall)) / 2.0, f"capacitance of pin {name}")
-    return Group("pin", [EscapedString(name)], [
+    clock = pin.get("clock", False)
+    if not isinstance(clock, bool):
+        raise _Fault(f"clock of pin {name} is {clock!r}, not true or false")
+    attributes = [
         Attribute("direction", EscapedString("input")),
         Attribute("capacitance", mean),
         Attribute("rise_capacitance", rise),
         Attribute("fall_capacitance", fall),
+    ]
+    if sequential:
+        attributes.append(Attribute("clock", EscapedString("true" if clock else "false")))
+    elif clock:
+        raise _Fault(f"pin {name} is a clock of a cell with no ff group")
+    attributes += [
         Attribute("max_transition", max_transition),
         Attribute("related_power_pin", EscapedString(POWER_PIN)),
         Attribute("related_ground_pin", EscapedString(GROUND_PIN)),
-    ])
+    ]
+    return Group("pin", [EscapedString(name)], attributes, checks)
 
 
 def _output_pin(name, pin, max_capacitance, timings):
@@ -406,11 +546,12 @@ def render(tables, source):
     """Liberty text of one cell; faults are raised as _Fault or EgretError."""
     _check_identity(tables)
     cell, corner, law = tables["cell"], tables["corner"], tables["law"]
-
-    index_1 = _index(tables, "index_1")
-    index_2 = _index(tables, "index_2")
     pins = _read_pins(tables)
-    arcs = _read_arcs(tables, pins, len(index_1), len(index_2))
+    arcs = _read_arcs(tables, pins)
+    constraints = _read_constraints(tables, pins)
+    ff = _read_ff(tables, pins)
+    if constraints and ff is None:
+        raise _Fault("constraints are given for a cell with no ff group")
 
     header = kit.liberty_header(corner)
     kit_cell = kit.liberty_cell(corner, _base_cell(tables))
@@ -425,25 +566,45 @@ def render(tables, source):
     attributes += [Attribute("voltage_map", _kit_value(item)) for item in voltage_maps]
     voltage_names = {_text(item[0]) for item in voltage_maps}
 
-    # delay template
-    template = f"delay_{len(index_1)}x{len(index_2)}"
+    # templates, one per table shape
     groups = _header_groups(header)
-    groups.append(Group("lu_table_template", [EscapedString(template)], [
-        Attribute("variable_1", EscapedString("input_net_transition")),
-        Attribute("variable_2", EscapedString("total_output_net_capacitance")),
-        Attribute("index_1", [EscapedString(", ".join(index_1))]),
-        Attribute("index_2", [EscapedString(", ".join(index_2))]),
-    ]))
+    templates = {}
+
+    def template(kind, index_1, index_2):
+        name, group = _template(kind, index_1, index_2)
+        if name not in templates:
+            templates[name] = group
+            groups.append(group)
+        return name
+
+    # timing groups on outputs, checks on the constrained inputs
+    timings = {name: [] for name in pins}
+    slews = {name: [] for name in pins}
+    loads = {name: [] for name in pins}
+    for (related, pin, _, _), (arc, index_1, index_2, measured) in arcs.items():
+        timings[pin].append(_timing(arc, template("delay", index_1, index_2), index_1, index_2, measured))
+        slews[related].append(float(index_1[-1]))
+        loads[pin].append(float(index_2[-1]))
+    for (pin, related, kind), (entry, index_1, index_2, measured) in constraints.items():
+        name = template("constraint", index_1, index_2)
+        timings[pin].append(_check(entry, name, index_1, index_2, measured))
+        slews[related].append(float(index_1[-1]))
+        if index_2 is not None:
+            slews[pin].append(float(index_2[-1]))
 
     # cell
-    cell_groups = _pg_pins(kit_cell, voltage_names)
+    cell_groups = []
+    if ff is not None:
+        cell_groups.append(Group("ff", [EscapedString(name) for name in ff["variables"]],
+                                 [Attribute(key, EscapedString(ff[key])) for key in FF_KEYS]))
+    cell_groups += _pg_pins(kit_cell, voltage_names)
     for name, pin in pins.items():
         if pin["direction"] == "input":
-            cell_groups.append(_input_pin(name, pin, index_1[-1]))
+            if not slews[name]:
+                raise _Fault(f"input {name} has no timing table to take its max_transition from")
+            cell_groups.append(_input_pin(name, pin, number(max(slews[name])), timings[name], ff is not None))
         else:
-            timings = [_timing(arc, measured, template, index_1, index_2)
-                       for (_, output), (arc, measured) in arcs.items() if output == name]
-            cell_groups.append(_output_pin(name, pin, index_2[-1], timings))
+            cell_groups.append(_output_pin(name, pin, number(max(loads[name])), timings[name]))
     area = _positive(kit.lef_area(_base_cell(tables)), f"LEF area of {_base_cell(tables)}")
     cell_attributes = [Attribute("area", area)]
     waveform = _driver_waveform_name(header)

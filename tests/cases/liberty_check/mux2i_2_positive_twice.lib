@@ -1,0 +1,40 @@
+/* ---------------------------------------------------------------------------
+ * mux2i_2_positive_twice.lib  S to Y with its positive_unate group twice
+ * --------------------------------------------------------------------------- */
+
+library (check_case) {
+  cell (sky130_fd_sc_hd__mux2i_2) {
+    pin (A0) { direction : input; }
+    pin (A1) { direction : input; }
+    pin (S) { direction : input; }
+    pin (Y) {
+      direction : output;
+      function : "(!A0&!S) | (!A1&S)";
+      timing () {
+        related_pin : "A0";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+      }
+      timing () {
+        related_pin : "A1";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+      }
+    }
+  }
+}
