@@ -9,7 +9,8 @@ import sys
 import pytest
 
 from egret import paths
-from egret.aged.netlist import _digits, aged_text, main, scale_parameter, write_aged
+from egret.aged.netlist import (_digits, aged_text, main, outer_gates, outer_interval, scale_parameter, shift_error,
+                                worst_net, write_aged)
 from egret.aged.probability import devices
 from egret.errors import EgretError, StepError
 from egret.stress import law as laws
@@ -152,6 +153,105 @@ def test_continuation_line_fails():
 
 
 # ---------------------------------------------------------------------------
+# Outer table intervals, shift error and the worst net
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def table():
+    return laws.read_table(TABLE)
+
+
+@pytest.mark.parametrize("p, inside", [
+    (0.0, False), (1e-9, True), (0.0005, True), (0.001, False), (0.0010001, False),
+    (0.9989999, False), (0.999, False), (0.9990001, True), (0.9995, True), (1.0, False), (0.5, False),
+])
+def test_outer_interval(table, p, inside):
+    assert outer_interval(table, p) is inside
+
+
+def test_shift_error_is_error_times_slope(table):
+    # 0.5 to 0.55 is one row interval of the table
+    slope = (table.shift("pfet", 0.55) - table.shift("pfet", 0.5)) / 0.05
+    assert shift_error(table, ["pfet"], 0.52, 0.01) == pytest.approx(abs(slope) * 0.01, rel=1e-9)
+
+
+def test_shift_error_takes_the_larger_kind(table):
+    pfet = shift_error(table, ["pfet"], 0.52, 0.01)
+    nfet = shift_error(table, ["nfet"], 0.52, 0.01)
+    assert pfet > nfet
+    assert shift_error(table, ["nfet", "pfet"], 0.52, 0.01) == pfet
+    assert shift_error(table, ["pfet", "nfet"], 0.52, 0.01) == pfet
+
+
+def test_shift_error_across_a_row_takes_the_steeper_side(table):
+    # 0.95 is a row; above it the pfet column falls faster
+    above = abs(table.shift("pfet", 0.96) - table.shift("pfet", 0.95))
+    below = abs(table.shift("pfet", 0.94) - table.shift("pfet", 0.95))
+    assert above > below
+    assert shift_error(table, ["pfet"], 0.95, 0.01) == pytest.approx(above, rel=1e-9)
+
+
+def test_shift_error_stops_at_the_rails(table):
+    assert shift_error(table, ["pfet"], 1.0, 0.01) == pytest.approx(table.shift("pfet", 0.99), rel=1e-9)
+    assert shift_error(table, ["nfet"], 0.0, 0.0) == 0.0
+
+
+def test_shift_error_of_a_net_without_gates_is_zero(table):
+    assert shift_error(table, [], 0.5, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_net_in_both_orders(order):
+    errors = {"a": 0.2, "b": 0.3}
+    nets = {name: {"shift_error_mV": errors[name]} for name in order}
+    assert worst_net(nets) == ("b", 0.3)
+    errors = {"a": 0.3, "b": 0.2}
+    nets = {name: {"shift_error_mV": errors[name]} for name in order}
+    assert worst_net(nets) == ("a", 0.3)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_net_tie_keeps_the_first_name(order):
+    assert worst_net({name: {"shift_error_mV": 0.25} for name in order}) == ("a", 0.25)
+
+
+def test_worst_net_of_nothing_fails():
+    with pytest.raises(EgretError, match="no sampled net"):
+        worst_net({})
+
+
+def outer_devices():
+    return [
+        {"name": "X0", "kind": "pfet", "gate": "n1", "p": 0.9995},
+        {"name": "X1", "kind": "nfet", "gate": "n1", "p": 0.9995},
+        {"name": "X2", "kind": "pfet", "gate": "n1", "p": 0.9995},
+        {"name": "X3", "kind": "pfet", "gate": "n2", "p": 0.999},
+        {"name": "X4", "kind": "nfet", "gate": "n3", "p": 1.0},
+        {"name": "X5", "kind": "nfet", "gate": "n4", "p": 0.0002},
+    ]
+
+
+def test_outer_gates_against_law1(table):
+    found = outer_gates(outer_devices(), table, "law1")
+    assert [(gate["net"], gate["kind"]) for gate in found] == [("n1", "nfet"), ("n1", "pfet"), ("n4", "nfet")]
+    pfet = found[1]
+    assert pfet["table_mV"] == pytest.approx((table.shift("pfet", 0.999) + 0.0) / 2, abs=1e-6)
+    assert pfet["formula_mV"] == pytest.approx(40 * 0.0005 ** (1 / 6), abs=1e-6)
+    assert pfet["formula_mV"] == pytest.approx(11.27, abs=0.01)
+    assert pfet["difference_mV"] == pytest.approx(pfet["table_mV"] - pfet["formula_mV"], abs=2e-6)
+    assert pfet["difference_mV"] < -4.9
+
+
+def test_outer_gates_of_a_law_without_formula(table):
+    found = outer_gates(outer_devices(), table, "zero")
+    assert found and all(gate["formula_mV"] is None and gate["difference_mV"] is None for gate in found)
+
+
+def test_no_outer_gates(table):
+    assert outer_gates([device for device in outer_devices() if device["gate"] in ("n2", "n3")], table, "law1") == []
+
+
+# ---------------------------------------------------------------------------
 # Bad bins
 # ---------------------------------------------------------------------------
 
@@ -222,6 +322,12 @@ def test_record_fields(b336):
     assert record["cell"] == A21BOI
     assert record["aged_cell"] == f"{A21BOI}_b336"
     assert record["pins"] == {"A1": 0.5, "A2": 0.5, "B1_N": 1.0}
+
+
+def test_combinational_record_has_no_sample(b336):
+    _, record = b336
+    assert "sampling" not in record
+    assert record["outer_interval"] == []
 
 
 def test_record_probabilities(b336):

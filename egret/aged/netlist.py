@@ -7,7 +7,8 @@ import os
 from pathlib import Path
 
 from egret import cells, paths
-from egret.aged.probability import devices, inner_gates, net_probabilities, operating_points
+from egret.aged.probability import (CYCLES, SEED, SUPPLIES, devices, inner_gates, net_probabilities,
+                                    operating_points, sample_transient)
 from egret.errors import EgretError, StepError
 from egret.stress import law as laws
 from egret.stress import levels
@@ -25,10 +26,12 @@ def _digits(digits):
     return tuple(digits)
 
 
-def gate_shifts(cell, digits, table, corner_name="tt", view="c", build=paths.BUILD, jobs=1, scale=None):
-    """Gate probability and threshold shift of every transistor of one bin.
+def bin_probabilities(cell, digits, corner_name="tt", view="c", build=paths.BUILD, jobs=1, cycles=None, seed=None):
+    """Gate-high probability of every gate net of one bin.
 
-    scale maps a device name to a factor on its shift (1 where absent).
+    Returns the ports, the transistors, the pin probabilities, the probability
+    of every gate net and, for a cell with a free-running clock, the sample of
+    its random transient (None otherwise).
     """
     info = cells.get(cell)
     coded = levels.coded_pins(cell)
@@ -50,9 +53,27 @@ def gate_shifts(cell, digits, table, corner_name="tt", view="c", build=paths.BUI
     except EgretError as error:
         raise StepError(STEP, cell, f"garbled netlist {netlist}: {error}") from None
     gates = inner_gates(ports, transistors)
-    inputs, logic = operating_points(cell, netlist, ports, gates, corner_name, build, jobs)
-    probability = net_probabilities(pin_probability, inputs, logic)
 
+    # A latch has no unique operating point, so a clocked cell is sampled.
+    if cell not in levels.FREE_CLOCKS:
+        inputs, logic = operating_points(cell, netlist, ports, gates, corner_name, build, jobs)
+        return ports, transistors, pin_probability, net_probabilities(pin_probability, inputs, logic), None
+    run_dir = paths.runs("sample", build) / corner_name / view / levels.aged_name(cell, digits)
+    try:
+        sample = sample_transient(cell, netlist, ports, gates, pin_probability, run_dir, corner_name,
+                                  CYCLES if cycles is None else cycles, SEED if seed is None else seed)
+    except EgretError as error:
+        raise StepError(STEP, cell, str(error)) from None
+    probability = {**pin_probability, **SUPPLIES}
+    probability.update({net: found.p for net, found in sample.nets.items()})
+    return ports, transistors, pin_probability, probability, sample
+
+
+def device_shifts(cell, transistors, probability, table, scale=None):
+    """Threshold shift of every transistor, looked up in the table at its gate probability.
+
+    scale maps a device name to a factor on its shift (1 where absent).
+    """
     scale = scale or {}
     unknown = set(scale) - {device["name"] for device in transistors}
     if unknown:
@@ -67,7 +88,91 @@ def gate_shifts(cell, digits, table, corner_name="tt", view="c", build=paths.BUI
         except EgretError as error:
             raise StepError(STEP, cell, f"{device['name']}: {error}") from None
         found.append({**device, "p": round(p, 9), "shift_mV": round(shift, 6)})
-    return ports, found, pin_probability
+    return found
+
+
+def gate_shifts(cell, digits, table, corner_name="tt", view="c", build=paths.BUILD, jobs=1, scale=None,
+                cycles=None, seed=None):
+    """Gate probability and threshold shift of every transistor of one bin.
+
+    scale maps a device name to a factor on its shift (1 where absent).
+    """
+    ports, transistors, pin_probability, probability, _ = bin_probabilities(
+        cell, digits, corner_name, view, build, jobs, cycles, seed)
+    return ports, device_shifts(cell, transistors, probability, table, scale), pin_probability
+
+
+# ---------------------------------------------------------------------------
+# Sampled nets and the outer table intervals
+# ---------------------------------------------------------------------------
+
+# laws tabulated from a closed formula
+FORMULAS = {"law1": laws.law1}
+
+
+def outer_interval(table, p):
+    """True for a p strictly inside the first or last interval of the table."""
+    return table.p[0] < p < table.p[1] or table.p[-2] < p < table.p[-1]
+
+
+def shift_error(table, kinds, p, error):
+    """Largest change of a looked-up shift over p plus or minus its error, in mV.
+
+    Inside one table interval this is the error times the interval's slope.
+    """
+    worst = 0.0
+    for kind in kinds:
+        centre = table.shift(kind, p)
+        for moved in (min(1.0, p + error), max(0.0, p - error)):
+            worst = max(worst, abs(table.shift(kind, moved) - centre))
+    return worst
+
+
+def worst_net(nets):
+    """Net with the largest shift error; equal errors keep the first name in sorted order."""
+    if not nets:
+        raise EgretError("no sampled net to choose from")
+    best = None
+    for net in sorted(nets):
+        if best is None or nets[net]["shift_error_mV"] > nets[best]["shift_error_mV"]:
+            best = net
+    return best, nets[best]["shift_error_mV"]
+
+
+def outer_gates(shifted, table, law_name):
+    """Gates whose p falls inside an outer table interval, with the table's and the formula's shift."""
+    formula = FORMULAS.get(law_name)
+    found = {}
+    for device in shifted:
+        p = device["p"]
+        if not outer_interval(table, p):
+            continue
+        key = (device["gate"], device["kind"])
+        if key in found:
+            continue
+        listed = table.shift(device["kind"], p)
+        exact = formula(device["kind"], p) if formula else None
+        found[key] = {"net": device["gate"], "kind": device["kind"], "p": p, "table_mV": round(listed, 6),
+                      "formula_mV": None if exact is None else round(exact, 6),
+                      "difference_mV": None if exact is None else round(listed - exact, 6)}
+    return [found[key] for key in sorted(found)]
+
+
+def sampled_nets(sample, shifted, table):
+    """Record fields of every sampled inner net, with the shifts of its gates."""
+    kinds = {}
+    for device in shifted:
+        kinds.setdefault(device["gate"], set()).add(device["kind"])
+    fields = sample.summary()
+    for net, entry in fields["nets"].items():
+        gated = sorted(kinds.get(net, ()))
+        entry["shift_mV"] = {kind: round(table.shift(kind, entry["p"]), 6) for kind in gated}
+        entry["shift_error_mV"] = round(shift_error(table, gated, entry["p"], entry["error"]), 6)
+        entry["grid_shift_mV"] = round(shift_error(table, gated, entry["p"], entry["grid_bound"]), 6)
+        entry["outer_interval"] = outer_interval(table, entry["p"])
+    net, worst = worst_net(fields["nets"])
+    fields["worst"] = {"net": net, "shift_error_mV": worst}
+    return fields
 
 
 def scale_parameter(device_name):
@@ -121,8 +226,11 @@ def aged_text(cell, aged_cell, netlist_text, shifted, header, scalable=False):
 
 
 def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="c", build=paths.BUILD,
-               jobs=1, scale=None):
-    """Write the aged netlist of one bin and its record of probabilities and shifts."""
+               jobs=1, scale=None, cycles=None, seed=None):
+    """Write the aged netlist of one bin and its record of probabilities and shifts.
+
+    cycles and seed apply to a cell with a free-running clock only.
+    """
     table_path = Path(table_path or laws.LAWS.get(law_name, ""))
     try:
         table = laws.read_table(table_path)
@@ -133,7 +241,11 @@ def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="
         aged_cell = levels.aged_name(cell, digits)
     except EgretError as error:
         raise StepError(STEP, cell, str(error)) from None
-    ports, shifted, pin_probability = gate_shifts(cell, digits, table, corner_name, view, build, jobs, scale)
+    ports, transistors, pin_probability, probability, sample = bin_probabilities(
+        cell, digits, corner_name, view, build, jobs, cycles, seed)
+    shifted = device_shifts(cell, transistors, probability, table, scale)
+    outer = outer_gates(shifted, table, law_name)
+    sampling = sampled_nets(sample, shifted, table) if sample else None
 
     source = paths.extracted(view, cell, build)
     header = [
@@ -145,6 +257,22 @@ def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="
     ] + [f"{d['name']}  {d['kind']}  {d['gate']}  {d['p']:.6f}  {d['shift_mV']:.4f}" for d in shifted]
     if scale:
         header.append("shift scale: " + ", ".join(f"{name} x{factor:g}" for name, factor in sorted(scale.items())))
+    if sampling:
+        header += [
+            "Inner gate nets from a seeded random transient: seed "
+            f"{sampling['seed']}, {sampling['cycles']} cycles of {sampling['period_ns']:g} ns",
+            f"after {sampling['warmup_cycles']} warm-up cycles, {sampling['instants_per_cycle']} instants a cycle, "
+            f"error from {sampling['batches']} batch means.",
+            "net  p(high)  error  grid bound",
+        ] + [f"{net}  {entry['p']:.6f}  {entry['error']:.6f}  {entry['grid_bound']:.6f}"
+             for net, entry in sorted(sampling["nets"].items())]
+    if outer:
+        header.append("Gates inside an outer table interval, looked up in the table as any other p:")
+        header.append("net  kind  p  table (mV)  formula (mV)  difference (mV)")
+        for gate in outer:
+            exact = ["none", "none"] if gate["formula_mV"] is None else \
+                [f"{gate['formula_mV']:.4f}", f"{gate['difference_mV']:+.4f}"]
+            header.append(f"{gate['net']}  {gate['kind']}  {gate['p']:.9f}  {gate['table_mV']:.4f}  {'  '.join(exact)}")
     try:
         text = aged_text(cell, aged_cell, source.read_text(), shifted, header)
     except EgretError as error:
@@ -157,7 +285,10 @@ def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="
         "pins": pin_probability, "scale": scale or {},
         "devices": [{key: d[key] for key in ("name", "kind", "model", "gate", "p", "shift_mV")}
                     | {"params": d["params"]} for d in shifted],
+        "outer_interval": outer,
     }
+    if sampling:
+        record["sampling"] = sampling
     target.parent.mkdir(parents=True, exist_ok=True)
     for path, content in ((target.with_suffix(".json"), json.dumps(record, indent=1, sort_keys=True) + "\n"),
                           (target, text)):
@@ -188,8 +319,11 @@ def main(argv=None):
             started = time.time()
             target, record = write_aged(cell, digits, args.law, None, args.corner, args.view, args.build, args.jobs)
             shifts = ", ".join(f"{d['name']} {d['shift_mV']:.2f}" for d in record["devices"])
-            print(f"{cells.short(name)}: {len(record['devices'])} devices, {time.time() - started:.1f} s, "
-                  f"shifts (mV) {shifts}", flush=True)
+            sampled = record.get("sampling")
+            transient = (f", transient of {sampled['cycles']} cycles {sampled['seconds']:.1f} s, "
+                         f"worst shift error {sampled['worst']['shift_error_mV']:.3f} mV" if sampled else "")
+            print(f"{cells.short(name)}: {len(record['devices'])} devices, {time.time() - started:.1f} s"
+                  f"{transient}, shifts (mV) {shifts}", flush=True)
 
     return run_step(step)
 
