@@ -32,24 +32,58 @@ foreach file [list $design $techmap {*}$libraries] {
 
 proc map_design {} {
     global design top libraries techmap
-    set out [setting EGRET_OUT]
+    set out      [setting EGRET_OUT]
+    set gates    [setting EGRET_ABC_GATES]
+    set keep     [setting EGRET_KEEP]
+    set cells    [split [string trim [setting EGRET_CELLS]] "\n"]
+    set flops    [split [string trim [setting EGRET_FLOPS]] "\n"]
 
-    # generic gates
+    # generic gates and flip-flops
+    # dfflegalize turns enables, synchronous resets and other flip-flop kinds
+    # into logic around the kinds that the uses place, before abc lowers it.
     yosys read_slang $design --top $top
     yosys synth -top $top -flatten -noabc
-    yosys abc -g cmos2
+    set legal {}
+    foreach flop $flops {
+        lappend legal -cell [lindex [split $flop "\t"] 0] x
+    }
+    if {[llength $legal] > 0} {
+        yosys dfflegalize {*}$legal
+    }
+    yosys abc -g $gates
     yosys opt_clean
 
-    # only NAND, NOR and NOT may be left for the techmap
+    # only the types of the given uses may be left
     yosys tee -q -o [file join $out gates.json] stat -json
-    yosys select -assert-none t:* {t:$_NAND_} %d {t:$_NOR_} %d {t:$_NOT_} %d
+    set others {}
+    foreach type $keep {
+        lappend others t:$type %d
+    }
+    yosys select -assert-none t:* {*}$others
+
+    # flip-flops, each use from its own Liberty file
+    # dfflibmap legalises every flip-flop of the module, not only the
+    # selected ones, so the sets are taken by name before its first call.
+    set index 0
+    foreach flop $flops {
+        yosys select -set egret_flop$index t:[lindex [split $flop "\t"] 0]
+        incr index
+    }
+    set index 0
+    foreach flop $flops {
+        yosys dfflibmap -liberty [lindex [split $flop "\t"] 1] @egret_flop$index
+        incr index
+    }
 
     # library cells
-    yosys techmap -map $techmap \
-        -D EGRET_NAND2=[setting EGRET_NAND2] \
-        -D EGRET_NOR2=[setting EGRET_NOR2] \
-        -D EGRET_NOT=[setting EGRET_NOT]
+    set defines {}
+    foreach use $cells {
+        lassign $use gate cell
+        lappend defines -D EGRET_$gate=$cell
+    }
+    yosys techmap -map $techmap {*}$defines
     yosys opt_clean
+    yosys select -assert-none {t:$_*}
     foreach library $libraries {
         yosys read_liberty -lib $library
     }
@@ -61,8 +95,14 @@ proc map_design {} {
 # Equivalence proof
 # ---------------------------------------------------------------------------
 
-# The cell modules are built from the Liberty functions (read_liberty
-# without -lib), so the proof covers the cells as timed, ties included.
+# The cell modules are built from the Liberty functions and ff groups
+# (read_liberty without -lib), so the proof covers the cells as timed, ties
+# included. async2sync turns the asynchronous resets of both sides into the
+# same synchronous model, which the SAT based equiv passes can read.
+# Signals are matched by name, so each register must keep its RTL name
+# through the mapping. equiv_induct shows that the two sides never diverge
+# once the matched signals have agreed for four cycles, and a signal it
+# cannot settle stays unproven and fails equiv_status -assert.
 proc prove_design {} {
     global design top libraries
     set netlist [setting EGRET_NETLIST]
@@ -85,11 +125,14 @@ proc prove_design {} {
     yosys flatten
     yosys rename $top egret_gate
 
-    # miter
+    # matched signals, then each proved from its cone and by induction
     yosys design -copy-from gold -as egret_gold egret_gold
-    yosys miter -equiv -flatten -make_assert egret_gold egret_gate egret_miter
-    yosys hierarchy -top egret_miter
-    yosys sat -verify -prove-asserts -show-inputs egret_miter
+    yosys async2sync
+    yosys equiv_make egret_gold egret_gate egret_equiv
+    yosys hierarchy -top egret_equiv
+    yosys equiv_simple
+    yosys equiv_induct
+    yosys equiv_status -assert
 }
 
 switch -- $action {

@@ -25,9 +25,10 @@ SCRIPT = paths.TCL / "map.tcl"
 TIMING_SCRIPT = paths.TCL / "sta_mapped.tcl"
 TECHMAP = paths.TCL / "techmap_gates.v"
 
-DESIGN = paths.ROOT / "tests" / "cases" / "design" / "cmp4.v"
-TOP = "cmp4"
+DESIGN = paths.ROOT / "tests" / "cases" / "design" / "acc4.v"
+TOP = "acc4"
 CORNER = "tt"
+LAW = "law1"
 OUT = paths.BUILD / "design" / paths.FRESH
 
 
@@ -35,30 +36,57 @@ OUT = paths.BUILD / "design" / paths.FRESH
 # Gate uses
 # ---------------------------------------------------------------------------
 
-# The ties themselves are placed by the techmap file.
+# The ties themselves are placed by the techmap file and by dfflibmap.
 
 @dataclass(frozen=True)
 class Use:
     internal: str
-    pins: tuple
+    inputs: tuple
+    outputs: tuple
+    abc: str = ""
+    flop: bool = False
+    also: tuple = ()
 
 
 USES = {
-    "NAND2": Use("$_NAND_", ("A1", "A2", "B1_N", "Y")),
-    "NOR2":  Use("$_NOR_",  ("A", "B", "C", "Y")),
-    "NOT":   Use("$_NOT_",  ("A", "B", "C", "Y")),
+    "NAND2": Use("$_NAND_",    ("A1", "A2", "B1_N"),     ("Y",),           abc="NAND"),
+    "NOR2":  Use("$_NOR_",     ("A", "B", "C"),          ("Y",),           abc="NOR"),
+    "NOT":   Use("$_NOT_",     ("A", "B", "C"),          ("Y",)),
+    "XOR2":  Use("$_XOR_",     ("A", "B"),               ("COUT", "SUM"),  abc="XOR"),
+    "MUX2":  Use("$_MUX_",     ("A0", "A1", "S"),        ("Y",),           abc="MUX", also=("NOT",)),
+    "DFF":   Use("$_DFF_P_",   ("CLK", "D", "RESET_B"),  ("Q",),           flop=True),
+    "DFFR":  Use("$_DFF_PN0_", ("CLK", "D", "RESET_B"),  ("Q",),           flop=True),
 }
-OUTPUT_PIN = "Y"
+REQUIRED = ("NAND2", "NOR2", "NOT")
+CLOCK_PIN = "CLK"
 
 FRESH_GATES = {
     "NAND2": "sky130_fd_sc_hd__a21boi_1",
     "NOR2":  "sky130_fd_sc_hd__nor3_4",
     "NOT":   "sky130_fd_sc_hd__nor3_4",
+    "XOR2":  "sky130_fd_sc_hd__ha_2",
+    "MUX2":  "sky130_fd_sc_hd__mux2i_2",
+    "DFF":   "sky130_fd_sc_hd__dfrtp_1",
+    "DFFR":  "sky130_fd_sc_hd__dfrtp_1",
+}
+
+AGED_GATES = {
+    "NAND2": "sky130_fd_sc_hd__a21boi_1_b336",
+    "NOR2":  "sky130_fd_sc_hd__nor3_4_b330",
+    "NOT":   "sky130_fd_sc_hd__nor3_4_b300",
+    "XOR2":  "sky130_fd_sc_hd__ha_2_b33",
+    "MUX2":  "sky130_fd_sc_hd__mux2i_2_b333",
+    "DFF":   "sky130_fd_sc_hd__dfrtp_1_b36",
+    "DFFR":  "sky130_fd_sc_hd__dfrtp_1_b35",
 }
 
 
 def fresh_liberty():
     return [paths.committed_liberty(CORNER, cell) for cell in sorted(set(FRESH_GATES.values()))]
+
+
+def aged_liberty(law=LAW):
+    return [paths.LIB / CORNER / law / f"{cell}.lib" for cell in sorted(set(AGED_GATES.values()))]
 
 
 # ---------------------------------------------------------------------------
@@ -70,14 +98,37 @@ class Cell:
     name: str
     file: Path
     pins: dict
+    clock: str = None
+    rising: bool = True
 
 
 def _text(value):
     return value.value if isinstance(value, EscapedString) else str(value)
 
 
+CLOCKED_ON = re.compile(r"\s*(!?)\s*([A-Za-z_]\w*)\s*")
+
+
+def _clock(cell, name, path, design):
+    """Clock pin of a cell's ff group and whether it is the rising edge; no pin for a
+    combinational cell."""
+    groups = cell.get_groups("ff")
+    if not groups:
+        return None, True
+    if len(groups) > 1:
+        raise StepError(STEP, design, f"cell {name} in {path} has {len(groups)} ff groups")
+    attributes = [attribute.name for attribute in groups[0].attributes]
+    if "clocked_on" not in attributes:
+        raise StepError(STEP, design, f"the ff group of cell {name} in {path} has no clocked_on")
+    text = _text(groups[0]["clocked_on"])
+    match = CLOCKED_ON.fullmatch(text)
+    if match is None:
+        raise StepError(STEP, design, f"cannot read clocked_on '{text}' of cell {name} in {path}")
+    return match.group(2), not match.group(1)
+
+
 def read_cells(libraries, design=TOP):
-    """Every cell of the given Liberty files with its pin directions."""
+    """Every cell of the given Liberty files with its pin directions and clock pin."""
     if not libraries:
         raise StepError(STEP, design, "no Liberty file was given")
     cells = {}
@@ -98,13 +149,14 @@ def read_cells(libraries, design=TOP):
                 raise StepError(STEP, design, f"cell {name} is defined in both"
                                               f" {cells[name].file} and {path}")
             pins = {_text(pin.args[0]): _text(pin["direction"]) for pin in cell.get_groups("pin")}
-            cells[name] = Cell(name, path, pins)
+            cells[name] = Cell(name, path, pins, *_clock(cell, name, path, design))
     return cells
 
 
 def check_gates(gates, cells, design=TOP):
-    """Each gate's cell must exist and carry exactly the pins the techmap connects."""
-    for gate in USES:
+    """Each chosen cell must exist, carry exactly the pins of its use and be a flip-flop where
+    the use is one."""
+    for gate in REQUIRED:
         if gate not in gates:
             raise StepError(STEP, design, f"no cell was chosen for {gate}")
     for gate, name in gates.items():
@@ -113,11 +165,27 @@ def check_gates(gates, cells, design=TOP):
         if name not in cells:
             raise StepError(STEP, design, f"cell {name} chosen for {gate} is not defined"
                                           " by any of the Liberty files")
-        expected = {pin: "output" if pin == OUTPUT_PIN else "input" for pin in USES[gate].pins}
+        use = USES[gate]
+        expected = {**{pin: "input" for pin in use.inputs}, **{pin: "output" for pin in use.outputs}}
         if cells[name].pins != expected:
             found = " ".join(f"{pin}:{kind}" for pin, kind in cells[name].pins.items())
             raise StepError(STEP, design, f"cell {name} chosen for {gate} has pins {found},"
-                                          f" the techmap connects {' '.join(USES[gate].pins)}")
+                                          f" the use connects {' '.join(expected)}")
+        clock = cells[name].clock
+        if use.flop and (clock != CLOCK_PIN or not cells[name].rising):
+            raise StepError(STEP, design, f"cell {name} chosen for {gate} is not a flip-flop"
+                                          f" on the rising edge of {CLOCK_PIN}")
+        if not use.flop and clock is not None:
+            raise StepError(STEP, design, f"cell {name} chosen for {gate} is a flip-flop")
+
+
+def placed_cells(gates, counts):
+    """Library cells that the techmap and dfflibmap place for the given gate counts."""
+    placed = Counter()
+    for gate, count in counts.items():
+        for use in (gate, *USES[gate].also):
+            placed[gates[use]] += count
+    return +placed
 
 
 # ---------------------------------------------------------------------------
@@ -139,12 +207,14 @@ class Module:
     name: str
     instances: list = field(default_factory=list)
     assigns: list = field(default_factory=list)
+    ports: dict = field(default_factory=dict)
 
 
 COMMENTS = re.compile(r"/\*.*?\*/|//[^\n]*|\(\*.*?\*\)", re.S)
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 MODULE = re.compile(rf"module\s+({IDENTIFIER})\s*(?:\(.*\))?", re.S)
 DECLARATION = re.compile(r"(?:input|output|inout|wire)\b")
+PORT = re.compile(r"(input|output|inout)\s+(?:(?:wire|reg)\s+)?(?:\[[^\]]*\]\s*)?(.+)", re.S)
 ASSIGN = re.compile(r"assign\s+(.+?)\s*=\s*(.+)", re.S)
 INSTANCE = re.compile(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", re.S)
 CONNECTION = re.compile(rf"\.\s*({IDENTIFIER})\s*\(\s*([^()]*?)\s*\)")
@@ -181,7 +251,9 @@ def read_netlist(text, source="netlist"):
         if statement == "endmodule":
             current = None
         elif DECLARATION.match(statement):
-            pass
+            if match := PORT.fullmatch(statement):
+                for name in match.group(2).split(","):
+                    current.ports[bare(name.strip())] = match.group(1)
         elif match := ASSIGN.fullmatch(statement):
             current.assigns.append((match.group(1), match.group(2)))
         elif match := INSTANCE.fullmatch(statement):
@@ -264,11 +336,22 @@ def synthesise(design, top, libraries, gates, folder):
     folder = Path(folder).resolve()
     if not Path(design).is_file():
         raise StepError(STEP, top, f"design {design} is missing")
-    cells = {f"EGRET_{gate}": cell for gate, cell in gates.items()}
-    status, output = _yosys("map", design, top, libraries, folder, folder / "map.log",
-                            {"EGRET_OUT": str(folder), **cells})
+    cells = read_cells(libraries, top)
+    check_gates(gates, cells, top)
 
-    internal = {use.internal: gate for gate, use in USES.items()}
+    chosen = [gate for gate in USES if gate in gates]
+    settings = {
+        "EGRET_OUT":       str(folder),
+        "EGRET_ABC_GATES": ",".join(USES[gate].abc for gate in chosen if USES[gate].abc),
+        "EGRET_KEEP":      " ".join(USES[gate].internal for gate in chosen),
+        "EGRET_CELLS":     "\n".join(f"{gate} {gates[gate]}" for gate in chosen
+                                     if not USES[gate].flop),
+        "EGRET_FLOPS":     "\n".join(f"{USES[gate].internal}\t{cells[gates[gate]].file.resolve()}"
+                                     for gate in chosen if USES[gate].flop),
+    }
+    status, output = _yosys("map", design, top, libraries, folder, folder / "map.log", settings)
+
+    internal = {USES[gate].internal: gate for gate in chosen}
     stat = folder / "gates.json"
     counts = Counter()
     if stat.is_file():
@@ -277,7 +360,7 @@ def synthesise(design, top, libraries, gates, folder):
         others = {kind: count for kind, count in counts.items() if kind not in internal}
         if others:
             listed = ", ".join(f"{kind} {count}" for kind, count in sorted(others.items()))
-            raise StepError(STEP, top, f"abc left gate types other than NAND, NOR and NOT: {listed}")
+            raise StepError(STEP, top, f"Yosys left cell types that no given use places: {listed}")
     if status != 0:
         raise StepError(STEP, top, f"Yosys failed to map {design}: {_errors(output)}")
     if not stat.is_file():
@@ -312,8 +395,8 @@ def tie_mismatch(instance):
     return None
 
 
-def check_cells(netlist, top, cells):
-    """Count the instances of each cell; fail on any cell outside the libraries."""
+def load(netlist, top):
+    """The one module TOP of a flat netlist."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise StepError(STEP, top, f"netlist {netlist} is missing")
@@ -327,9 +410,16 @@ def check_cells(netlist, top, cells):
     if len(modules) > 1:
         others = ", ".join(name for name in modules if name != top)
         raise StepError(STEP, top, f"netlist {netlist} is not flat, it also defines {others}")
+    return modules[top]
 
+
+def check_cells(netlist, top, cells):
+    """Count the instances of each cell; fail on any cell outside the libraries.
+
+    An open output (COUT of the half adder) is accepted and an open input is not.
+    """
     counts = Counter()
-    for instance in modules[top].instances:
+    for instance in load(netlist, top).instances:
         label = f"{instance.name} ({instance.type})"
         if instance.type.startswith("$"):
             raise StepError(STEP, top, f"internal Yosys cell {label} is left in {netlist}")
@@ -353,25 +443,60 @@ def check_cells(netlist, top, cells):
     return counts
 
 
-PROVEN = "SAT proof finished - no model found: SUCCESS!"
-COUNTEREXAMPLE = re.compile(r"^\s*\\in_(\S+)\s+\S+\s+\S+\s+([01xz]+)\s*$", re.M)
+def check_counts(found, placed, top):
+    """The netlist must hold exactly the cells that the gate counts place."""
+    if found != placed:
+        raise StepError(STEP, top, f"the netlist holds {_listed(found)},"
+                                   f" the mapped gates place {_listed(placed)}")
+
+
+def find_clock(netlist, top, cells):
+    """The one input port that clocks every flip-flop, or None without flip-flops."""
+    module = load(netlist, top)
+    nets = set()
+    for instance in module.instances:
+        cell = cells.get(instance.type)
+        if cell is not None and cell.clock is not None:
+            nets.add(instance.pins.get(cell.clock, ""))
+    if not nets:
+        return None
+    if len(nets) > 1:
+        raise StepError(STEP, top, f"the flip-flops are clocked by {len(nets)} nets"
+                                   f" ({', '.join(sorted(nets))}), the flow times one clock")
+    net = bare(nets.pop())
+    if module.ports.get(net) != "input":
+        raise StepError(STEP, top, f"clock net {net or '(open)'} is not an input port of {top}")
+    return net
+
+
+# equiv_status prints one line for each signal it could not prove.
+UNPROVEN = re.compile(r"^\s*Unproven \$equiv \S+: (\S+(?: \[\d+\])?) \S+(?: \[\d+\])?\s*$", re.M)
+GOLD_SIGNAL = re.compile(r"\\?(.+?)_gold(?: (\[\d+\]))?")
+EQUIV_COUNT = re.compile(r"^Found (\d+) \$equiv cells in egret_equiv:$", re.M)
+PROVEN = "Equivalence successfully proven!"
+
+
+def _signal(text):
+    match = GOLD_SIGNAL.fullmatch(text)
+    return match.group(1) + (match.group(2) or "") if match else text
 
 
 def prove(design, top, netlist, libraries, log=None):
-    """Prove NETLIST equal to the RTL of DESIGN with a SAT miter."""
+    """Prove NETLIST equal to the RTL of DESIGN with Yosys's equiv passes."""
     if not Path(design).is_file():
         raise StepError(STEP, top, f"design {design} is missing")
     with tempfile.TemporaryDirectory(prefix="egret-proof-") as scratch:
         log = Path(log) if log else Path(scratch) / "proof.log"
         status, output = _yosys("prove", design, top, libraries, scratch, log,
                                 {"EGRET_NETLIST": str(Path(netlist).resolve())})
-    if "proof did fail" in output:
-        example = " ".join(f"{name}={bits}" for name, bits in COUNTEREXAMPLE.findall(output))
-        raise StepError(STEP, top, f"mapped netlist {netlist} differs from the RTL"
-                                   f" (counterexample {example or 'not printed'})")
+    unproven = [_signal(text) for text in UNPROVEN.findall(output)]
+    if unproven:
+        raise StepError(STEP, top, f"mapped netlist {netlist} is not proven equal to the RTL"
+                                   f" ({len(unproven)} unproven: {', '.join(unproven[:8])})")
     if status != 0:
         raise StepError(STEP, top, f"Yosys could not run the proof: {_errors(output)}")
-    if PROVEN not in output:
+    found = EQUIV_COUNT.findall(output)
+    if PROVEN not in output or not found or int(found[-1]) == 0:
         raise StepError(STEP, top, f"Yosys printed no proof result: {_tail(output)}")
 
 
@@ -383,16 +508,18 @@ class Timing:
 
 
 WORST = re.compile(r"^egret worst arrival (\S+) ns at (\S+) slack (\S+) ns$", re.M)
-TROUBLE = re.compile(r"Warning|Error")
+TROUBLE = re.compile(r"Warning|Error|^sta_mapped\.tcl:")
 
 
-def time_netlist(netlist, top, libraries, log=None):
-    """Worst path of NETLIST on a virtual clock; any OpenSTA warning fails."""
+def time_netlist(netlist, top, libraries, clock=None, log=None):
+    """Worst path of NETLIST on CLOCK, or on a virtual clock without one; any OpenSTA warning
+    fails."""
     sta = _require("sta", top)
     environment = {
         "EGRET_LIBERTY": _library_list(libraries),
         "EGRET_NETLIST": str(Path(netlist).resolve()),
         "EGRET_TOP":     top,
+        "EGRET_CLOCK":   clock or "",
     }
     with tempfile.TemporaryDirectory(prefix="egret-sta-") as scratch:
         command = [sta, "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)]
@@ -424,6 +551,7 @@ class Result:
     top: str
     gates: Counter
     cells: Counter
+    clock: str
     timing: Timing
     lines: list
     out: Path
@@ -473,16 +601,23 @@ def map_design(design=DESIGN, top=TOP, libraries=None, gates=None, out=OUT, repo
     scratch = Path(tempfile.mkdtemp(prefix=f".{out.name}.partial.", dir=out.parent))
     scratch.chmod(0o755)
     netlist = scratch / "mapped.v"
+
+    def netlist_cells():
+        found = check_cells(netlist, top, cells)
+        check_counts(found, placed_cells(gates, gate_counts), top)
+        return found, find_clock(netlist, top, cells)
+
     try:
         gate_counts = step(
             "map", lambda: synthesise(design, top, libraries, gates, scratch),
             lambda counts: f"{sum(counts.values())} gates: {_listed(counts)}")
-        cell_counts = step(
-            "cells", lambda: check_cells(netlist, top, cells), _listed)
+        cell_counts, clock = step(
+            "cells", netlist_cells,
+            lambda found: f"{_listed(found[0])}; clock {found[1] or 'none'}")
         step("proof", lambda: prove(design, top, netlist, libraries, scratch / "proof.log"),
-             lambda _: "mapped netlist equals the RTL (SAT miter)")
+             lambda _: "mapped netlist equals the RTL (equiv_simple, equiv_induct)")
         timing = step(
-            "timing", lambda: time_netlist(netlist, top, libraries, scratch / "timing.log"),
+            "timing", lambda: time_netlist(netlist, top, libraries, clock, scratch / "timing.log"),
             lambda found: f"worst arrival {found.arrival:.4f} ns at {found.endpoint},"
                           f" slack {found.slack:.4f} ns")
 
@@ -491,4 +626,4 @@ def map_design(design=DESIGN, top=TOP, libraries=None, gates=None, out=OUT, repo
     except BaseException:
         shutil.rmtree(scratch, ignore_errors=True)
         raise
-    return Result(top, gate_counts, cell_counts, timing, lines, out)
+    return Result(top, gate_counts, cell_counts, clock, timing, lines, out)

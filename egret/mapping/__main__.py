@@ -5,8 +5,10 @@
 import argparse
 from pathlib import Path
 
+from egret import paths
 from egret.errors import run_step
-from egret.mapping import DESIGN, FRESH_GATES, OUT, TOP, USES, fresh_liberty, map_design
+from egret.mapping import (AGED_GATES, DESIGN, FRESH_GATES, OUT, TOP, USES, aged_liberty,
+                           fresh_liberty, map_design)
 
 
 def gate_choice(text):
@@ -30,21 +32,32 @@ def main(argv=None):
                              " (default: the committed fresh files)")
     parser.add_argument("--gate", type=gate_choice, action="append", default=[],
                         metavar="GATE=CELL",
-                        help="cell for NAND2, NOR2 or NOT (default: "
+                        help="cell for one use (default: "
                              + ", ".join(f"{gate}={cell}" for gate, cell in FRESH_GATES.items())
                              + ")")
-    parser.add_argument("--out", type=Path, default=OUT,
-                        help="output folder (default: %(default)s)")
-    parser.add_argument("--fresh", action="store_true",
-                        help="map onto the committed fresh library with the default cells")
+    parser.add_argument("--out", type=Path,
+                        help=f"output folder (default: {paths.shown(OUT)}, or build/design/LAW"
+                             " with --aged)")
+    library = parser.add_mutually_exclusive_group()
+    library.add_argument("--fresh", action="store_true",
+                         help="map onto the committed fresh library with the default cells")
+    library.add_argument("--aged", metavar="LAW",
+                         help="map onto the committed bins of LAW: "
+                              + ", ".join(f"{gate}={cell}" for gate, cell in AGED_GATES.items()))
     args = parser.parse_args(argv)
 
-    if args.fresh and (args.lib or args.gate):
-        parser.error("--fresh takes no --lib or --gate")
-    libraries = args.lib or fresh_liberty()
-    gates = {**FRESH_GATES, **dict(args.gate)}
+    if (args.fresh or args.aged) and (args.lib or args.gate):
+        parser.error("--fresh and --aged take no --lib or --gate")
+    if args.aged:
+        libraries = aged_liberty(args.aged)
+        gates = dict(AGED_GATES)
+        out = args.out or paths.BUILD / "design" / args.aged
+    else:
+        libraries = args.lib or fresh_liberty()
+        gates = {**FRESH_GATES, **dict(args.gate)}
+        out = args.out or OUT
 
-    return run_step(lambda: map_design(args.design, args.top, libraries, gates, args.out,
+    return run_step(lambda: map_design(args.design, args.top, libraries, gates, out,
                                        report=lambda line: print(line, flush=True)))
 
 

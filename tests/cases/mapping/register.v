@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// register.v  Registered comparator bit that abc cannot lower
+// register.v  Registered comparator bit for a map without flip-flop uses
 // ---------------------------------------------------------------------------
 
 module register (
