@@ -5,9 +5,14 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 LAW     ?= law1
-CELLS   ?= sky130_fd_sc_hd__a21boi_1 sky130_fd_sc_hd__nor3_4
-BINS    ?= sky130_fd_sc_hd__a21boi_1_b006 sky130_fd_sc_hd__a21boi_1_b336 \
-           sky130_fd_sc_hd__nor3_4_b300 sky130_fd_sc_hd__nor3_4_b330
+CELLS   ?= sky130_fd_sc_hd__a21boi_1 sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__mux2i_2 \
+           sky130_fd_sc_hd__ha_2 sky130_fd_sc_hd__dfrtp_1
+# the per-edge scaling check is built for combinational bins only
+COMBINATIONAL_BINS ?= sky130_fd_sc_hd__a21boi_1_b006 sky130_fd_sc_hd__a21boi_1_b336 \
+           sky130_fd_sc_hd__nor3_4_b300 sky130_fd_sc_hd__nor3_4_b330 \
+           sky130_fd_sc_hd__mux2i_2_b333 sky130_fd_sc_hd__ha_2_b33
+SEQUENTIAL_BINS ?= sky130_fd_sc_hd__dfrtp_1_b36 sky130_fd_sc_hd__dfrtp_1_b35
+BINS    ?= $(COMBINATIONAL_BINS) $(SEQUENTIAL_BINS)
 REBUILT ?= sky130_fd_sc_hd__a21boi_1
 REBUILT_BIN ?= sky130_fd_sc_hd__a21boi_1_b336
 
@@ -20,10 +25,10 @@ AGED_TABLES  := build/$(CORNER)/c/$(LAW)/tables
 AGED_LIB     := build/lib/$(CORNER)/c/$(LAW)/aged
 
 .PHONY: all tools extract tables liberty aged-netlists aged-tables aged-liberty samples grids \
-        invariants test rebuild signoff mapping proof pending
+        invariants sampling constraints test rebuild signoff mapping proof pending
 
 # main job
-all: samples invariants
+all: samples invariants sampling constraints
 
 tools:
 	$(PYTHON) -m egret.tools
@@ -64,8 +69,19 @@ samples: liberty aged-liberty
 
 # every entry of every committed bin; rewrites reports/aged.rst
 invariants: samples
-	$(PYTHON) -m egret.aged.invariants --zero $(REBUILT_BIN) --monotonic $(BINS) --points all \
+	$(PYTHON) -m egret.aged.invariants --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) --points all \
 	  --whole --report reports/aged.rst
+
+# one entry on the grid (gated) and one between points (listed) of each constraint table of the
+# committed flip-flop files against a dense bisection; CI runs the entries on the grid of the fresh file
+constraints: samples
+	for name in lib/$(CORNER)/fresh/sky130_fd_sc_hd__dfrtp_1 $(foreach bin,$(SEQUENTIAL_BINS),lib/$(CORNER)/$(LAW)/$(bin)); do \
+	  $(PYTHON) -m egret.characterise.constraint_check $$name.json || exit 1; \
+	done
+
+# gate probabilities of the flip-flop bins; rewrites reports/sampling.rst
+sampling: extract
+	$(PYTHON) -m egret.aged.sampling $(SEQUENTIAL_BINS) --law $(LAW)
 
 # grid refinement against ngspice; rewrites lib/CORNER/grids.json
 grids: extract
@@ -79,8 +95,11 @@ test:
 	$(TIMED) unit-tests -- $(PYTHON) -m pytest -q tests
 	$(TIMED) shift-proof -- $(MAKE) --no-print-directory proof
 	$(TIMED) rebuild -- $(MAKE) --no-print-directory rebuild
-	$(TIMED) invariants -- $(PYTHON) -m egret.aged.invariants --zero $(REBUILT_BIN) --monotonic $(BINS) \
+	$(TIMED) constraint-check -- $(PYTHON) -m egret.characterise.constraint_check \
+	  lib/$(CORNER)/fresh/sky130_fd_sc_hd__dfrtp_1.json --entries grid
+	$(TIMED) invariants -- $(PYTHON) -m egret.aged.invariants --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) \
 	  --points sample --whole
+	$(TIMED) timing-groups -- $(PYTHON) -m egret.liberty.check lib/$(CORNER)/fresh/*.lib lib/$(CORNER)/$(LAW)/*.lib
 	$(TIMED) mapping -- $(MAKE) --no-print-directory mapping
 	$(TIMED) signoff-fresh -- signoff run signoff/fresh.toml
 	$(TIMED) signoff-aged -- signoff run signoff/aged.toml
@@ -92,12 +111,10 @@ rebuild:
 	$(PYTHON) -m egret.characterise tables $(REBUILT_BIN) --law $(LAW) --job rebuild
 	$(PYTHON) -m egret.liberty $(AGED_TABLES)/$(REBUILT_BIN).json $(AGED_LIB)/$(REBUILT_BIN).lib
 
-# cmp4 on the fresh cells and on the aged bins of its NAND2, NOR2 and NOT uses
-AGED_GATES := NAND2=sky130_fd_sc_hd__a21boi_1_b336 NOR2=sky130_fd_sc_hd__nor3_4_b330 NOT=sky130_fd_sc_hd__nor3_4_b300
+# acc4 on the fresh cells and on the aged bins of its uses
 mapping:
 	$(PYTHON) -m egret.mapping --fresh
-	$(PYTHON) -m egret.mapping --out build/design/$(LAW) \
-	  $(foreach gate,$(AGED_GATES),--gate $(gate) --lib lib/$(CORNER)/$(LAW)/$(lastword $(subst =, ,$(gate))).lib)
+	$(PYTHON) -m egret.mapping --aged $(LAW)
 
 proof:
 	$(PYTHON) -m egret.aged proof $(foreach bin,$(BINS),build/$(CORNER)/c/$(LAW)/aged/$(bin).json)

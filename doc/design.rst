@@ -67,32 +67,65 @@ the point ends. A failed point fails its cell, and nothing is written for it.
 =================================
 
 The side states of an arc are the input vectors of the other pins under which
-the output follows the related pin, found from the cell's function. A non-unate
-arc is measured per data state under rule 2 of section 10 when it is built. Each table
-entry takes the slowest side state at that entry, and its slew is the slew of
-that same state. Equal delays keep the first state in sorted order. The chosen
-states of each table are recorded in the tables file.
+the output follows the related pin, found from the cell's function. A pin pair
+whose sense differs between side states is non-unate (mux2i_2 S to Y, ha_2 A
+and B to SUM). It is written as two timing groups, one positive_unate and one
+negative_unate, each measured only in the side states that give its sense, as
+the kit's Liberty writes it. A path checker that sets the side inputs as an
+arc implies then meets the same stage count as the table (ha_2 SUM rises
+through two stages when A rises with B low and through three when A falls with
+B high). Each table entry takes the delay of the slowest side state of its
+group at that entry and the largest slew of any of those states. Taking the
+slew of the slowest state alone makes a transition table jump where two states
+cross in delay but differ in slew. dfrtp_1 RESET_B to Q refined that way filled
+13 by 13 points and still missed bilinear by 5.9 ps, and the three B1_N states
+of a21boi_1 lie within 0.5% in delay and up to 27% apart in slew, so noise
+could switch an entry's slew. Equal values keep the first state in sorted
+order. The states chosen for the delays and for the slews of each table are
+recorded in the tables file.
+
+Every output has its own load, and an output that is not being measured is
+left unloaded. On ha_2 this reads A and B to SUM up to 3.5% slower than with
+COUT at the same load as SUM (doc/design_review.rst, finding 26), and the
+committed tables keep that convention.
 
 Pin capacitance is the charge drawn from the input source over a full swing
-divided by the swing, at the grid slew nearest 0.1 ns and the smallest load,
-averaged over the side states of the pin's arc. rise_capacitance is taken on the
-rising input edge and fall_capacitance on the falling one, and capacitance is
-their mean.
+divided by the swing. A settled swing draws a charge set by the two DC states
+alone, so it is taken at one point of each arc, the grid slew nearest 0.1 ns
+and the smallest load of the arc's output grid. Each pin is averaged over the
+distinct side states of all its arcs, each state taken from the first arc that
+runs it, so ha_2 A is averaged over B low (SUM only switches) and B high (both
+outputs switch). The states and points used are recorded per pin.
+rise_capacitance is taken on the rising input edge and fall_capacitance on the
+falling one, and capacitance is their mean.
 
 4 Index grids
 =============
 
-Each cell has one grid, shared by all of its tables, starting from the kit's
-index of that cell. Each round simulates every grid point and every interval
-centre of both axes. A centre misses when the bilinear value of the grid misses
-ngspice by more than 2.5% or 1 ps, whichever is larger, which is half of the
-library's 5% or 2 ps budget. A miss on an interval centre of one axis, at a grid
-value of the other, adds that centre to the axis. A miss at the centre of a grid
-cell adds a point to each axis along which straight-line interpolation misses
-too, or, where neither does alone, to the axis with the larger error. The worst
-intervals are refined first, and an axis stops at 13 points. The grids are
-refined once (``make grids``) and frozen in lib/tt/grids.json, with any miss
-left after an axis is full.
+Each output pin has one delay grid, shared by all the delay tables of that
+output, starting from the kit's index of that output. ha_2 therefore has one
+grid for COUT and one for SUM, because the kit's two load indices together
+already hold 13 points. Each round simulates every grid point, every interval
+centre of both axes and every cell centre. A centre misses when the bilinear
+value of the grid misses ngspice by more than 2.5% or 1 ps, whichever is
+larger, which is half of the library's 5% or 2 ps budget. A miss on an interval
+centre of one axis, at a grid value of the other, adds that centre to the axis.
+A miss at the centre of a grid cell adds a point to each axis along which
+straight-line interpolation misses too, or, where neither does alone, to the
+axis with the larger error. The worst intervals are refined first, and an axis
+stops at 13 points. The grids are refined once (``make grids``) and frozen in
+lib/tt/grids.json, with any miss left after an axis is full.
+
+The constraint and pulse-width tables of dfrtp_1 keep the kit's own 3 by 3
+and 3 point grids (0.01, 0.5 and 1.5 ns on each axis). They are exact at their
+entries but miss ngspice between them. A trial refinement on 2026-12-20, with a
+bisection at every interval and cell centre, found setup rise off bilinear by
+19.6 ps and recovery by 26.8 ps at CLK 255 ps and a constrained transition of
+1.5 ns, and the setup and hold grid still missed by 9.7 ps at 5 by 5 points.
+Each lattice point costs a bisection of 14 runs, so the trial was not kept in
+the flow. The miss stands on signoff/pending (egret:dfrtp_1:constraint_grids),
+and the dense check of section 10 measures it at the first cell of every table
+(doc/design_review.rst, finding 46).
 
 5 Built files
 =============
@@ -118,7 +151,7 @@ fresh library takes the law name fresh. Table 2 lists the files.
    * - lib/CORNER/fresh/ and lib/CORNER/LAW/
      - committed samples (Liberty and tables), copied from the build by ``make``
    * - lib/CORNER/grids.json
-     - frozen grids, written by ``make grids``
+     - frozen delay grid of each output pin, written by ``make grids``
 
 6 Threshold shift and aged netlists
 ===================================
@@ -133,13 +166,15 @@ binning on the formula itself (reports/stress.rst). The plan gives its limits of
 3.7 mV and 9.7 mV to 0.1 mV, and the tests compare at that precision.
 
 The gate probability of each transistor is the level of its input pin, or, for
-an inner gate net, the probability that the net is high. That is found from one
-ngspice operating point per input vector of a combinational cell, each vector
-weighted by the product of its pin probabilities. A cell with state (dfrtp_1)
-needs the seeded random transient of the plan instead, because its latches
-have no unique operating point. Stack nodes between channels drive no gate and need
-no probability. An inner gate net that sits between 10% and 90% of the supply at
-an operating point fails the step.
+an inner gate net, the probability that the net is high. For a combinational
+cell that is found from one ngspice operating point per input vector, each
+vector weighted by the product of its pin probabilities. dfrtp_1 takes them
+from a seeded random transient instead, because its latches have no unique
+operating point (reports/sampling.rst gives its settings, the sampling error
+of every net and the rule for a p between the last two table rows). Stack
+nodes between channels drive no gate and need no probability. An inner gate
+net that sits between 10% and 90% of the supply at an operating point fails
+the step.
 
 An aged netlist is the C view renamed to the aged cell, with each gate moved to
 a node behind a DC source that raises a pfet's gate by its shift and lowers
@@ -191,29 +226,202 @@ reports/aged.rst, which also gives the whole-table change per edge.
 9 Mapping
 =========
 
-Yosys lowers a design to $_NAND_, $_NOR_ and $_NOT_ (synth -noabc, then
-abc -g cmos2), checks that no other gate is left, and a techmap
-(tcl/techmap_gates.v) places NAND2 on a21boi_1 with B1_N tied high, NOR2 on
-nor3_4 with C tied low and NOT on nor3_4 with B and C tied low. The cell of each
-gate is a parameter, so the same map places the aged bins of those uses
-(a21boi_1_b336, nor3_4_b330 and nor3_4_b300). The mapped netlist must hold only
-cells of the given Liberty files, is proved equal to the RTL by a SAT miter on
-the cells' Liberty functions, and is timed in OpenSTA against a 2 ns virtual
-clock with no warning and no unconstrained endpoint.
+Yosys lowers a design to its internal gates (synth -noabc, dfflegalize to the
+two flip-flop types, then abc -g with only the gates that have a use), checks
+that no other gate is left, and a techmap (tcl/techmap_gates.v) places each
+gate on a tied cell. Table 3 lists the uses. dfflibmap then places dfrtp_1 for
+every register, once for the registers with an asynchronous active-low reset
+and once for those without, whose RESET_B is tied high. The cell of each use is
+a parameter, so the same map places the aged bins of those uses.
 
-10 Rules for parts not built yet
+.. list-table:: Gate uses and their aged bins
+   :header-rows: 1
+
+   * - Use
+     - Cell
+     - Tied pins
+     - Aged bin
+   * - NAND2
+     - a21boi_1
+     - B1_N high
+     - a21boi_1_b336
+   * - NOR2
+     - nor3_4
+     - C low
+     - nor3_4_b330
+   * - NOT
+     - nor3_4
+     - B and C low
+     - nor3_4_b300
+   * - XOR2
+     - ha_2 (SUM)
+     - none, COUT open
+     - ha_2_b33
+   * - MUX2
+     - mux2i_2 and a NOT
+     - none
+     - mux2i_2_b333
+   * - DFF with reset
+     - dfrtp_1
+     - none
+     - dfrtp_1_b35
+   * - DFF
+     - dfrtp_1
+     - RESET_B high
+     - dfrtp_1_b36
+
+The design is tests/cases/design/acc4.v, a 4-bit accumulator with an operand
+select, a compare flag, four registers without reset and five with reset,
+which uses every row of Table 3. The mapped netlist must hold only cells of the
+given Liberty files, with no open input (an open output such as COUT is
+allowed). It is proved equal to the RTL with Yosys's equivalence commands
+(equiv_make, equiv_simple, equiv_induct, equiv_status -assert) on cell models
+built from the Liberty functions and ff groups, and any unproven signal fails
+the step. OpenSTA times it with a 2 ns clock on its clock port and input and
+output delays on every other port, the reset included, and fails on any
+warning, on an unconstrained endpoint, and on a register whose data pin lacks
+setup or hold or whose untied RESET_B lacks recovery or removal.
+
+10 Flip-flop
+============
+
+dfrtp_1 is characterised in the same ngspice engine with its own deck template
+(decks/seq.sp), in which every input is a piecewise-linear source of up to 12
+corners. A latch has no unique operating point, so every run starts from the
+reset state: at time zero RESET_B is low and CLK high, which clears both
+latches. RESET_B is released at 0.1 ns, and fast preparatory edges (20 ps
+ramps, 0.4 ns apart) then bring the cell to the state that the run needs. A
+run that holds the reset (recovery, removal) starts instead from the operating
+point with RESET_B low and CLK low, the state of a reset held long. Its master
+then follows D while the reset only cuts its feedback, and the stack node
+under the reset device sits where leakage sets it. Coming from CLK high
+0.45 ns earlier left that node charged, and removal read 347 ps at CLK 10 ps
+and RESET_B 500 ps where a reset held long needs about 420 ps. Where
+Q must start high, a CLK pulse captures D high first, with 60 ns per pF of load
+added to let Q settle. The measured edge follows, a straight ramp of
+slew / 0.6 as for the combinational cells, and Q must sit within 1% of its
+starting rail before the edge and of its final rail when the run ends.
+
+Table 4 lists the timing groups. CLK to Q is measured with RESET_B high, Q
+rising with D high and falling with D low. RESET_B to Q is measured from Q
+high in the four states of CLK and D, and takes the slowest state's delay and
+the largest slew of any state, as the combinational arcs do. The delay grid of
+Q is refined as in section 4 and shared by both arcs.
+
+.. list-table:: Timing groups of dfrtp_1
+   :header-rows: 1
+
+   * - Group
+     - Pin
+     - Related pin
+     - Tables
+   * - rising_edge, non_unate
+     - Q
+     - CLK
+     - cell_rise, cell_fall, rise_transition, fall_transition
+   * - clear, positive_unate
+     - Q
+     - RESET_B
+     - cell_fall, fall_transition
+   * - setup_rising, hold_rising
+     - D
+     - CLK
+     - rise_constraint, fall_constraint
+   * - recovery_rising, removal_rising
+     - RESET_B
+     - CLK
+     - rise_constraint
+   * - min_pulse_width (related_output_pin Q)
+     - CLK
+     - CLK
+     - rise_constraint (high pulse), fall_constraint (low pulse)
+   * - min_pulse_width (related_output_pin Q)
+     - RESET_B
+     - RESET_B
+     - fall_constraint (low pulse)
+
+The constraints are found by bisection on the kit's constraint grids (CLK
+transition by the constrained pin's transition, 3 by 3, and 3 points for the
+pulse widths), with Q at the smallest load of its grid (0.5 fF).
+A run passes when Q crosses 50% of the swing no later than 10% past the
+reference CLK to Q delay, which is run at the same slews with the constrained
+edge far from the clock edge, and sits on its new rail when the run ends. A
+pulse that clears Q and lets it come back therefore fails. Each bisection takes 12 steps over a window of 2 ns, which resolves
+0.5 ps. Both window ends are run first, and an entry whose ends do not bracket
+a pass and a fail, or whose limit lands on a window end, has failed and gets no
+value. Table 5 gives the windows. All entries of all tables move one round at
+a time, so 13 rounds of ngspice runs serve a cell.
+
+.. list-table:: Bisection windows (ns)
+   :header-rows: 1
+
+   * - Check
+     - Window
+   * - setup
+     - -0.5 to 1.5
+   * - hold
+     - -1 to 1
+   * - recovery
+     - -1 to 1
+   * - removal
+     - -0.5 to 1.5
+   * - pulse widths
+     - 0 to 2
+
+For hold the D edge follows the clock edge and the captured value is the one
+before it. Recovery is the latest release of RESET_B before the clock edge for
+which the edge still captures D high within the pushout. Removal cannot use the
+pushout, because with removal met Q never rises. It is the earliest release of
+RESET_B, relative to the clock edge, for which Q stays low throughout with D
+high, its peak at most 10% of VDD, watched until the end of the clock's high
+phase plus the reference CLK to Q delay. Its sign is not restricted, and
+recovery plus removal must be above zero at every entry or the cell fails.
+
+A pulse width is taken between the pulse's 50% crossings. A pulse shorter than
+its own ramps is a triangle whose sides keep the slew, so it peaks short of the
+rail and still crosses 50% exactly the width apart. Its apex is cut flat over
+1 ps, because ngspice stopped with "timestep too small" at the sharp turn of a
+triangle on CLK at 1.5 ns. Each pulse-width entry is run in two side states (D
+low and high for CLK, CLK low and high for RESET_B) and the larger is kept.
+The step cap of the flip-flop runs is 0.99999 ps rather than 1 ps, because a
+corner half a picosecond past a whole number of steps stopped ngspice on
+pulse-width runs at 1.5 ns.
+
+The pin capacitance of each input is the charge over a full swing divided by
+the swing, at the grid slew nearest 0.1 ns, averaged over the states of Table
+6.
+
+.. list-table:: Pin charge states of dfrtp_1
+   :header-rows: 1
+
+   * - Pin
+     - States averaged
+   * - CLK
+     - RESET_B high, D low and high, Q equal to D so that it does not switch
+   * - D
+     - RESET_B high, Q low, CLK low and high
+   * - RESET_B
+     - D high, CLK low and high, falling from Q high and rising from reset
+
+An own check (``python3 -m egret.characterise.constraint_check``) runs two
+entries of each constraint table again with a dense bisection (16 steps over
+the same window and a step cap of 0.25 ps). One lies on the grid, at the first
+CLK transition and the middle constrained transition (the middle transition
+of a pulse width). The other lies off it, at the centre of the table's first
+cell (first interval), where the table's bilinear value is compared. The
+entries on the grid must lie within 5% or 2 ps of the dense value. The entries
+between points are printed with their excess and do not gate, because the
+kit's grids are known to miss there (section 4). The main job (``make``) runs
+both entries of every table of the fresh file and of the two flip-flop bins.
+CI runs the entries on the grid of the fresh file (``--entries grid``), because
+each dense entry takes about 25 runs of several seconds each and both entries
+of one file took about 23 minutes on 2 workers.
+
+11 Rules for parts not built yet
 ================================
 
-The second review of the plan raised three cases, which change the plan for
-parts that are not built yet. Their rules are stated here and stand on
-signoff/pending until the parts are built.
-
-* Fresh tables and every aged bin of an arc come from one engine. A gated check
-  compares the aged-minus-fresh delay with ngspice on arcs and whole paths,
-  with a bound relative to that change.
-* A non-unate arc is written as two timing groups, positive_unate and
-  negative_unate, each measured in its own data state with its own tables.
-* Removal is the earliest RESET_B release after the clock edge for which Q
-  stays low throughout with D high, within a stated glitch limit. The reference
-  bisection uses the same criterion, and recovery plus removal must be
-  positive.
+One rule of the second review of the plan changes a part that is not built
+yet. It stands on signoff/pending until the part is built: fresh tables and
+every aged bin of an arc come from one engine, and a gated check compares the
+aged-minus-fresh delay with ngspice on arcs and whole paths, with a bound
+relative to that change.

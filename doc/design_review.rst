@@ -31,11 +31,12 @@ its test, and its part stands on signoff/pending.
      - Yosys lowers to internal gates and a project techmap places them with
        tied pins (NAND2 on a21boi_1, NOR2 and NOT on nor3_4, XOR2 on ha_2 SUM,
        MUX2 on mux2i_2 with a NOT).
-     - tests/test_mapping.py and ``make mapping`` in CI: cmp4
-       (tests/cases/design/cmp4.v) mapped onto the fresh cells and onto the
-       aged bins a21boi_1_b336, nor3_4_b330 and nor3_4_b300, each proved equal
-       to the RTL and timed in OpenSTA with no warning. XOR2, MUX2 and
-       dfflibmap are not built yet (pending row egret:mapping:techmap).
+     - tests/test_mapping.py and ``make mapping`` in CI: acc4
+       (tests/cases/design/acc4.v, every use including flip-flops with and
+       without reset) mapped onto the fresh cells and onto the aged bins of
+       doc/design.rst Table 3, each proved equal to the RTL by Yosys's
+       equivalence commands and timed in OpenSTA with no warning and no
+       unconstrained endpoint. The combinational cmp4 is mapped in the tests.
    * - 2
      - Scaling the whole shift table lowers the a21boi_1 A1 to Y fall delay
        (43.9 ps to 27.4 ps at 1.5 ns and 0.5 fF), because the shifted pfets
@@ -98,8 +99,10 @@ its test, and its part stands on signoff/pending.
        as generated files, a fixed sample rebuilt in CI and compared whole by
        signoff's [[rebuilt]].
      - signoff/fresh.toml [[rebuilt]] on sky130_fd_sc_hd__a21boi_1, rebuilt by
-       ``make rebuild`` in CI. Bisection for constraints is not built yet
-       (pending row egret:cells:sky130_fd_sc_hd__dfrtp_1).
+       ``make rebuild`` in CI. Constraints of dfrtp_1 by bisection with 12
+       steps over 2 ns (egret/characterise/sequential.py,
+       tests/test_sequential.py), one entry of each table against a dense
+       bisection in CI (``python3 -m egret.characterise.constraint_check``).
    * - 9
      - Plain numpy tricubic evaluation costs 85 us to 324 us per point and
        Newton iteration, two to four times ngspice at fixed steps.
@@ -157,8 +160,10 @@ into the pending row of its part.
      - Path check bound unreliable, and the wrong edge may be timed as worst.
      - Each non-unate arc is written as a positive_unate and a
        negative_unate timing group, each from its own data state.
-     - Not built yet (build step 3). Pending row egret:nonunate:timing_groups.
-       The arcs of a21boi_1 and nor3_4 are all unate.
+     - tests/test_cells.py (the halves and their data states against the
+       kit's groups), tests/test_tables.py (each half run only in its own
+       state), tests/test_liberty.py (two groups read back from the Liberty
+       and through OpenSTA).
    * - 14
      - Bisection of removal on a 10% CLK to Q pushout finds the recovery
        limit instead, because with removal met Q never rises.
@@ -167,7 +172,9 @@ into the pending row of its part.
        stays low throughout, with D high and a stated glitch limit. The
        reference bisection uses the same criterion, and recovery plus removal
        must be positive.
-     - Not built yet (build step 3). Pending row egret:dfrtp_1:removal.
+     - egret/characterise/sequential.py and tests/test_sequential.py (the
+       glitch rule, recovery plus removal above zero at every entry), and the
+       dense check on the same criterion (egret/characterise/constraint_check.py).
 
 3 Review of the changed method
 ==============================
@@ -193,8 +200,10 @@ dfrtp_1. Sixteen findings were raised.
      - High
      - An own check that every non-unate arc has one positive_unate and one
        negative_unate group, and a planted fault that drops one.
-     - Not built yet (build step 3). Added to pending row
-       egret:nonunate:timing_groups.
+     - ``python3 -m egret.liberty.check`` on every committed Liberty file in
+       CI, with tests/test_liberty_check.py, and the [[fault]]
+       dropped_timing_group of signoff/fresh.toml
+       (tests/faults/dropped_timing_group.patch).
    * - 16
      - At ss_100C_1v60 a21boi_1 B1_N to Y at 158.7 fF and a 10 ps input is
        at 98.1% of the rail when the settle time ends, so the point fails, and
@@ -236,8 +245,10 @@ dfrtp_1. Sixteen findings were raised.
        shapes, so one grid per cell cannot hold.
      - Medium
      - One grid per output pin and table kind.
-     - Not built yet (build step 3). Added to pending rows of ha_2 and
-       dfrtp_1. a21boi_1 and nor3_4 have one output and one table kind.
+     - lib/tt/grids.json holds one grid per output pin, with
+       tests/test_grids_frozen.py and tests/test_tables.py (each arc on its
+       own output's grid). dfrtp_1's constraint and pulse-width tables keep
+       the kit's own grids (doc/design.rst section 4).
    * - 21
      - The plan's aged netlist path and lib/tt/grids.json have no view, and
        the tables path has no bin code, so C and RC netlists or two bins
@@ -261,8 +272,10 @@ dfrtp_1. Sixteen findings were raised.
      - Medium
      - Glitch limit at most 10% of VDD, window to the next clock edge plus
        the CLK to Q delay, sign not restricted.
-     - Not built yet (build step 3). Added to pending row
-       egret:dfrtp_1:removal.
+     - doc/design.rst section 10 and tests/test_sequential.py (a peak just
+       past 10% of VDD fails and one just under passes, recovery plus
+       removal above zero). The committed removal and recovery tables hold
+       negative entries.
    * - 24
      - Points cost 0.33 s to 1.2 s each, 1.3 to 2.7 times the plan's
        figures.
@@ -274,15 +287,21 @@ dfrtp_1. Sixteen findings were raised.
        while their slews differ by up to 27%, and in bin b606 an exact tie
        switched one entry's state.
      - Low
-     - Keep the neighbours' state where another lies within the engine's
-       noise. Not done yet.
-     - Pending row egret:characterise:side_state_ties.
+     - Each entry takes the slowest state's delay and the largest slew of
+       any state, so a near-tie in delay no longer switches the slew. The
+       same rule let the dfrtp_1 Q grid close at 8 by 9 points, where the
+       slew of the slowest state left misses of 5.9 ps at 13 by 13.
+     - tests/test_arcs.py (worst in both orders), tests/test_tables.py and
+       doc/design.rst section 3.
    * - 26
      - With COUT unloaded, ha_2 A to SUM is up to 3.5% slower than with
        COUT at the same load.
      - Low
      - State the convention or load the other output alike.
-     - Not built yet (build step 3). Added to pending row of ha_2.
+     - The convention (other output unloaded) is stated in doc/design.rst
+       section 3 and tested in tests/test_tables.py. signoff arcs judges
+       ha_2 with it (worst 3.2%, A to SUM negative_unate fall slew between
+       points).
    * - 27
      - Grid misses left when an axis is full are frozen with no consequence.
      - Low
@@ -294,8 +313,9 @@ dfrtp_1. Sixteen findings were raised.
        outputs) and dfrtp_1 D (no delay arc) are not defined.
      - Low
      - Define the capacitance point of those pins when they are built.
-     - Not built yet (build step 3). Added to pending rows of ha_2 and
-       dfrtp_1.
+     - doc/design.rst sections 3 and 10; tests/test_tables.py (ha_2 A
+       averaged over the states of both outputs' arcs) and
+       tests/test_sequential.py (dfrtp_1 D, CLK and RESET_B).
    * - 29
      - The CDL names nfet_01v8 where Magic writes sky130_fd_pr__nfet_01v8.
      - Low
@@ -305,7 +325,7 @@ dfrtp_1. Sixteen findings were raised.
      - The side-state definition of section 3 still merges both data states
        of a non-unate arc.
      - Low
-     - Section 3 now defers non-unate arcs to rule 2 of section 6.
+     - Section 3 now states the split of a non-unate pair itself.
      - doc/design.rst section 3.
 
 4 Findings while building the aged bins
@@ -391,8 +411,9 @@ raised.
        feedback, the final state has no unique operating point, constraints
        have no output edge, and the keeper is never scaled.
      - Medium
-     - Not built yet (build step 3). Added to pending row of dfrtp_1.
-     - Pending row egret:cells:sky130_fd_sc_hd__dfrtp_1.
+     - Not built yet. The per-edge scaling check refuses a cell with latches
+       and the committed flip-flop bins are left out of it.
+     - Pending row egret:aged:invariants_dfrtp_1.
    * - 37
      - The zero table named no law, and a zero build filed under law1 would
        overwrite the netlist that signoff simulates.
@@ -426,8 +447,9 @@ raised.
        still 11.3 mV at 0.9995, so an inner net there gets about 5 mV too
        little.
      - Low
-     - None yet. No committed bin has a gate between 0.999 and 1, and
-       dfrtp_1's sampled probabilities will need it.
+     - None yet. A sampled probability there is looked up in the table and
+       listed with its difference from law1 in the aged record and
+       reports/sampling.rst. No gate of a committed bin lies there.
      - Pending row egret:aged:table_last_interval.
    * - 42
      - In b006 every Y fall edge is conducted by nfets at 0 mV, so the
@@ -450,3 +472,151 @@ raised.
      - The reference and the limit are in doc/design.rst, and every CI part
        prints its time.
      - CI log (``part NAME: N s``) and doc/datasheet.rst section 7.
+
+6 Review of the method of the three new cells
+=============================================
+
+The changed sections of doc/design.rst (side states, grids per output, the
+flip-flop, mapping) were read against the requirements and the plan, without
+the code, with short ngspice runs on the extracted netlists that reproduce
+committed entries within 0.5 ps. Five findings were raised.
+
+.. list-table:: Findings on the method of the three new cells
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 45
+     - mux2i_2 A0 to Y fall at 1.5 ns and 0.5 fF: the table took the slew
+       of the slowest-delay state (A1 low, 178 ps) where A1 high gives
+       232 ps, 30% more. dfrtp_1 RESET_B to Q did the same.
+     - High
+     - Each entry takes the slowest state's delay and the largest slew of
+       any state, and both states are recorded. The grids were refined
+       again under the rule (a21boi_1 and mux2i_2 kept theirs, dfrtp_1 Q
+       closed at 8 by 9).
+     - tests/test_arcs.py, tests/test_tables.py, doc/design.rst section 3.
+   * - 46
+     - The constraint tables on the kit's 3 by 3 grids missed ngspice
+       between points: setup rise at CLK 10 ps and D 200 ps read 121.0 ps
+       against 135.6 ps (-10.8%), hold rise at 200 ps and 10 ps read
+       -11.9 ps against +0.4 ps.
+     - High
+     - None yet. The grids stay the kit's, as the issue that built the
+       flip-flop sets them. A trial refinement (doc/design.rst section 4)
+       still missed by 9.7 ps at 5 by 5 points, at 14 runs a lattice point.
+       The miss is measured in CI and listed.
+     - The dense check's entries between points, printed by
+       ``python3 -m egret.characterise.constraint_check`` in CI, and
+       pending row egret:dfrtp_1:constraint_grids.
+   * - 47
+     - The dense check ran the same deck at one grid entry per table, where
+       the 12-step bisection can only be 0.49 ps off, so it could not see a
+       grid that misses between points.
+     - Medium
+     - The check also runs the centre of each table's first cell against
+       the table's bilinear value. That entry is printed and does not gate,
+       because of finding 46.
+     - tests/test_constraint_check.py (what gates), and the check in CI.
+   * - 48
+     - The text said a run passes when Q "reaches its new rail"; the tables
+       follow a 50% crossing within the pushout plus Q on its rail at the
+       end. A RESET_B pulse of 0.34 ns at 200 ps slew clears Q within the
+       pushout and lets it come back.
+     - Low
+     - doc/design.rst section 10 states both parts of the rule; such a
+       bounce fails on the end-of-run rail.
+     - tests/test_sequential.py (test_pushout_pass, level off the rail).
+   * - 49
+     - dfrtp_1_b35 drew D high in 51.5% and RESET_B high in 96.65% of the
+       cycles, while its pin devices take the levels 0.5 and 0.97.
+     - Low
+     - None. A pin takes its bin's level by the definition of the bin, and
+       the draw's departure is part of the sampling error of the inner
+       nets, which reports/sampling.rst gives per net.
+     - reports/sampling.rst.
+
+7 Findings while building the three new cells
+=============================================
+
+The following came from the project's own runs, from the tests written for
+the new parts, and from signoff.
+
+.. list-table:: Findings while building the three new cells
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 50
+     - signoff arcs failed dfrtp_1 removal at CLK 10 ps and RESET_B 500 ps:
+       the table gave 347.2 ps, and from CLK low with the reset held long Q
+       still rises at 364.5 ps. The bisection had started from CLK high,
+       0.45 ns before the edge, which left the stack node under the reset
+       device charged; with CLK low from the operating point Q rises up to a
+       release at 400 ps and stays low at 450 ps.
+     - High
+     - A run that holds the reset starts from the operating point with CLK
+       at its own level (doc/design.rst section 10).
+     - tests/test_sequential.py (test_held_reset_starts_at_the_clock_level)
+       and signoff arcs on the committed dfrtp_1 files.
+   * - 51
+     - The Liberty writer wrote a clear arc that carried a cell_rise table,
+       or a recovery check with a fall_constraint, without that table and
+       without an error.
+     - Medium
+     - The writer refuses a table that its timing type does not carry.
+     - tests/test_liberty.py (clear_with_rise, recovery_with_fall).
+   * - 52
+     - After the writer took per-arc indexes, the planted fault
+       rise_fall_swapped no longer applied, so signoff's faults check would
+       have failed on every run.
+     - Medium
+     - The patch was written again against the new writer; both planted
+       writer faults are applied by signoff on every run.
+     - signoff run of signoff/fresh.toml (faults).
+   * - 53
+     - tests/test_bad_input.py's failed-run case passed for the wrong
+       reason: its grids file in the old form stopped the run before
+       ngspice was called.
+     - Low
+     - The case uses the grid per output pin and checks that the failure
+       is the ngspice one.
+     - tests/test_bad_input.py.
+   * - 54
+     - dfflibmap legalises every flip-flop of a module, not only the ones
+       selected, so mapping the registers with and without reset onto two
+       bins in two calls placed both on the first.
+     - Medium
+     - The two groups are selected by name before the first dfflibmap.
+     - tests/test_mapping.py (every use placed on its own bin).
+   * - 55
+     - With one reset cycle before the sample, the release of the reset
+       fell into the first sampled cycle, and RESET_B at a constant high
+       read p = 0.999995, inside the last table interval.
+     - Low
+     - A second warm-up cycle, drawn like the others, precedes the sample.
+     - tests/test_sampling.py (constant nets stay exactly 0 or 1).
+   * - 56
+     - With a step cap of exactly 1 ps ngspice stopped with "timestep too
+       small" on pulse-width runs at 1.5 ns, and one such stop failed every
+       point of that worker's batch.
+     - Medium
+     - The flip-flop runs cap the step at 0.99999 ps. The combinational
+       decks keep 1 ps, where no such stop was seen.
+     - tests/test_sequential.py (test_odd_step).
+   * - 57
+     - mux2i_2 alone lies 10.39% from the kit's tables at the median (our
+       tables faster), past the 10% bar of the pooled figure.
+     - Low
+     - None needed: the bar is on the pooled median of the five cells,
+       7.08% in the run named in doc/datasheet.rst. The extracted widths of
+       every cell were compared with the kit's CDL and agree.
+     - signoff run of signoff/fresh.toml (reference).

@@ -12,10 +12,12 @@ still rank workloads by that ageing, following "Fine-Grained Aging Prediction
 Based on the Monitoring of Run-Time Stress Using DfT Infrastructure"
 (sections IV to VI).
 
-Built so far: the fresh tt library of sky130_fd_sc_hd__a21boi_1 and
-sky130_fd_sc_hd__nor3_4, four aged bins of them under the first shift law with
-the shift proof and the invariants, and the mapping of a small design onto them
-with Yosys. Everything else of the plan is listed, with its reason, in
+Built so far: the fresh tt library of the five cells (sky130_fd_sc_hd__a21boi_1,
+nor3_4, mux2i_2, ha_2 and dfrtp_1, the flip-flop with its setup, hold,
+recovery, removal and pulse-width tables), eight aged bins of them under the
+first shift law with the shift proof and the invariants, and the mapping of a
+small registered design onto them with Yosys, proved equal to its RTL and timed
+in OpenSTA. Everything else of the plan is listed, with its reason, in
 signoff/pending.
 
 ## Commands
@@ -26,9 +28,10 @@ On a fresh machine, from the repository root:
     make test    # tests and the CI flow (what .ci/run calls)
 
 `make` rewrites the committed samples under lib/ (Liberty and the tables they
-were written from) and reports/aged.rst. `make grids` refines the index grids against ngspice and
-rewrites lib/tt/grids.json; it is run once per cell, and the grids are then
-frozen. `EGRET_JOBS` sets the number of ngspice workers (default: one per core).
+were written from), reports/aged.rst and reports/sampling.rst, and runs the
+dense constraint check on the committed flip-flop files. `make grids` refines
+the delay grids against ngspice and rewrites lib/tt/grids.json; it is run once
+per cell, and the grids are then frozen. `EGRET_JOBS` sets the number of ngspice workers (default: one per core).
 
 ## Tools
 
