@@ -15,29 +15,54 @@ SEQUENTIAL_BINS ?= sky130_fd_sc_hd__dfrtp_1_b36 sky130_fd_sc_hd__dfrtp_1_b35
 BINS    ?= $(COMBINATIONAL_BINS) $(SEQUENTIAL_BINS)
 REBUILT ?= sky130_fd_sc_hd__a21boi_1
 REBUILT_BIN ?= sky130_fd_sc_hd__a21boi_1_b336
+# shift table of LAW; empty takes the law's committed table
+SHIFT_TABLE ?=
 
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
+
+# A PYTHON given on the command line or in the environment goes first on PATH,
+# because the sign-off runs python3 by name and must get the same interpreter.
+ifneq ($(origin PYTHON),file)
+PYTHON_DIR := $(dir $(shell command -v $(PYTHON)))
+ifneq ($(PYTHON_DIR),)
+export PATH := $(abspath $(PYTHON_DIR)):$(PATH)
+endif
+endif
+
+PIP   := $(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore
 TIMED := $(PYTHON) -m egret.timed
+AGED_OPTIONS := --corner $(CORNER) --law $(LAW) $(if $(SHIFT_TABLE),--shift-table $(SHIFT_TABLE))
 FRESH_TABLES := build/$(CORNER)/c/fresh/tables
 FRESH_LIB    := build/lib/$(CORNER)/c/fresh
 AGED_TABLES  := build/$(CORNER)/c/$(LAW)/tables
 AGED_LIB     := build/lib/$(CORNER)/c/$(LAW)/aged
 
-.PHONY: all tools extract tables liberty aged-netlists aged-tables aged-liberty samples grids \
+.PHONY: all install install-test tools extract tables liberty aged-netlists aged-tables aged-liberty samples grids \
         invariants sampling constraints test rebuild signoff mapping proof pending
 
 # main job
-all: samples invariants sampling constraints
+all: install samples invariants sampling constraints
 
-tools:
+# Python packages of the main job, and of the tests with patch for the planted faults
+install:
+	$(PIP) -r requirements.txt
+
+install-test:
+	@command -v patch >/dev/null || { apt-get update -qq && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq patch; }
+	$(PIP) -r requirements.txt -r requirements-test.txt
+	@test "$$(python3 -c 'import sys; print(sys.prefix)')" = "$$($(PYTHON) -c 'import sys; print(sys.prefix)')" || \
+	  { echo "python3 on PATH is not $(PYTHON), which the sign-off needs" >&2; exit 1; }
+
+tools: install
 	$(PYTHON) -m egret.tools
 
 extract: tools
 	$(PYTHON) -m egret.extract
 
 tables: extract
-	$(PYTHON) -m egret.characterise tables $(CELLS)
+	$(PYTHON) -m egret.characterise tables $(CELLS) --corner $(CORNER)
 
 liberty: tables
 	for cell in $(CELLS); do \
@@ -45,10 +70,10 @@ liberty: tables
 	done
 
 aged-netlists: extract
-	$(PYTHON) -m egret.aged.netlist $(BINS) --law $(LAW)
+	$(PYTHON) -m egret.aged.netlist $(BINS) $(AGED_OPTIONS)
 
 aged-tables: aged-netlists
-	$(PYTHON) -m egret.characterise tables $(BINS) --law $(LAW)
+	$(PYTHON) -m egret.characterise tables $(BINS) --corner $(CORNER) --law $(LAW)
 
 aged-liberty: aged-tables
 	for bin in $(BINS); do \
@@ -69,7 +94,7 @@ samples: liberty aged-liberty
 
 # every entry of every committed bin; rewrites reports/aged.rst
 invariants: samples
-	$(PYTHON) -m egret.aged.invariants --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) --points all \
+	$(PYTHON) -m egret.aged.invariants $(AGED_OPTIONS) --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) --points all \
 	  --whole --report reports/aged.rst
 
 # one entry on the grid (gated) and one between points (listed) of each constraint table of the
@@ -81,23 +106,23 @@ constraints: samples
 
 # gate probabilities of the flip-flop bins; rewrites reports/sampling.rst
 sampling: extract
-	$(PYTHON) -m egret.aged.sampling $(SEQUENTIAL_BINS) --law $(LAW)
+	$(PYTHON) -m egret.aged.sampling $(SEQUENTIAL_BINS) $(AGED_OPTIONS)
 
 # grid refinement against ngspice; rewrites lib/CORNER/grids.json
 grids: extract
-	$(PYTHON) -m egret.characterise grids $(CELLS)
+	$(PYTHON) -m egret.characterise grids $(CELLS) --corner $(CORNER)
 
 # tests and the CI flow
-test:
+test: install-test
 	$(TIMED) tools -- $(MAKE) --no-print-directory tools
 	$(TIMED) extraction -- $(PYTHON) -m egret.extract
-	$(TIMED) aged-netlists -- $(PYTHON) -m egret.aged.netlist $(BINS) --law $(LAW)
+	$(TIMED) aged-netlists -- $(PYTHON) -m egret.aged.netlist $(BINS) $(AGED_OPTIONS)
 	$(TIMED) unit-tests -- $(PYTHON) -m pytest -q tests
 	$(TIMED) shift-proof -- $(MAKE) --no-print-directory proof
 	$(TIMED) rebuild -- $(MAKE) --no-print-directory rebuild
 	$(TIMED) constraint-check -- $(PYTHON) -m egret.characterise.constraint_check \
 	  lib/$(CORNER)/fresh/sky130_fd_sc_hd__dfrtp_1.json --entries grid
-	$(TIMED) invariants -- $(PYTHON) -m egret.aged.invariants --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) \
+	$(TIMED) invariants -- $(PYTHON) -m egret.aged.invariants $(AGED_OPTIONS) --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) \
 	  --points sample --whole
 	$(TIMED) timing-groups -- $(PYTHON) -m egret.liberty.check lib/$(CORNER)/fresh/*.lib lib/$(CORNER)/$(LAW)/*.lib
 	$(TIMED) mapping -- $(MAKE) --no-print-directory mapping
@@ -106,9 +131,9 @@ test:
 	$(MAKE) --no-print-directory pending
 
 rebuild:
-	$(PYTHON) -m egret.characterise tables $(REBUILT) --job rebuild
+	$(PYTHON) -m egret.characterise tables $(REBUILT) --corner $(CORNER) --job rebuild
 	$(PYTHON) -m egret.liberty $(FRESH_TABLES)/$(REBUILT).json $(FRESH_LIB)/$(REBUILT).lib
-	$(PYTHON) -m egret.characterise tables $(REBUILT_BIN) --law $(LAW) --job rebuild
+	$(PYTHON) -m egret.characterise tables $(REBUILT_BIN) --corner $(CORNER) --law $(LAW) --job rebuild
 	$(PYTHON) -m egret.liberty $(AGED_TABLES)/$(REBUILT_BIN).json $(AGED_LIB)/$(REBUILT_BIN).lib
 
 # acc4 on the fresh cells and on the aged bins of its uses

@@ -20,20 +20,92 @@ small registered design onto them with Yosys, proved equal to its RTL and timed
 in OpenSTA. Everything else of the plan is listed, with its reason, in
 signoff/pending.
 
-## Commands
+## 1 Commands
 
 On a fresh machine, from the repository root:
 
-    make         # main job: extraction, the fresh library and the aged bins built so far
-    make test    # tests and the CI flow (what .ci/run calls)
+    make         # installs requirements.txt, then runs the main job
+    make test    # installs requirements-test.txt and patch, then the tests and the CI flow
 
-`make` rewrites the committed samples under lib/ (Liberty and the tables they
-were written from), reports/aged.rst and reports/sampling.rst, and runs the
-dense constraint check on the committed flip-flop files. `make grids` refines
-the delay grids against ngspice and rewrites lib/tt/grids.json; it is run once
-per cell, and the grids are then frozen. `EGRET_JOBS` sets the number of ngspice workers (default: one per core).
+The main job extracts the cells, characterises the fresh library and the aged
+bins built so far, and runs the long checks on them (the invariants on every
+entry, the sampling of the flip-flop bins and the dense constraint check).
+`make samples` builds the fresh library and the aged bins without the long
+checks. `make test` is what .ci/run calls. `make grids` refines the delay grids
+against ngspice and rewrites lib/tt/grids.json; it is run once per cell, and
+the grids are then frozen.
 
-## Tools
+Both commands install with pip into the Python that runs them, which is
+`python3` on PATH. Another interpreter, such as a fresh virtual environment,
+is chosen by activating it or by naming it (`make PYTHON=venv/bin/python`).
+A named interpreter's folder is put first on PATH, because the sign-off runs
+`python3` by name, and `make test` stops if `python3` is then still a
+different interpreter. A system Python that is marked externally managed
+(Debian 12, Ubuntu 23.04 and later) refuses pip, so a virtual environment must
+be used there. `make test` installs patch with apt-get where it is missing.
+GNU make, the tools of section 6 and the kit are not installed.
+
+`EGRET_JOBS` sets the number of ngspice workers (default: one per core). Every
+batch of ngspice runs prints its runs done of runs planned every 15 s, so no
+step is silent for long.
+
+## 2 Outputs
+
+The commands build under build/. The main job then copies the library into
+the committed lib/ and rewrites its reports under reports/. Table 1 lists the
+locations, with the corner tt, the C view and the shift law law1 of the
+committed files.
+
+| Location | Contents |
+|---|---|
+| build/extract/c/, build/extract/rc/ | extracted netlists, one per cell and view |
+| build/tt/c/fresh/tables/ | fresh tables, one JSON file per cell |
+| build/lib/tt/c/fresh/ | fresh Liberty, one file per cell |
+| build/tt/c/law1/aged/ | aged netlists, each with its record of gate probabilities and shifts |
+| build/tt/c/law1/tables/, build/lib/tt/c/law1/aged/ | tables and Liberty of the aged bins |
+| build/runs/ | ngspice decks and logs of every batch, one folder per job and cell |
+| lib/tt/fresh/, lib/tt/law1/ | committed Liberty of the cells and bins, each beside the tables it was written from |
+| lib/tt/grids.json | frozen delay grids, rewritten by `make grids` only |
+| reports/aged.rst, reports/sampling.rst | reports of the invariants and of the flip-flop sampling |
+| reports/shift_proof.rst | report of the shift proof, rewritten by `make test` |
+
+The files under lib/ and reports/ are generated and committed with their
+generator.
+
+## 3 Bin names
+
+An aged bin is named CELL_bDIGITS, with one digit per non-clock input in
+Liberty pin order, each digit one of the seven stress levels of
+doc/datasheet.rst, section 7. For example sky130_fd_sc_hd__a21boi_1_b336 holds
+A1 and A2 at a signal probability of 0.5 and B1_N high. The clock pin of
+dfrtp_1 takes no digit.
+
+## 4 Reading the libraries
+
+Every cell and every bin is a library of its own, so each file is read. In
+OpenSTA:
+
+    foreach library [glob lib/tt/fresh/*.lib lib/tt/law1/*.lib] {
+        read_liberty $library
+    }
+
+In Yosys, the cells are read as black boxes for mapping with:
+
+    read_liberty -lib lib/tt/fresh/*.lib lib/tt/law1/*.lib
+
+## 5 Time and memory
+
+Table 2 gives the time and the peak memory of each command, from @@TIME@@.
+
+| Command | Time | Peak memory |
+|---|---|---|
+| `make` | @@TIME@@ | @@TIME@@ |
+| `make samples` | @@TIME@@ | @@TIME@@ |
+| `make test` | @@TIME@@ | @@TIME@@ |
+
+## 6 Tools
+
+Table 3 lists the tools, which must be on PATH.
 
 | Tool | Used for |
 |---|---|
@@ -42,14 +114,14 @@ per cell, and the grids are then frozen. `EGRET_JOBS` sets the number of ngspice
 | OpenSTA (`sta`) | reading the written Liberty, timing the mapped design |
 | Yosys | reading the written Liberty, mapping and the equivalence proof |
 | signoff | the project's sign-off |
-| Python 3.11 | numpy, liberty-parser and pytest, installed by .ci/run |
+| Python 3.11 | numpy, liberty-parser and pytest, installed by make |
 | GNU make, patch | the flow, and signoff's planted faults |
 
 The kit is read where it lies, under `$PDK_ROOT/sky130A` (sky130_fd_sc_hd and
 libs.tech/combined). A missing tool or kit file stops the step that needs it,
 naming it.
 
-## Sign-off
+## 7 Sign-off
 
 `signoff` is the project's sign-off command. `signoff run signoff/fresh.toml`
 judges the committed fresh Liberty against fresh ngspice runs on the same
@@ -59,8 +131,10 @@ aged netlists, without the kit comparison. Only a last line of SIGNOFF PASS is s
 failing item stands on signoff/pending, the one list of what is not met or not
 built yet.
 
-## Python packages
+## 8 Python packages
 
-The plan names numpy, scipy, scikit-learn, pandas, matplotlib and liberty-parser.
-All are served by PyPI. The steps built so far import only numpy and
-liberty-parser, so .ci/run installs those and pytest.
+requirements.txt pins the packages that the main job imports (numpy and
+liberty-parser), and requirements-test.txt adds pytest. pyproject.toml reads
+its dependencies from these two files, which are the one list of pins. The
+plan also names scipy, scikit-learn, pandas and matplotlib, all served by
+PyPI, for steps that are not built yet.
