@@ -463,6 +463,8 @@ def prove(record_paths, run_dir, jobs=None):
     if run_dir.exists():
         shutil.rmtree(run_dir)
 
+    swept = []
+
     def one(model):
         group = [pair for pair in pairs if pair.model == model]
         try:
@@ -470,6 +472,8 @@ def prove(record_paths, run_dir, jobs=None):
         except EgretError as error:
             for pair in group:
                 pair.error = str(error)
+        swept.append(model)
+        print(f"{STEP}: {model}, {len(group)} pairs, {len(swept)} of {len(models)} models swept", flush=True)
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs or workers(), len(models)))) as pool:
         list(pool.map(one, models))

@@ -8,6 +8,7 @@ import re
 import shutil
 import string
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,6 +20,9 @@ BEGIN = "@begin"
 END = "@end"
 _MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 _MARK = re.compile(r"^\s*(@begin|@end)\s+(\d+)\s*$")
+_DONE = re.compile(r"^@end \d+\s*$", re.M)
+
+PROGRESS_SECONDS = 15
 
 
 @dataclass
@@ -73,6 +77,9 @@ def point_block(index, point):
     else:
         raise EgretError(f"unknown analysis '{point.analysis}'")
     lines.extend(measure.text for measure in point.measures)
+    # Free the run's plot once it is measured, because ngspice keeps every
+    # plot of a process and a worker would otherwise grow with each run.
+    lines.append("destroy all")
     lines.append(f"echo {END} {index}")
     return "\n".join(lines)
 
@@ -146,6 +153,40 @@ def parse_log(text, count, expected, reader=_measure_line):
     return results
 
 
+class Progress:
+    """Prints the runs finished so far while a batch runs, counted in the worker logs."""
+
+    def __init__(self, folder, label, planned, log=print, every=None):
+        self.folder = Path(folder)
+        self.label = label
+        self.planned = planned
+        self.log = log
+        self.every = every or PROGRESS_SECONDS
+        self.stop = threading.Event()
+        self.thread = threading.Thread(target=self._watch, daemon=True)
+
+    def count(self):
+        done = 0
+        for log in self.folder.glob("w*/ngspice.log"):
+            try:
+                done += len(_DONE.findall(log.read_text(errors="replace")))
+            except OSError:
+                continue
+        return done
+
+    def _watch(self):
+        while not self.stop.wait(self.every):
+            self.log(f"{self.label}: {self.count()} of {self.planned} runs")
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.stop.set()
+        self.thread.join()
+
+
 class Ngspice:
     """Runs one deck template over many points, split across workers."""
 
@@ -154,7 +195,8 @@ class Ngspice:
         self.run_dir = Path(run_dir)
         self.jobs = jobs or workers()
 
-    def run(self, template_name, fields, points, reader=_measure_line):
+    def run(self, template_name, fields, points, reader=_measure_line, label=None, log=print):
+        """Results by point key; progress goes to log under label (default: the run folder's name)."""
         if not points:
             return {}
         chunks = [points[start::self.jobs] for start in range(self.jobs)]
@@ -171,9 +213,9 @@ class Ngspice:
             deck = render(template_name, {**fields, "points": blocks})
             (folder / "deck.sp").write_text(deck)
             env = {**os.environ, "OMP_NUM_THREADS": "1"}
-            with open(folder / "ngspice.log", "w") as log:
+            with open(folder / "ngspice.log", "w") as stream:
                 process = subprocess.run([self.binary, "-b", "deck.sp"], cwd=folder, env=env,
-                                         stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                         stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
             text = (folder / "ngspice.log").read_text(errors="replace")
             expected = [[m.name for m in p.measures] for p in chunk]
             results = parse_log(text, len(chunk), expected, reader)
@@ -186,7 +228,8 @@ class Ngspice:
             return [(point.key, result) for point, result in zip(chunk, results)]
 
         out = {}
-        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+        with Progress(self.run_dir, label or self.run_dir.name, len(points), log), \
+                ThreadPoolExecutor(max_workers=len(chunks)) as pool:
             for pairs in pool.map(one, range(len(chunks))):
                 for key, result in pairs:
                     result.key = key

@@ -3,8 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import re
-import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,8 +39,6 @@ KICK_LEAD = 10e-12
 
 # capacitance point: the grid slew nearest this, at the smallest load
 CAPACITANCE_SLEW_NS = 0.1
-
-PROGRESS_SECONDS = 30
 
 MEASURED = ("delay", "slew", "before", "level", "charge")
 
@@ -639,47 +635,6 @@ def kit_constraint_grids(corner_name, cell):
 
 
 # ---------------------------------------------------------------------------
-# Progress
-# ---------------------------------------------------------------------------
-
-_DONE = re.compile(r"^@end \d+\s*$", re.M)
-
-
-class Progress:
-    """Prints the runs finished so far while a batch runs, counted in the worker logs."""
-
-    def __init__(self, folder, label, planned, log=print, every=PROGRESS_SECONDS):
-        self.folder = Path(folder)
-        self.label = label
-        self.planned = planned
-        self.log = log
-        self.every = every
-        self.stop = threading.Event()
-        self.thread = threading.Thread(target=self._watch, daemon=True)
-
-    def count(self):
-        done = 0
-        for log in self.folder.glob("w*/ngspice.log"):
-            try:
-                done += len(_DONE.findall(log.read_text(errors="replace")))
-            except OSError:
-                continue
-        return done
-
-    def _watch(self):
-        while not self.stop.wait(self.every):
-            self.log(f"{self.label}: {self.count()} of {self.planned} runs")
-
-    def __enter__(self):
-        self.thread.start()
-        return self
-
-    def __exit__(self, *exc):
-        self.stop.set()
-        self.thread.join()
-
-
-# ---------------------------------------------------------------------------
 # Runner
 # ---------------------------------------------------------------------------
 
@@ -741,8 +696,7 @@ class SequentialRunner:
         folder = self.build / "runs" / self.job / cells.short(self.subckt) / label.split()[0]
         title = f"{cells.short(self.subckt)} {label}"
         started = time.time()
-        with Progress(folder, title, len(points), self.log):
-            results = Ngspice(folder, self.jobs).run(TEMPLATE, self._fields(), points)
+        results = Ngspice(folder, self.jobs).run(TEMPLATE, self._fields(), points, label=title, log=self.log)
         self.runs += len(points)
         self.log(f"{title}: {len(points)} runs in {time.time() - started:.0f} s ({self.runs} so far)")
         return results
