@@ -4,6 +4,7 @@
 
 from dataclasses import dataclass
 
+from egret import paths
 from egret.errors import EgretError
 
 
@@ -25,4 +26,15 @@ def corner(name):
     try:
         return CORNERS[name]
     except KeyError:
-        raise EgretError(f"unknown corner '{name}' (built: {', '.join(CORNERS)})") from None
+        raise EgretError(f"corner {name} is not built: the flow has no settings and no frozen grids "
+                         f"for it (built: {', '.join(CORNERS)})") from None
+
+
+def frozen_grids(name):
+    """Frozen grids of a built corner."""
+    corner(name)
+    path = paths.grids(name)
+    if not path.is_file():
+        raise EgretError(f"corner {name} is not built: no frozen grids for it ({paths.shown(path)} is "
+                         f"missing, python3 -m egret.characterise grids --corner {name} writes it)")
+    return path

@@ -5,10 +5,12 @@
 import json
 import subprocess
 import sys
+import threading
 
 import pytest
 
 from egret import paths
+from egret.aged import netlist
 from egret.aged.netlist import (_digits, aged_text, main, outer_gates, outer_interval, scale_parameter, shift_error,
                                 worst_net, write_aged)
 from egret.aged.probability import devices
@@ -279,6 +281,136 @@ def test_command_line_bad_bin(tmp_path, capsys):
 
 
 # ---------------------------------------------------------------------------
+# Shift table of the law
+# ---------------------------------------------------------------------------
+
+def test_law_without_table_names_the_law(tmp_path, capsys):
+    assert main([f"{A21BOI}_b336", "--law", "law2", "--build", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "shift law 'law2' has no committed table" in error
+    assert "--shift-table PATH" in error
+    assert "shift table .:" not in error
+
+
+def test_law_with_missing_table_names_law_and_path(tmp_path, capsys):
+    missing = tmp_path / "absent.csv"
+    assert main([f"{A21BOI}_b336", "--law", "law2", "--shift-table", str(missing),
+                 "--build", str(tmp_path)]) == 1
+    assert f"law law2: shift table {missing}: no such file" in capsys.readouterr().err
+
+
+def test_table_with_a_middle_row_removed_fails(tmp_path, capsys):
+    damaged = tmp_path / "bti_shift_table.csv"
+    damaged.write_text("".join(line for line in TABLE.read_text().splitlines(keepends=True)
+                               if not line.startswith("0.450,")))
+    assert main([f"{A21BOI}_b336", "--shift-table", str(damaged), "--build", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert str(damaged) in error and "missing p = 0.45" in error
+    assert not (tmp_path / "tt").exists()
+
+
+def test_write_aged_with_law_without_table_names_the_cell(tmp_path):
+    with pytest.raises(StepError, match="shift law 'law2' has no committed table") as caught:
+        write_aged(A21BOI, "336", "law2", build=tmp_path)
+    assert (caught.value.step, caught.value.cell) == ("aged", A21BOI)
+
+
+# ---------------------------------------------------------------------------
+# Workers
+# ---------------------------------------------------------------------------
+
+class FakeWriter:
+    """Stands in for write_aged, with a barrier that only parallel calls pass."""
+
+    def __init__(self, parties=None):
+        self.calls = []
+        self.lock = threading.Lock()
+        self.barrier = threading.Barrier(parties, timeout=20) if parties else None
+
+    def __call__(self, cell, digits, law_name, table_path, corner_name, view, build, jobs, *rest):
+        with self.lock:
+            self.calls.append({"cell": cell, "digits": digits, "law": law_name, "table": table_path,
+                               "jobs": jobs, "thread": threading.get_ident()})
+        if self.barrier:
+            self.barrier.wait()
+        return None, {"devices": []}
+
+
+@pytest.mark.parametrize("setting, jobs", [("3", 3), ("1", 1)])
+def test_jobs_default_to_egret_jobs(monkeypatch, capsys, setting, jobs):
+    fake = FakeWriter()
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    monkeypatch.setenv("EGRET_JOBS", setting)
+    assert main([f"{A21BOI}_b336"]) == 0
+    assert [call["jobs"] for call in fake.calls] == [jobs]
+    assert capsys.readouterr().out.startswith("a21boi_1_b336: 0 devices")
+
+
+def test_jobs_option_overrides_egret_jobs(monkeypatch):
+    fake = FakeWriter()
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    monkeypatch.setenv("EGRET_JOBS", "3")
+    assert main([f"{A21BOI}_b336", "--jobs", "2"]) == 0
+    assert [call["jobs"] for call in fake.calls] == [2]
+
+
+@pytest.mark.parametrize("setting", ["0", "two", "-1"])
+def test_bad_egret_jobs_fails(monkeypatch, capsys, setting):
+    fake = FakeWriter()
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    monkeypatch.setenv("EGRET_JOBS", setting)
+    assert main([f"{A21BOI}_b336"]) == 1
+    assert "EGRET_JOBS" in capsys.readouterr().err
+    assert fake.calls == []
+
+
+def test_bad_jobs_option_fails(monkeypatch, capsys):
+    fake = FakeWriter()
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    assert main([f"{A21BOI}_b336", "--jobs", "0"]) == 1
+    assert "--jobs" in capsys.readouterr().err
+    assert fake.calls == []
+
+
+def test_bins_of_two_cells_run_at_once(monkeypatch):
+    # each call waits at the barrier until the other arrives, so one after another would time out
+    fake = FakeWriter(parties=2)
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    monkeypatch.setenv("EGRET_JOBS", "4")
+    assert main([f"{A21BOI}_b336", f"{NOR3}_b300"]) == 0
+    assert sorted(call["cell"] for call in fake.calls) == [A21BOI, NOR3]
+    assert len({call["thread"] for call in fake.calls}) == 2
+    assert [call["jobs"] for call in fake.calls] == [2, 2]
+
+
+def test_bins_of_one_cell_share_a_worker_in_order(monkeypatch, capsys):
+    fake = FakeWriter()
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    monkeypatch.setenv("EGRET_JOBS", "4")
+    names = [f"{A21BOI}_b336", f"{NOR3}_b300", f"{A21BOI}_b006", f"{NOR3}_b330", f"{A21BOI}_b111"]
+    assert main(names) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert sorted(line.rsplit(", ", 1)[1] for line in lines) == [f"{done} of 5 bins done" for done in range(1, 6)]
+    for cell, codes in ((A21BOI, [(3, 3, 6), (0, 0, 6), (1, 1, 1)]), (NOR3, [(3, 0, 0), (3, 3, 0)])):
+        calls = [call for call in fake.calls if call["cell"] == cell]
+        assert [call["digits"] for call in calls] == codes
+        assert len({call["thread"] for call in calls}) == 1
+
+
+def test_bin_groups():
+    groups = netlist.bin_groups([f"{A21BOI}_b336", f"{NOR3}_b300", f"{A21BOI}_b006"])
+    assert groups == [[(f"{A21BOI}_b336", A21BOI, (3, 3, 6)), (f"{A21BOI}_b006", A21BOI, (0, 0, 6))],
+                      [(f"{NOR3}_b300", NOR3, (3, 0, 0))]]
+
+
+def test_shift_table_option_reaches_every_bin(monkeypatch):
+    fake = FakeWriter()
+    monkeypatch.setattr(netlist, "write_aged", fake)
+    assert main([f"{A21BOI}_b336", f"{NOR3}_b300", "--law", "law2", "--shift-table", str(TABLE), "--jobs", "1"]) == 0
+    assert {(call["law"], call["table"]) for call in fake.calls} == {("law2", TABLE)}
+
+
+# ---------------------------------------------------------------------------
 # Aged netlists of extracted cells
 # ---------------------------------------------------------------------------
 
@@ -364,6 +496,30 @@ def test_a21boi_b006_from_command_line(build, capsys):
         assert [device["shift_mV"] for device in found[(pin, "pfet")]] == [40.0]
         assert [device["shift_mV"] for device in found[(pin, "nfet")]] == [0.0]
         assert all(device["p"] == 0 for device in found[(pin, "pfet")] + found[(pin, "nfet")])
+
+
+def test_second_law_from_command_line(build, b336, capsys):
+    table = build / "law2.csv"
+    table.write_text(TABLE.read_text())
+    assert main([f"{A21BOI}_b336", "--law", "law2", "--shift-table", str(table), "--build", str(build)]) == 0
+    target = paths.aged_netlist("tt", "c", "law2", f"{A21BOI}_b336", build)
+    record = json.loads(target.with_suffix(".json").read_text())
+    assert (record["law"], record["shift_table"]) == ("law2", str(table))
+    assert "law law2" in target.read_text()
+    assert record["devices"] == b336[1]["devices"]
+
+
+def test_bins_of_two_cells_in_parallel(build, b336, capsys, monkeypatch):
+    monkeypatch.setenv("EGRET_JOBS", "2")
+    assert main([f"{NOR3}_b300", f"{A21BOI}_b336", "--build", str(build)]) == 0
+    lines = sorted(capsys.readouterr().out.splitlines())
+    assert [line.split(":")[0] for line in lines] == ["a21boi_1_b336", "nor3_4_b300"]
+    a21boi = json.loads(paths.aged_netlist("tt", "c", "law1", f"{A21BOI}_b336", build)
+                        .with_suffix(".json").read_text())
+    assert a21boi == b336[1]
+    nor3 = json.loads(paths.aged_netlist("tt", "c", "law1", f"{NOR3}_b300", build)
+                      .with_suffix(".json").read_text())
+    assert nor3 == write_aged(NOR3, "300", "law1", TABLE, build=build, jobs=1)[1]
 
 
 def test_nor3_b300(build):

@@ -244,15 +244,19 @@ def test_multiplier_counts(netlist, multiplier):
 def test_c_view_without_capacitor_fails(netlist):
     text = edit(edit(netlist, "C0 ", "* C0 "), "C1 ", "* C1 ")
     assert check_netlist(CELL, "rc", text).capacitors == 0
-    with pytest.raises(StepError, match="no capacitor"):
+    with pytest.raises(StepError, match="no capacitor") as failure:
         check_netlist(CELL, "c", text)
+    assert (failure.value.step, failure.value.cell) == ("extract", CELL)
+    assert str(failure.value) == f"extract: {CELL}: c view holds no capacitor"
 
 
 def test_rc_view_without_resistor_fails(netlist):
     text = edit(edit(netlist, "R0 ", "* R0 "), "R1 ", "* R1 ")
     assert check_netlist(CELL, "c", text).resistors == 0
-    with pytest.raises(StepError, match="no resistor"):
+    with pytest.raises(StepError, match="no resistor") as failure:
         check_netlist(CELL, "rc", text)
+    assert (failure.value.step, failure.value.cell) == ("extract", CELL)
+    assert str(failure.value) == f"extract: {CELL}: rc view holds no resistor"
 
 
 @pytest.mark.parametrize("damage", [

@@ -4,20 +4,22 @@
 
 import copy
 import json
+import shutil
 
 import docutils.core
 import docutils.utils
 import pytest
 from helpers import extract
 
-from egret import cells, paths
+from egret import cells, corners, paths
 from egret.aged import invariants
 from egret.aged.invariants import (HISTOGRAM_PCT, SCALES, ZERO_FLOOR_NS, ZERO_FRACTION, _paths_to_rail,
-                                   change_histogram, compare_tables, conducting, falls, monotonic_check,
-                                   net_levels, report_text, sample_points, zero_excess)
+                                   change_histogram, compare_tables, conducting, edge_devices, falls,
+                                   monotonic_check, net_levels, report_text, sample_points, zero_excess)
 from egret.aged.probability import devices
 from egret.characterise.grid import cell_grids
-from egret.errors import EgretError
+from egret.corners import Corner
+from egret.errors import EgretError, StepError
 
 A21BOI = "sky130_fd_sc_hd__a21boi_1"
 BIN    = "sky130_fd_sc_hd__a21boi_1_b336"
@@ -281,6 +283,21 @@ def test_output_without_conducting_path():
     assert conducting(A21BOI_DEVICES, levels, a21boi_levels(0, 1, 1), "Y", "rise", PORTS) == set()
 
 
+def test_edge_without_conducting_device_names_step_and_bin():
+    # Y cannot rise with A1, A2 and B1_N all high
+    with pytest.raises(StepError) as failure:
+        edge_devices(BIN, "A1-Y", A21BOI_DEVICES, a21boi_levels(1, 1, 1), a21boi_levels(0, 1, 1), "Y", "rise",
+                     PORTS)
+    assert (failure.value.step, failure.value.cell) == ("invariants", BIN)
+    assert str(failure.value) == f"invariants: {BIN}: A1-Y rise: no device conducts the edge"
+
+
+def test_edge_devices_of_a_conducted_edge():
+    found = edge_devices(BIN, "A1-Y", A21BOI_DEVICES, a21boi_levels(1, 1, 1), a21boi_levels(0, 1, 1), "Y",
+                         "fall", PORTS)
+    assert found == {"X1", "X5"}
+
+
 def test_net_levels():
     info = cells.get(A21BOI)
     for vector in ((0, 0, 0), (1, 1, 1), (1, 0, 1), (1, 1, 0)):
@@ -370,6 +387,71 @@ def test_command_line_report(tmp_path):
     assert rst_problem(text) == ""
     assert f"python3 -m egret.aged.invariants --report {report}" in text
     assert not list(tmp_path.glob("*.part"))
+
+
+# ---------------------------------------------------------------------------
+# Report of another corner or law
+# ---------------------------------------------------------------------------
+
+TABLE = paths.ROOT / "tests" / "cases" / "bti_shift_table.csv"
+SS    = Corner("ss", "ss", 1.6, 100.0, "ss_100C_1v60")
+
+
+def committed_copy(root, corner, law, bins):
+    """A lib folder holding a21boi_1's fresh tables and the given committed bins under corner and law."""
+    fresh = root / corner / paths.FRESH
+    fresh.mkdir(parents=True, exist_ok=True)
+    shutil.copy(paths.LIB / "tt" / paths.FRESH / f"{A21BOI}.json", fresh)
+    aged = root / corner / law
+    aged.mkdir(parents=True, exist_ok=True)
+    for name in bins:
+        shutil.copy(paths.LIB / "tt" / "law1" / f"{name}.json", aged)
+
+
+def change_columns(text):
+    header = next(line for line in text.splitlines() if line.lstrip().startswith("Change (%)"))
+    return header.split()[2::2]
+
+
+@pytest.mark.parametrize("corner, law, options", [
+    ("tt", "law1", []),
+    ("tt", "law2", ["--law", "law2", "--shift-table", str(TABLE)]),
+    ("ss", "law1", ["--corner", "ss"]),
+])
+def test_report_follows_corner_and_law(tmp_path, monkeypatch, corner, law, options):
+    monkeypatch.setitem(corners.CORNERS, "ss", SS)
+    library = tmp_path / "lib"
+    committed_copy(library, "tt", "law1", [f"{A21BOI}_b006"])
+    committed_copy(library, corner, law, [f"{A21BOI}_b336"] if (corner, law) != ("tt", "law1") else [])
+    monkeypatch.setattr(paths, "LIB", library)
+    report = tmp_path / "aged.rst"
+    assert invariants.main(["--report", str(report)] + options) == 0
+    text = report.read_text()
+    expected = "a21boi_1_b006" if (corner, law) == ("tt", "law1") else "a21boi_1_b336"
+    assert change_columns(text) == [expected, expected]
+    assert f"table of law {law} (tests/cases/bti_shift_table.csv)" in " ".join(text.split())
+
+
+def test_report_of_unbuilt_corner_fails(tmp_path, capsys):
+    report = tmp_path / "aged.rst"
+    assert invariants.main(["--report", str(report), "--corner", "ss"]) == 1
+    assert "corner ss is not built" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_report_of_law_without_table_fails(tmp_path, capsys):
+    report = tmp_path / "aged.rst"
+    assert invariants.main(["--report", str(report), "--law", "law2"]) == 1
+    error = capsys.readouterr().err
+    assert "shift law 'law2' has no committed table" in error and "--shift-table PATH" in error
+    assert not report.exists()
+
+
+def test_report_of_law_with_missing_table_fails(tmp_path, capsys):
+    missing = tmp_path / "absent.csv"
+    assert invariants.main(["--report", str(tmp_path / "aged.rst"), "--law", "law2", "--shift-table",
+                            str(missing)]) == 1
+    assert f"law law2: shift table {missing}: no such file" in capsys.readouterr().err
 
 
 def test_sample_points():

@@ -342,6 +342,31 @@ def test_report_of_unknown_law_fails(tmp_path, capsys):
     assert "law9" in capsys.readouterr().err
 
 
+def test_report_of_law_with_missing_table_fails(tmp_path, capsys):
+    missing = tmp_path / "absent.csv"
+    report = tmp_path / "sampling.rst"
+    assert sampling.main([f"{DFRTP}_b36", "--law", "law2", "--shift-table", str(missing), "--build", str(tmp_path),
+                          "--report", str(report)]) == 1
+    assert f"law law2: shift table {missing}: no such file" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def test_report_passes_the_shift_table_on(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def records(names, law_name, corner_name, view, build, cycles=None, seed=None, table_path=None):
+        calls.append((names, law_name, table_path))
+        return [record_of("35", {"a_27_47#": net_entry(0.47, 0.0, 0.0)})]
+
+    monkeypatch.setattr(sampling, "build_records", records)
+    report = tmp_path / "sampling.rst"
+    assert sampling.main([f"{DFRTP}_b35", "--law", "law2", "--shift-table", str(TABLE), "--build", str(tmp_path),
+                          "--report", str(report)]) == 0
+    assert calls == [([f"{DFRTP}_b35"], "law2", TABLE)]
+    text = " ".join(report.read_text().split())
+    assert f"--law law2 --shift-table tests/cases/bti_shift_table.csv --report {report}" in text
+
+
 # ---------------------------------------------------------------------------
 # Report text from constructed records
 # ---------------------------------------------------------------------------
@@ -524,6 +549,15 @@ def test_sampled_devices_take_their_net_probability(b35):
     for net, entry in nets.items():
         for kind, shift in entry["shift_mV"].items():
             assert shift == pytest.approx(table.shift(kind, entry["p"]), abs=1e-6)
+
+
+def test_records_of_a_second_law(build, b35, tmp_path):
+    table = tmp_path / "law2.csv"
+    table.write_text(TABLE.read_text())
+    record, = sampling.build_records([f"{DFRTP}_b35"], "law2", "tt", "c", build, cycles=SHORT, table_path=table)
+    assert (record["law"], record["shift_table"]) == ("law2", str(table))
+    assert paths.aged_netlist("tt", "c", "law2", f"{DFRTP}_b35", build).is_file()
+    assert record["devices"] == b35[1]["devices"]
 
 
 def test_sampled_header(b35):

@@ -96,6 +96,15 @@ def test_table_file_is_current():
     assert TABLE.read_text() == law.table_text()
 
 
+def test_table_states_its_rows():
+    stated = []
+    for line in TABLE.read_text().splitlines():
+        if line.startswith("# rows:"):
+            stated += [float(field) for field in line.split(":")[1].split()]
+    assert stated == [row[0] for row in _rows(TABLE)] == law.table_rows()
+    assert len(stated) == 33
+
+
 def test_report_is_current(table):
     assert REPORT.read_text() == report_text(table, TABLE)
 
@@ -137,8 +146,31 @@ def test_lookup_refuses_unknown_kind(table):
 
 
 def test_unknown_law_fails():
-    with pytest.raises(EgretError, match="law9"):
+    with pytest.raises(EgretError, match="law9") as failure:
         law.load("law9")
+    assert "--shift-table PATH" in str(failure.value)
+    assert "law1 at tests/cases/bti_shift_table.csv" in str(failure.value)
+
+
+def test_law_table_defaults_to_the_committed_one():
+    assert law.table_path("law1") == TABLE
+    assert law.table_path("law1", None) == TABLE
+    assert law.table_path("law9", CASES / "good.csv") == CASES / "good.csv"
+    assert law.load("law1").path == TABLE
+
+
+def test_second_law_is_named_by_its_table():
+    table = law.load("law2", CASES / "good.csv")
+    assert table.name == "law2"
+    assert table.shift("pfet", 0.25) == pytest.approx(30.0)
+
+
+def test_second_law_with_a_missing_table_names_law_and_path():
+    with pytest.raises(EgretError) as failure:
+        law.load("law2", CASES / "absent.csv")
+    assert "law law2" in str(failure.value)
+    assert str(CASES / "absent.csv") in str(failure.value)
+    assert "no such file" in str(failure.value)
 
 
 # ---------------------------------------------------------------------------
@@ -163,6 +195,10 @@ BAD_TABLES = [
     ("no_header.csv",     2),
     ("comments_only.csv", 3),
     ("no_rows.csv",       2),
+    ("no_comments.csv",   1),
+    ("unstated.csv",      2),
+    ("stated_word.csv",   2),
+    ("stated_repeated.csv", 2),
 ]
 
 # each just inside the rule its bad twin breaks
@@ -174,7 +210,8 @@ INSIDE_TABLES = [
     "flat_nfet.csv",
     "zero_shift.csv",
     "exponent.csv",
-    "no_comments.csv",
+    "rows_only.csv",
+    "rows_on_two_lines.csv",
 ]
 
 
@@ -202,6 +239,80 @@ def test_table_inside_the_rules_passes(name):
 def test_p_outside_range_is_named():
     with pytest.raises(EgretError, match="outside 0 to 1"):
         law.read_table(CASES / "p_above_one.csv")
+
+
+def test_table_without_stated_rows_is_named():
+    with pytest.raises(EgretError, match="states no rows"):
+        law.read_table(CASES / "unstated.csv")
+
+
+@pytest.mark.parametrize("name, telltale", [
+    ("missing_row.csv", "2 rows where its header states 3, missing p = 0.5"),
+    ("extra_row.csv",   "3 rows where its header states 2, p = 0.5 not stated"),
+])
+def test_rows_other_than_stated_fail(name, telltale):
+    with pytest.raises(EgretError) as failure:
+        law.read_table(CASES / name)
+    assert f"shift table {CASES / name}: {telltale}" == str(failure.value)
+
+
+# ---------------------------------------------------------------------------
+# Damaged copies of the law1 table
+# ---------------------------------------------------------------------------
+
+MIDDLE_P = [f"{p:.3f}" for p in law.table_rows()[1:-1]]
+
+
+def _copy_without(tmp_path, p, stated_too=False):
+    lines = TABLE.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(f"{p},")]
+    assert len(kept) == len(lines) - 1
+    if stated_too:
+        kept = [line.replace(f" {p}", "") if line.startswith("# rows:") else line for line in kept]
+    copy = tmp_path / "bti_shift_table.csv"
+    copy.write_text("".join(kept))
+    return copy
+
+
+@pytest.mark.parametrize("p", MIDDLE_P)
+def test_middle_row_removed_fails(tmp_path, p):
+    copy = _copy_without(tmp_path, p)
+    for load in (lambda: law.read_table(copy), lambda: law.load("law1", copy)):
+        with pytest.raises(EgretError) as failure:
+            load()
+        assert str(copy) in str(failure.value)
+        assert f"32 rows where its header states 33, missing p = {float(p):g}" in str(failure.value)
+
+
+def test_middle_row_removed_with_its_statement_fails_against_the_generator(tmp_path):
+    copy = _copy_without(tmp_path, "0.450", stated_too=True)
+    assert len(law.read_table(copy).p) == 32
+    with pytest.raises(EgretError) as failure:
+        law.load("law1", copy)
+    assert str(failure.value) == (f"law law1: shift table {copy}: 32 rows where python3 -m egret.stress "
+                                  "table for law1 states 33, missing p = 0.45")
+
+
+def test_copy_of_the_table_loads(tmp_path):
+    copy = tmp_path / "copy.csv"
+    copy.write_text(TABLE.read_text())
+    assert law.load("law1", copy).p == law.load("law1").p
+
+
+def test_garbled_row_of_the_table_fails(tmp_path):
+    copy = tmp_path / "garbled.csv"
+    copy.write_text(TABLE.read_text().replace("0.450,", "0.45O,"))
+    with pytest.raises(EgretError) as failure:
+        law.load("law1", copy)
+    assert str(copy) in str(failure.value)
+    assert "p '0.45O' is not a number" in str(failure.value)
+
+
+def test_missing_table_of_the_law_fails(tmp_path):
+    missing = tmp_path / "absent.csv"
+    with pytest.raises(EgretError) as failure:
+        law.load("law1", missing)
+    assert str(failure.value) == f"law law1: shift table {missing}: no such file"
 
 
 # ---------------------------------------------------------------------------

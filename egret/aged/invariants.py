@@ -13,6 +13,7 @@ from egret.aged.probability import inner_gates, operating_points
 from egret.characterise import arcs as arcdefs
 from egret.characterise.engine import Ngspice
 from egret.characterise.tables import CellRunner
+from egret.corners import corner as get_corner
 from egret.errors import EgretError, StepError
 from egret.stress import law as laws
 from egret.stress import levels
@@ -166,6 +167,14 @@ def conducting(transistors, levels_after, levels_before, output, out_edge, ports
     return found
 
 
+def edge_devices(name, arc_name, transistors, levels_after, levels_before, output, out_edge, ports):
+    """Devices that conduct one output edge of a bin; an edge that none conducts fails."""
+    found = conducting(transistors, levels_after, levels_before, output, out_edge, ports)
+    if not found:
+        raise StepError(STEP, name, f"{arc_name} {out_edge}: no device conducts the edge")
+    return found
+
+
 def net_levels(inputs, vector, logic_levels, cell_info):
     """Logic level of every port and inner gate net for one input vector."""
     values = dict(zip(inputs, vector))
@@ -194,7 +203,7 @@ def _scalable(name, shifted, job, build, jobs, law_name, corner_name, view):
 
 
 def monotonic_check(name, grids, build=paths.BUILD, jobs=None, law_name="law1", corner_name="tt",
-                    view="c"):
+                    view="c", table_path=None):
     """Delays of every arc, side state and output edge of a bin as the shifts of the
     devices that conduct that edge are scaled by SCALES, the others held.
 
@@ -206,9 +215,9 @@ def monotonic_check(name, grids, build=paths.BUILD, jobs=None, law_name="law1", 
     if info.notes == "sequential":
         raise StepError(STEP, name, "the per-edge scaling check is not built for a cell with latches")
     try:
-        table = laws.read_table(laws.LAWS[law_name])
-    except (KeyError, EgretError) as error:
-        raise StepError(STEP, name, f"law {law_name}: {error}") from None
+        table = laws.load(law_name, table_path)
+    except EgretError as error:
+        raise StepError(STEP, name, str(error)) from None
     ports, shifted, _ = gate_shifts(cell, digits, table, corner_name, view, build, jobs or 1)
     gates = inner_gates(ports, shifted)
     netlist = paths.extracted(view, cell, build)
@@ -229,9 +238,8 @@ def monotonic_check(name, grids, build=paths.BUILD, jobs=None, law_name="law1", 
                               else (1 if in_edge == "rise" else 0) for pin in inputs)
                 levels_before = net_levels(inputs, before, logic[before], info)
                 levels_after = net_levels(inputs, after, logic[after], info)
-                devices = conducting(shifted, levels_after, levels_before, arc.pin, out_edge, ports)
-                if not devices:
-                    raise StepError(STEP, name, f"{arc.name} {out_edge}: no device conducts the edge")
+                devices = edge_devices(name, arc.name, shifted, levels_after, levels_before, arc.pin, out_edge,
+                                       ports)
                 case = (arc.name, arc.pin, state, out_edge, tag, tuple(sorted(devices)))
                 cases.append(case)
                 for factor in SCALES:
@@ -242,7 +250,8 @@ def monotonic_check(name, grids, build=paths.BUILD, jobs=None, law_name="law1", 
                                              for d in shifted})
                         point.key = point.key + (out_edge, factor)
                         batch.append(point)
-    results = Ngspice(Path(build) / "runs" / "monotonic" / cells.short(name), jobs).run("cell.sp", fields, batch)
+    results = Ngspice(Path(build) / "runs" / "monotonic" / cells.short(name), jobs).run(
+        "cell.sp", fields, batch, label=f"per-edge scaling {cells.short(name)}")
 
     rows = []
     for arc_name, pin, state, out_edge, tag, devices in cases:
@@ -270,11 +279,14 @@ def falls(delays):
 # ---------------------------------------------------------------------------
 
 def whole_table_delays(name, arc_name, out_edge, point, build=paths.BUILD, jobs=None, law_name="law1",
-                       corner_name="tt", view="c"):
+                       corner_name="tt", view="c", table_path=None):
     """Delay of one arc edge as every shift of the bin is scaled together."""
     cell, digits = levels.parse_aged_name(name)
     info = cells.get(cell)
-    table = laws.read_table(laws.LAWS[law_name])
+    try:
+        table = laws.load(law_name, table_path)
+    except EgretError as error:
+        raise StepError(STEP, name, str(error)) from None
     _, shifted, _ = gate_shifts(cell, digits, table, corner_name, view, build, jobs or 1)
     runner, fields = _scalable(name, shifted, "whole", build, jobs, law_name, corner_name, view)
     arc = next(a for a in runner.arcs if a.name == arc_name)
@@ -288,7 +300,8 @@ def whole_table_delays(name, arc_name, out_edge, point, build=paths.BUILD, jobs=
             run.params.update({scale_parameter(d["name"]): factor for d in shifted})
             run.key = run.key + (factor,)
             batch.append(run)
-    results = Ngspice(Path(build) / "runs" / "whole" / cells.short(name), jobs).run("cell.sp", fields, batch)
+    results = Ngspice(Path(build) / "runs" / "whole" / cells.short(name), jobs).run(
+        "cell.sp", fields, batch, label=f"whole-table scaling {cells.short(name)}")
     delays = []
     for run in batch:
         result = results[run.key]
@@ -363,7 +376,7 @@ def _table(title, header, rows):
         [line(row) for row in cells_text[1:]] + [rule, ""]
 
 
-def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
+def report_text(run, zero, monotonic, whole, histograms, law_name="law1", table_path=None):
     lines = [
         ".. " + "-" * 75,
         ".. aged.rst  Invariants and ageing change of the aged bins",
@@ -376,7 +389,7 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1"):
         "=" * 40,
         "",
         "The aged bins shift each transistor's threshold by the table of law "
-        f"{law_name} ({laws.LAWS[law_name].relative_to(paths.ROOT)}), which is a stated assumption",
+        f"{law_name} ({paths.shown(laws.table_path(law_name, table_path))}), which is a stated assumption",
         "and not a calibrated model, because the kits carry no BTI data. This report",
         f"was written by ``{run}``.",
         "",
@@ -487,6 +500,10 @@ def main(argv=None):
     parser.add_argument("--points", choices=("sample", "all"), default="sample")
     parser.add_argument("--whole", action="store_true", help="also the named whole-table case")
     parser.add_argument("--report", type=Path, default=None)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--law", default="law1")
+    parser.add_argument(laws.TABLE_OPTION, dest="shift_table", type=Path, default=None,
+                        help="shift table of the law (default: the law's committed table)")
     parser.add_argument("--build", type=Path, default=paths.BUILD)
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
@@ -494,9 +511,11 @@ def main(argv=None):
 
     def step():
         started = time.time()
+        get_corner(args.corner)
+        laws.load(args.law, args.shift_table)
         zero = {}
         for name in args.zero:
-            zero[name] = zero_check(name, args.build, args.jobs)
+            zero[name] = zero_check(name, args.build, args.jobs, args.corner)
             bad = [row for row in zero[name] if row["excess"] > 0]
             worst = max(abs(row["aged"] - row["fresh"]) for row in zero[name]) * 1e3
             print(f"zero shift {cells.short(name)}: {len(zero[name])} entries, {len(bad)} past the bound, "
@@ -507,8 +526,9 @@ def main(argv=None):
         monotonic = {}
         for name in args.monotonic:
             cell, _ = levels.parse_aged_name(name)
-            chosen = sample_points(cell) if args.points == "sample" else all_points(cell)
-            rows = monotonic_check(name, chosen, args.build, args.jobs)
+            chosen = sample_points(cell, args.corner) if args.points == "sample" else all_points(cell, args.corner)
+            rows = monotonic_check(name, chosen, args.build, args.jobs, args.law, args.corner,
+                                   table_path=args.shift_table)
             monotonic[(name, args.points)] = rows
             bad = [row for row in rows if row["falls"]]
             print(f"per-edge scaling {cells.short(name)}: {len(rows)} delays at "
@@ -520,18 +540,19 @@ def main(argv=None):
         whole = None
         if args.whole:
             name, arc_name, edge, point = NAMED_CASE
-            whole = whole_table_delays(name, arc_name, edge, point, args.build, args.jobs)
+            whole = whole_table_delays(name, arc_name, edge, point, args.build, args.jobs, args.law, args.corner,
+                                       table_path=args.shift_table)
             print(f"whole-table scaling {cells.short(name)} {arc_name} {edge}: "
                   + ", ".join(f"{d * 1e3:.2f} ps" for d in whole[1]), flush=True)
         if args.report:
             histograms = {}
-            for path in sorted((paths.LIB / "tt" / "law1").glob("*.json")):
+            for path in sorted((paths.LIB / args.corner / args.law).glob("*.json")):
                 aged = json.loads(path.read_text())
-                fresh = json.loads(paths.committed_tables("tt", aged["base_cell"]).read_text())
+                fresh = json.loads(paths.committed_tables(args.corner, aged["base_cell"]).read_text())
                 histograms[aged["cell"]] = change_histogram(aged, fresh)
             run = "python3 -m egret.aged.invariants " + " ".join(argv if argv is not None else sys.argv[1:])
             run += f" (on {datetime.date.today().isoformat()}, {time.time() - started:.0f} s)"
-            text = report_text(run, zero, monotonic, whole, histograms)
+            text = report_text(run, zero, monotonic, whole, histograms, args.law, args.shift_table)
             temporary = args.report.with_name(args.report.name + ".part")
             temporary.write_text(text)
             os.replace(temporary, args.report)

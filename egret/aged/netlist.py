@@ -4,11 +4,14 @@
 
 import json
 import os
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from egret import cells, paths
 from egret.aged.probability import (CYCLES, SEED, SUPPLIES, devices, inner_gates, net_probabilities,
                                     operating_points, sample_transient)
+from egret.characterise.engine import workers
 from egret.errors import EgretError, StepError
 from egret.stress import law as laws
 from egret.stress import levels
@@ -231,11 +234,11 @@ def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="
 
     cycles and seed apply to a cell with a free-running clock only.
     """
-    table_path = Path(table_path or laws.LAWS.get(law_name, ""))
     try:
-        table = laws.read_table(table_path)
+        table = laws.load(law_name, table_path)
     except EgretError as error:
         raise StepError(STEP, cell, str(error)) from None
+    table_path = table.path
     try:
         digits = _digits(digits)
         aged_cell = levels.aged_name(cell, digits)
@@ -298,32 +301,70 @@ def write_aged(cell, digits, law_name, table_path=None, corner_name="tt", view="
     return target, record
 
 
+def bin_groups(names):
+    """Bins grouped by their cell, in the order given.
+
+    The operating points of a cell share one run folder, so the bins of one
+    cell are written one after another by the same worker.
+    """
+    groups = {}
+    for name in names:
+        cell, digits = levels.parse_aged_name(name)
+        groups.setdefault(cell, []).append((name, cell, digits))
+    return list(groups.values())
+
+
+def write_bins(names, law_name, table_path=None, corner_name="tt", view="c", build=paths.BUILD, jobs=None,
+               report=print):
+    """Aged netlists of many bins, the bins of different cells in parallel."""
+    if jobs is not None and jobs < 1:
+        raise EgretError(f"--jobs must be 1 or more, not {jobs}")
+    groups = bin_groups(names)
+    total = jobs or workers()
+    parallel = max(1, min(total, len(groups)))
+    each = max(1, total // parallel)
+    done = []
+
+    def write_group(group):
+        for name, cell, digits in group:
+            started = time.time()
+            _, record = write_aged(cell, digits, law_name, table_path, corner_name, view, build, each)
+            done.append(name)
+            shifts = ", ".join(f"{d['name']} {d['shift_mV']:.2f}" for d in record["devices"])
+            sampled = record.get("sampling")
+            transient = (f", transient of {sampled['cycles']} cycles {sampled['seconds']:.1f} s, "
+                         f"worst shift error {sampled['worst']['shift_error_mV']:.3f} mV" if sampled else "")
+            report(f"{cells.short(name)}: {len(record['devices'])} devices, {time.time() - started:.1f} s"
+                   f"{transient}, shifts (mV) {shifts}, {len(done)} of {len(names)} bins done")
+
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = [pool.submit(write_group, group) for group in groups]
+    for future in futures:
+        future.result()
+    return done
+
+
 def main(argv=None):
     import argparse
-    import time
     from egret.errors import run_step
 
     parser = argparse.ArgumentParser(prog="python3 -m egret.aged.netlist",
                                      description="Write aged netlists of stress bins named like CELL_bCODE.")
     parser.add_argument("bins", nargs="+")
     parser.add_argument("--law", default="law1")
+    parser.add_argument(laws.TABLE_OPTION, dest="shift_table", type=Path, default=None,
+                        help="shift table of the law (default: the law's committed table)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--view", default="c")
     parser.add_argument("--build", type=Path, default=paths.BUILD)
-    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: EGRET_JOBS "
+                        "or one a core)")
     args = parser.parse_args(argv)
 
     def step():
-        for name in args.bins:
-            cell, digits = levels.parse_aged_name(name)
-            started = time.time()
-            target, record = write_aged(cell, digits, args.law, None, args.corner, args.view, args.build, args.jobs)
-            shifts = ", ".join(f"{d['name']} {d['shift_mV']:.2f}" for d in record["devices"])
-            sampled = record.get("sampling")
-            transient = (f", transient of {sampled['cycles']} cycles {sampled['seconds']:.1f} s, "
-                         f"worst shift error {sampled['worst']['shift_error_mV']:.3f} mV" if sampled else "")
-            print(f"{cells.short(name)}: {len(record['devices'])} devices, {time.time() - started:.1f} s"
-                  f"{transient}, shifts (mV) {shifts}", flush=True)
+        laws.load(args.law, args.shift_table)
+        write_bins(args.bins, args.law, args.shift_table, args.corner, args.view, args.build, args.jobs,
+                   lambda line: print(line, flush=True))
 
     return run_step(step)
 

@@ -237,14 +237,15 @@ def report_text(records, command, date, seconds):
 # Command line
 # ---------------------------------------------------------------------------
 
-def build_records(names, law_name, corner_name, view, build, cycles=None, seed=None):
+def build_records(names, law_name, corner_name, view, build, cycles=None, seed=None, table_path=None):
     records = []
-    for name in names:
+    for number, name in enumerate(names, 1):
         cell, digits = levels.parse_aged_name(name)
         if cell not in probability.SAMPLED:
             raise EgretError(f"sampling report: {name} is not a bin of a sampled cell "
                              f"({', '.join(probability.SAMPLED)})")
-        _, record = write_aged(cell, digits, law_name, None, corner_name, view, build, 1, None, cycles, seed)
+        print(f"{cells.short(name)}: bin {number} of {len(names)}, random transient", flush=True)
+        _, record = write_aged(cell, digits, law_name, table_path, corner_name, view, build, 1, None, cycles, seed)
         records.append(record)
     return records
 
@@ -254,6 +255,8 @@ def main(argv=None):
                                      "their aged netlists and the report of the sampling error.")
     parser.add_argument("bins", nargs="+", metavar="CELL_bCODE")
     parser.add_argument("--law", default="law1")
+    parser.add_argument(laws.TABLE_OPTION, dest="shift_table", type=Path, default=None,
+                        help="shift table of the law (default: the law's committed table)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--view", default="c")
     parser.add_argument("--build", type=Path, default=paths.BUILD)
@@ -264,14 +267,16 @@ def main(argv=None):
     for option, default in (("law", "law1"), ("corner", "tt"), ("view", "c")):
         if getattr(arguments, option) != default:
             words += [f"--{option}", shlex.quote(getattr(arguments, option))]
+    if arguments.shift_table is not None:
+        words += [laws.TABLE_OPTION, shlex.quote(paths.shown(arguments.shift_table))]
     if arguments.report != REPORT:
         words += ["--report", shlex.quote(paths.shown(arguments.report))]
 
     def action():
-        if arguments.law not in laws.LAWS:
-            raise EgretError(f"unknown shift law '{arguments.law}', expected one of {', '.join(laws.LAWS)}")
+        laws.load(arguments.law, arguments.shift_table)
         started = time.monotonic()
-        records = build_records(arguments.bins, arguments.law, arguments.corner, arguments.view, arguments.build)
+        records = build_records(arguments.bins, arguments.law, arguments.corner, arguments.view, arguments.build,
+                                table_path=arguments.shift_table)
         text = report_text(records, " ".join(words), datetime.date.today().isoformat(),
                            time.monotonic() - started)
         arguments.report.parent.mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,7 @@ import argparse
 import time
 from pathlib import Path
 
-from egret import cells, kit, paths
+from egret import cells, corners, kit, paths
 from egret.characterise import grid
 from egret.characterise.tables import STEP, CellRunner, build_tables, write_json
 from egret.errors import EgretError, StepError, run_step
@@ -109,6 +109,7 @@ def main(argv=None):
     parser.add_argument("--law", default=paths.FRESH, help="shift law of aged bins (default: fresh cells)")
     args = parser.parse_args(argv)
     def step():
+        corners.corner(args.corner)
         for cell in args.cells:
             if args.law == paths.FRESH:
                 cells.get(cell)
@@ -118,7 +119,7 @@ def main(argv=None):
             refine_grids(args.cells, args.corner, args.view, args.jobs)
         else:
             make_tables(args.cells, args.corner, args.view, Path(args.build), args.jobs,
-                        Path(args.grids) if args.grids else paths.grids(args.corner), args.job, args.law)
+                        Path(args.grids) if args.grids else corners.frozen_grids(args.corner), args.job, args.law)
 
     return run_step(step)
 

@@ -9,13 +9,19 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from egret.errors import EgretError
-from egret.paths import ROOT
+from egret.paths import ROOT, shown
 
 KINDS     = ("pfet", "nfet")
 COLUMNS   = "p,pfet_mV,nfet_mV"
 GENERATOR = "python3 -m egret.stress table"
 
+# committed table of each law; another law names its table by path
 LAWS = {"law1": ROOT / "tests" / "cases" / "bti_shift_table.csv"}
+TABLE_OPTION = "--shift-table"
+
+# header lines that list every p a table holds
+ROWS_KEY      = "rows:"
+ROWS_PER_LINE = 9
 
 # first law
 PFET_MV  = 40.0
@@ -87,9 +93,14 @@ def table_text():
         "# Rows every 0.05, with more rows near 0 and 1 where the law is steepest.",
         "# The shift is a stated assumption and not a calibrated model,",
         "# because the kits carry no BTI data.",
-        COLUMNS,
+        "# The rows: lines list every p of the table, and a table that holds",
+        "# other rows is refused.",
     ]
-    for p in table_rows():
+    rows = table_rows()
+    for start in range(0, len(rows), ROWS_PER_LINE):
+        lines.append(f"# {ROWS_KEY} " + " ".join(f"{p:.3f}" for p in rows[start:start + ROWS_PER_LINE]))
+    lines.append(COLUMNS)
+    for p in rows:
         lines.append(f"{p:.3f},{law1('pfet', p):.4f},{law1('nfet', p):.4f}")
     return "\n".join(lines) + "\n"
 
@@ -97,6 +108,10 @@ def table_text():
 def write_table(path=LAWS["law1"]):
     Path(path).write_text(table_text())
     return Path(path)
+
+
+# rows each law's generator writes
+GENERATED_ROWS = {"law1": table_rows}
 
 
 # ---------------------------------------------------------------------------
@@ -123,7 +138,27 @@ class ShiftTable:
         return column[index] * (1 - fraction) + column[index + 1] * fraction
 
 
-def read_table(path, name=None):
+def _rows_text(values):
+    return ", ".join(f"{p:g}" for p in values)
+
+
+def compare_rows(path, found, stated, source):
+    """Fail unless a table holds exactly the p values that source states."""
+    missing = [p for p in stated if p not in found]
+    extra = [p for p in found if p not in stated]
+    if not (missing or extra):
+        return
+    parts = []
+    if missing:
+        parts.append(f"missing p = {_rows_text(missing)}")
+    if extra:
+        parts.append(f"p = {_rows_text(extra)} not stated")
+    raise EgretError(f"shift table {path}: {len(found)} rows where {source} states "
+                     f"{len(stated)}, {' and '.join(parts)}")
+
+
+def read_table(path, name=None, expected=None, source=None):
+    """Shift table of a file; expected, where given, is the list of p that source states."""
     path = Path(path)
 
     def fail(line, message):
@@ -136,21 +171,32 @@ def read_table(path, name=None):
     except (OSError, UnicodeDecodeError) as error:
         raise EgretError(f"shift table {path}: cannot read: {error}") from None
 
-    # header comments and the column line
+    # header comments, stated rows and the column line
     header = []
+    stated = []
     number = 0
     for number, line in enumerate(lines, 1):
         text = line.strip()
         if not text:
             continue
         if text.startswith("#"):
-            header.append(text.lstrip("#").strip())
+            comment = text.lstrip("#").strip()
+            header.append(comment)
+            if comment.lower().startswith(ROWS_KEY):
+                for field in comment[len(ROWS_KEY):].replace(",", " ").split():
+                    if not _NUMBER.fullmatch(field):
+                        fail(number, f"stated row '{field}' is not a number")
+                    value = float(field)
+                    if stated and value <= stated[-1]:
+                        fail(number, f"stated row {value:g} does not rise above {stated[-1]:g}")
+                    stated.append(value)
             continue
         if text.replace(" ", "") != COLUMNS:
             fail(number, f"expected the column line '{COLUMNS}', found '{text}'")
         break
     else:
         fail(number + 1, f"the file ends before the column line '{COLUMNS}'")
+    column_line = number
 
     # rows
     rows = []
@@ -190,13 +236,38 @@ def read_table(path, name=None):
     if rows[-1][1] != 1:
         fail(rows[-1][0], f"the last row has p = {rows[-1][1]:g}, expected 1")
 
+    # stated rows
+    found = [row[1] for row in rows]
+    if not stated:
+        fail(column_line, f"the header states no rows (a '# {ROWS_KEY}' line listing every p)")
+    compare_rows(path, found, stated, "its header")
+    if expected is not None:
+        compare_rows(path, found, list(expected), source or "the law")
+
     return ShiftTable(name=name or path.stem, header="\n".join(header), path=path,
-                      p=tuple(row[1] for row in rows),
+                      p=tuple(found),
                       pfet=tuple(row[2] for row in rows),
                       nfet=tuple(row[3] for row in rows))
 
 
-def load(law="law1"):
+def table_path(law, path=None):
+    """Shift table of a law: the path given, or else the law's committed table."""
+    if path is not None:
+        return Path(path)
     if law not in LAWS:
-        raise EgretError(f"unknown shift law '{law}', expected one of {', '.join(LAWS)}")
-    return read_table(LAWS[law], name=law)
+        committed = ", ".join(f"{name} at {shown(table)}" for name, table in LAWS.items())
+        raise EgretError(f"shift law '{law}' has no committed table (committed: {committed}), "
+                         f"so name its table with {TABLE_OPTION} PATH")
+    return LAWS[law]
+
+
+def load(law="law1", path=None):
+    """Shift table of a law, checked against its generator's rows where it has one."""
+    chosen = table_path(law, path)
+    generated = GENERATED_ROWS.get(law)
+    try:
+        if generated is None:
+            return read_table(chosen, name=law)
+        return read_table(chosen, name=law, expected=generated(), source=f"{GENERATOR} for {law}")
+    except EgretError as error:
+        raise EgretError(f"law {law}: {error}") from None
