@@ -12,7 +12,7 @@ import sys
 
 import pytest
 from liberty.parser import parse_liberty
-from liberty.types import EscapedString
+from liberty.types import Attribute, EscapedString
 
 from egret import cells, kit
 from egret.errors import StepError
@@ -152,6 +152,100 @@ def test_pins(written, tables):
             assert _text(pin["function"]) == given["function"]
             assert pin["max_capacitance"] == max(value for arc in tables["arcs"] if arc["pin"] == name
                                                  for value in arc["index_2"])
+            assert pin["max_transition"] == _largest_transition(tables, name)
+
+
+def _largest_transition(tables, pin):
+    return max(value for arc in tables["arcs"] if arc["pin"] == pin
+               for name in ("rise_transition", "fall_transition") for row in arc.get(name, []) for value in row)
+
+
+def test_output_limits_read_back(written, tables):
+    # the case file's largest transition is the A2 rise at the largest load
+    _, cell = _read(written)
+    pin = cell.get_group("pin", "Y")
+    assert pin["max_capacitance"] == 0.0526
+    assert pin["max_transition"] == _largest_transition(tables, "Y") == 0.851347
+    assert _text(pin["power_down_function"]) == "(!VPWR + VGND)"
+    theirs = kit.liberty_cell("tt", CELL).get_group("pin", "Y")
+    assert _text(pin["power_down_function"]) == _text(theirs["power_down_function"])
+
+    # the kit states no power_down_function on inputs, and neither does the writer
+    for name in ("A1", "A2", "B1_N"):
+        assert "power_down_function" not in kit.liberty_cell("tt", CELL).get_group("pin", name)
+        assert "power_down_function" not in cell.get_group("pin", name)
+
+
+def _raise_transition(table, arc, value):
+    def change(tables):
+        tables["arcs"][arc][table][2][3] = value
+    return change
+
+
+# the largest transition placed in a fall table, in a rise table, and one print step apart both ways
+LARGEST = {
+    "fall_of_last_arc":  ([_raise_transition("fall_transition", 2, 0.9)], 0.9),
+    "rise_of_first_arc": ([_raise_transition("rise_transition", 0, 0.9)], 0.9),
+    "fall_then_rise":    ([_raise_transition("fall_transition", 1, 0.900001),
+                           _raise_transition("rise_transition", 2, 0.900002)], 0.900002),
+    "rise_then_fall":    ([_raise_transition("rise_transition", 1, 0.900002),
+                           _raise_transition("fall_transition", 2, 0.900001)], 0.900002),
+}
+
+
+@pytest.mark.parametrize("changes, largest", list(LARGEST.values()), ids=list(LARGEST))
+def test_output_max_transition_is_largest(changes, largest, tables, tmp_path):
+    for change in changes:
+        change(tables)
+    path = tmp_path / "largest.lib"
+    writer.write_liberty(tables, path, str(SOURCE))
+    _, cell = _read(path)
+    assert cell.get_group("pin", "Y")["max_transition"] == largest == _largest_transition(tables, "Y")
+
+
+def _kit_pin_changed(monkeypatch, pin, values):
+    """Kit cell whose pin carries the given power_down_function attributes instead of its own."""
+    original = kit.liberty_cell
+
+    def changed(corner, cell):
+        group = copy.deepcopy(original(corner, cell))
+        target = group.get_group("pin", pin)
+        target.attributes = [item for item in target.attributes if item.name != "power_down_function"]
+        target.attributes += [Attribute("power_down_function", EscapedString(value)) for value in values]
+        return group
+
+    monkeypatch.setattr(writer.kit, "liberty_cell", changed)
+
+
+KIT_POWER_DOWN = {
+    "output_missing":  ("Y", [], "kit output Y states no power_down_function"),
+    "output_twice":    ("Y", ["(!VPWR + VGND)", "(!VPWR + VGND)"], "2 power_down_function attributes"),
+    "unknown_supply":  ("Y", ["(!VDD + VGND)"], "names VDD, which is no pg_pin"),
+    "signal_pin":      ("Y", ["(!VPWR + A1)"], "names A1, which is no pg_pin"),
+    "empty":           ("Y", [""], "has power_down_function ''"),
+    "input_garbled":   ("A2", ["(!VPWR + nokit)"], "names nokit, which is no pg_pin"),
+}
+
+
+@pytest.mark.parametrize("pin, values, telltale", list(KIT_POWER_DOWN.values()), ids=list(KIT_POWER_DOWN))
+def test_kit_power_down_faults_fail(pin, values, telltale, tables, tmp_path, monkeypatch):
+    _kit_pin_changed(monkeypatch, pin, values)
+    path = tmp_path / "x.lib"
+    with pytest.raises(StepError) as caught:
+        writer.write_liberty(tables, path, str(SOURCE))
+    assert caught.value.cell == CELL
+    assert telltale in str(caught.value)
+    assert not path.exists()
+
+
+def test_kit_input_power_down_copied(tables, tmp_path, monkeypatch):
+    # an input gets one only where the kit pin states it
+    _kit_pin_changed(monkeypatch, "A2", ["(!VPWR + VGND)"])
+    path = tmp_path / "x.lib"
+    writer.write_liberty(tables, path, str(SOURCE))
+    _, cell = _read(path)
+    assert _text(cell.get_group("pin", "A2")["power_down_function"]) == "(!VPWR + VGND)"
+    assert "power_down_function" not in cell.get_group("pin", "A1")
 
 
 def test_capacitance_mean_either_order(written, tables):
@@ -600,6 +694,10 @@ def test_two_outputs_own_grids(tmp_path):
     # COUT has the larger load and SUM the larger transition, so neither grid can stand for both
     assert cell.get_group("pin", "COUT")["max_capacitance"] == max(grids["COUT"][1]) == 0.061
     assert cell.get_group("pin", "SUM")["max_capacitance"] == max(grids["SUM"][1]) == 0.038
+    for pin in ("COUT", "SUM"):
+        assert cell.get_group("pin", pin)["max_transition"] == _largest_transition(tables, pin)
+        assert _text(cell.get_group("pin", pin)["power_down_function"]) == "(!VPWR + VGND)"
+    assert _largest_transition(tables, "COUT") != _largest_transition(tables, "SUM")
 
     # A lists its SUM arcs first and B its COUT arc first
     first = {}
@@ -718,6 +816,17 @@ def test_flip_flop_limits(flip_flop):
     for name, largest in _transitions(tables).items():
         assert cell.get_group("pin", name)["max_transition"] == largest
     assert cell.get_group("pin", "Q")["max_capacitance"] == 0.08
+    assert cell.get_group("pin", "Q")["max_transition"] == _largest_transition(tables, "Q")
+    assert _text(cell.get_group("pin", "Q")["power_down_function"]) == "(!VPWR + VGND)"
+
+
+def test_flip_flop_max_transition_from_clear(tmp_path):
+    # the clear arc carries fall tables only, and here it holds the largest transition
+    tables = _case(DFRTP)
+    clear = next(arc for arc in tables["arcs"] if arc["timing_type"] == "clear")
+    clear["fall_transition"][-1][-1] = 0.9
+    _, cell = _read(_write(tables, tmp_path), DFRTP)
+    assert cell.get_group("pin", "Q")["max_transition"] == 0.9
 
 
 def _constraint(tables, pin, kind):

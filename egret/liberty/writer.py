@@ -224,6 +224,29 @@ def _pg_pins(kit_cell, voltage_names):
     return pg_pins
 
 
+def _power_down(kit_cell, name, required):
+    """The kit pin's power_down_function, or None where the kit pin states none."""
+    kit_pins = [pin for pin in kit_cell.get_groups("pin") if _text(pin.args[0]) == name]
+    if len(kit_pins) != 1:
+        raise _Fault(f"kit cell has {len(kit_pins)} pins {name}, expected one")
+    values = kit_pins[0].get_attributes("power_down_function")
+    if not values:
+        if required:
+            raise _Fault(f"kit output {name} states no power_down_function")
+        return None
+    if len(values) != 1:
+        raise _Fault(f"kit pin {name} has {len(values)} power_down_function attributes, expected one")
+    function = _text(values[0])
+    if not isinstance(function, str) or not function.strip():
+        raise _Fault(f"kit pin {name} has power_down_function {function!r}")
+    pg_names = {_text(pin.args[0]) for pin in kit_cell.get_groups("pg_pin")}
+    unknown = sorted(set(re.findall(r"[A-Za-z_]\w*", function)) - pg_names)
+    if unknown:
+        raise _Fault(f"kit power_down_function of pin {name} names {', '.join(unknown)}, "
+                     f"which is no pg_pin")
+    return function
+
+
 # ---------------------------------------------------------------------------
 # Cell
 # ---------------------------------------------------------------------------
@@ -413,7 +436,7 @@ def _check(entry, template, index_1, index_2, measured):
     return Group("timing", [], attributes, _tables(measured, template, index_1, index_2))
 
 
-def _input_pin(name, pin, max_transition, checks, sequential):
+def _input_pin(name, pin, max_transition, power_down, checks, sequential):
     rise = _positive(pin.get("rise_capacitance"), f"rise_capacitance of pin {name}")
     fall = _positive(pin.get("fall_capacitance"), f"fall_capacitance of pin {name}")
     mean = _positive((float(rise) + float(fall)) / 2.0, f"capacitance of pin {name}")
@@ -430,19 +453,23 @@ def _input_pin(name, pin, max_transition, checks, sequential):
         attributes.append(Attribute("clock", EscapedString("true" if clock else "false")))
     elif clock:
         raise _Fault(f"pin {name} is a clock of a cell with no ff group")
+    attributes.append(Attribute("max_transition", max_transition))
+    if power_down is not None:
+        attributes.append(Attribute("power_down_function", EscapedString(power_down)))
     attributes += [
-        Attribute("max_transition", max_transition),
         Attribute("related_power_pin", EscapedString(POWER_PIN)),
         Attribute("related_ground_pin", EscapedString(GROUND_PIN)),
     ]
     return Group("pin", [EscapedString(name)], attributes, checks)
 
 
-def _output_pin(name, pin, max_capacitance, timings):
+def _output_pin(name, pin, max_capacitance, max_transition, power_down, timings):
     return Group("pin", [EscapedString(name)], [
         Attribute("direction", EscapedString("output")),
         Attribute("function", EscapedString(pin["function"])),
         Attribute("max_capacitance", max_capacitance),
+        Attribute("max_transition", max_transition),
+        Attribute("power_down_function", EscapedString(power_down)),
         Attribute("related_power_pin", EscapedString(POWER_PIN)),
         Attribute("related_ground_pin", EscapedString(GROUND_PIN)),
     ], timings)
@@ -487,7 +514,8 @@ def _comment(tables, library_name, source):
         f"voltage maps are read from the kit's {corner} Liberty",
         f"  {_kit_path(kit.liberty_file(corner))}",
         "and no table value is taken from it. The cell area is read from the kit",
-        "LEF and the pg_pin groups from the kit Liberty.",
+        "LEF, and the pg_pin groups and pin power_down_function from the kit",
+        "Liberty.",
         "",
     ]
     if law == FRESH:
@@ -581,10 +609,13 @@ def render(tables, source):
     timings = {name: [] for name in pins}
     slews = {name: [] for name in pins}
     loads = {name: [] for name in pins}
+    transitions = {name: [] for name in pins}
     for (related, pin, _, _), (arc, index_1, index_2, measured) in arcs.items():
         timings[pin].append(_timing(arc, template("delay", index_1, index_2), index_1, index_2, measured))
         slews[related].append(float(index_1[-1]))
         loads[pin].append(float(index_2[-1]))
+        transitions[pin] += [float(value) for table in ("rise_transition", "fall_transition")
+                             if table in measured for row in measured[table] for value in row.split(", ")]
     for (pin, related, kind), (entry, index_1, index_2, measured) in constraints.items():
         name = template("constraint", index_1, index_2)
         timings[pin].append(_check(entry, name, index_1, index_2, measured))
@@ -602,9 +633,11 @@ def render(tables, source):
         if pin["direction"] == "input":
             if not slews[name]:
                 raise _Fault(f"input {name} has no timing table to take its max_transition from")
-            cell_groups.append(_input_pin(name, pin, number(max(slews[name])), timings[name], ff is not None))
+            cell_groups.append(_input_pin(name, pin, number(max(slews[name])), _power_down(kit_cell, name, False),
+                                          timings[name], ff is not None))
         else:
-            cell_groups.append(_output_pin(name, pin, number(max(loads[name])), timings[name]))
+            cell_groups.append(_output_pin(name, pin, number(max(loads[name])), number(max(transitions[name])),
+                                           _power_down(kit_cell, name, True), timings[name]))
     area = _positive(kit.lef_area(_base_cell(tables)), f"LEF area of {_base_cell(tables)}")
     cell_attributes = [Attribute("area", area)]
     waveform = _driver_waveform_name(header)
