@@ -1,4 +1,7 @@
 * egret cell deck ${cell}, every arc and side state
+* ---------------------------------------------------------------------------
+* cell.sp  Combinational arcs, one edge per point
+* ---------------------------------------------------------------------------
 * One process serves every point below with alterparam and reset. Each input
 * is a ramp source between two levels, so a side pin holds one level and
 * the related pin makes one edge from its DC operating point.

@@ -1,4 +1,7 @@
 * egret operating points of ${cell}, one per input vector
+* ---------------------------------------------------------------------------
+* op.sp  DC operating points of a cell
+* ---------------------------------------------------------------------------
 * Each input is a DC source set by alterparam; every node of the cell is
 * printed after each operating point.
 

@@ -6,8 +6,12 @@
 egret-aging: characterisation method
 ==========================================
 
-This page gives the method of the fresh library as it is built, where it fills
-in or changes the plan. The plan's own text stands where this page is silent.
+Each sky130_fd_sc_hd cell is extracted from the kit's layout, run in ngspice on
+refined index grids and written as Liberty, fresh and in aged bins whose
+transistors carry a threshold shift from a stated law. The project is built in
+the ten steps of Table 7 (section 11), and this page gives the method of the
+parts built so far. A part that is not built yet stands on signoff/pending
+under its step.
 
 1 Extraction
 ============
@@ -162,8 +166,19 @@ law is steepest at the rails, more rows at 0.001, 0.005, 0.01, 0.02, 0.03 and
 0.04 and their mirrors near 1. With rows only every 0.05 the lookup read
 14.57 mV at p = 0.97, where the law gives 22.30 mV, and the worst binning error
 over 0.01 to 0.99 was 9.71 mV. With the added rows it is 3.73 mV, the same as
-binning on the formula itself (reports/stress.rst). The plan gives its limits of
-3.7 mV and 9.7 mV to 0.1 mV, and the tests compare at that precision.
+binning on the formula itself (reports/stress.rst). The limits of the binning
+error are 3.7 mV over 0.01 to 0.99 and 9.7 mV up to 0.999, both given to
+0.1 mV, and the tests compare at that precision.
+
+Every shift table lists the p of each of its rows in header lines that begin
+``# rows:``, and the loader refuses a table whose rows differ from that list,
+naming the file and each missing or extra p. The law1 table is also compared
+with the rows its generator writes. The steps that read a shift table
+(egret.aged.netlist, egret.aged.sampling and egret.aged.invariants) take
+``--law NAME`` and ``--shift-table PATH``, which defaults to the law's
+committed table, so that a second law is named by its table file without a
+change to the code. A law with no committed table and no ``--shift-table``
+fails, naming the law.
 
 The gate probability of each transistor is the level of its input pin, or, for
 an inner gate net, the probability that the net is high. For a combinational
@@ -200,7 +215,8 @@ interpolation.
 
 A bin written with the all-zero table (tests/cases/bti_shift_zero.csv, filed
 under the law name zero) must reproduce the fresh tables of the same build
-within 0.1% or 0.1 ps at every entry.
+within 0.1% or 0.1 ps at every entry. The report follows ``--corner`` and
+``--law`` and counts the committed bins of lib/CORNER/LAW.
 
 For each arc, side state and output edge of a bin, the shifts of the devices
 that conduct that edge are scaled by 0, 0.5, 1 and 1.5 with the others held,
@@ -417,11 +433,65 @@ CI runs the entries on the grid of the fresh file (``--entries grid``), because
 each dense entry takes about 25 runs of several seconds each and both entries
 of one file took about 23 minutes on 2 workers.
 
-11 Rules for parts not built yet
+11 Build steps
+==============
+
+The project is built in the ten steps of Table 7. Steps 1 and 3 are built,
+and step 2 is built except for the ageing-shift check of section 12. Every row
+of signoff/pending that belongs to a step names it, as does every finding of
+doc/design_review.rst whose part is not built yet.
+
+.. list-table:: Build steps
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Step
+     - Builds
+     - Rows of signoff/pending
+   * - 1
+     - Extraction, the ngspice engine, the grids and the Liberty writer, with
+       the first cells a21boi_1 and nor3_4
+     - none
+   * - 2
+     - Shift table, stress levels, aged netlists, shift proof, invariants,
+       the aged bins, their mapping and the ageing-shift check
+     - egret:aged:delta_check
+   * - 3
+     - The remaining cells mux2i_2, ha_2 and dfrtp_1, the flip-flop with its
+       constraint and pulse-width tables
+     - none
+   * - 4
+     - Device tables with overlap and junction charges and their tricubic
+       interpolation
+     - egret:solver:device_tables
+   * - 5
+     - Own transient solver, its check against ngspice on unseen points and
+       its benchmark
+     - egret:solver:engine, egret:faults:solver_capacitance
+   * - 6
+     - Engine choice per arc, fixed once
+     - egret:solver:engine
+   * - 7
+     - Mapping of the study design, relinking, ageing STA, relink
+       completeness and the path check
+     - egret:study:sta
+   * - 8
+     - Proxies: workloads, signal probability, flip-flop sampling and MISR
+     - egret:study:proxies
+   * - 9
+     - Prediction: SVR, Kendall tau, aliasing and the study report
+     - egret:study:prediction, egret:faults:tau_ties_concordant
+   * - 10
+     - Corners ss_100C_1v60 and ff_n40C_1v95, hdll twins of the cells and the
+       second shift law
+     - egret:corners:ss_100C_1v60, egret:corners:ff_n40C_1v95,
+       egret:hdll:twins, egret:law:second
+
+12 Rules for parts not built yet
 ================================
 
-One rule of the second review of the plan changes a part that is not built
-yet. It stands on signoff/pending until the part is built: fresh tables and
-every aged bin of an arc come from one engine, and a gated check compares the
-aged-minus-fresh delay with ngspice on arcs and whole paths, with a bound
-relative to that change.
+One rule of the second review (doc/design_review.rst section 2, case 12)
+changes a part that is not built yet. It stands on signoff/pending until the
+part is built: fresh tables and every aged bin of an arc come from one engine,
+and a gated check compares the aged-minus-fresh delay with ngspice on arcs and
+whole paths, with a bound relative to that change.

@@ -12,8 +12,8 @@ egret-aging: design review
 The plan had one review before design work, with the requirements, the plan
 and the signoff manual, and eleven findings were raised. Each is listed below
 with the failing case, its severity, the fix, and the test or run that covers
-it. A finding whose part is not built yet names the build step that will add
-its test, and its part stands on signoff/pending.
+it. A finding whose part is not built yet names the step of doc/design.rst
+Table 7 that will add its test, and its part stands on signoff/pending.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -54,7 +54,8 @@ its test, and its part stands on signoff/pending.
      - Wrong result (solver fast by tens of percent).
      - Overlap charges and integrated capbd and capbs are added to the device
        tables, and one device per model is compared with a slow ngspice ramp.
-     - Not built yet (build step 4). Pending row egret:solver:device_tables.
+     - Not built yet (step 4 of doc/design.rst Table 7). Pending row
+       egret:solver:device_tables.
    * - 4
      - Evenly spaced stress levels round a net at p = 0.88 to 1, giving 0 mV
        where the law gives 28.2 mV.
@@ -70,9 +71,9 @@ its test, and its part stands on signoff/pending.
      - Wrong result, silent.
      - The engine is chosen per arc, and the STA step fails on a relinked cell
        that lacks an arc of its fresh twin or on an unconstrained endpoint.
-     - Not built yet (build step 7). Pending row egret:study:sta. The Liberty
-       writer already refuses an output pin with no arc
-       (tests/test_liberty.py).
+     - Not built yet (step 7 of doc/design.rst Table 7). Pending row
+       egret:study:sta. The Liberty writer already refuses an output pin with
+       no arc (tests/test_liberty.py).
    * - 6
      - A solver within its own 5% plus bilinear error on a grid refined
        against the solver put the Liberty 6.5% off ngspice between points.
@@ -109,14 +110,15 @@ its test, and its part stands on signoff/pending.
      - Budget overrun of the main job.
      - Precomputed coefficients, batches per cell, adaptive steps, and the
        engine chosen per arc by measured accuracy and speed.
-     - Not built yet (build step 5). Pending row egret:solver:engine.
+     - Not built yet (step 5 of doc/design.rst Table 7). Pending row
+       egret:solver:engine.
    * - 10
      - A load 1000 times too large fails its points, so their arcs fall back
        to ngspice and signoff arcs never turns from pass to fail.
      - The planted fault could not be caught.
      - A command fault on the project's own solver check, limited to
        a21boi_1 A1 to Y at four unseen points.
-     - Not built yet (build step 5). Pending row
+     - Not built yet (step 5 of doc/design.rst Table 7). Pending row
        egret:faults:solver_capacitance.
    * - 11
      - A second corner or shift law would find the tt, first-law files under
@@ -152,7 +154,8 @@ into the pending row of its part.
      - Fresh and every bin of an arc come from one engine, and a gated check
        compares aged-minus-fresh delay with ngspice on arcs and whole paths,
        with a bound relative to that change.
-     - Not built yet (build step 2). Pending row egret:aged:delta_check.
+     - Not built yet (step 2 of doc/design.rst Table 7). Pending row
+       egret:aged:delta_check.
    * - 13
      - ha_2 SUM rises through two stages when A rises with B low and through
        three when A falls with B high. One cell_rise table keeps the slower,
@@ -211,7 +214,7 @@ dfrtp_1. Sixteen findings were raised.
      - Medium
      - Settle until the output is settled, limited by count, or scale the
        settle time with the transition; let a failed point fail its arc.
-     - Not built yet (build step 10). Added to pending rows
+     - Not built yet (step 10 of doc/design.rst Table 7). Added to pending rows
        egret:corners:ss_100C_1v60 and egret:characterise:failed_point. At tt
        the tightest case needs 4.27 ns of the 6.06 ns allowed.
    * - 17
@@ -237,7 +240,7 @@ dfrtp_1. Sixteen findings were raised.
      - Medium
      - The bound is the larger of a share of the ngspice change and an
        absolute floor, on signed values.
-     - Not built yet (build step 2). Added to pending row
+     - Not built yet (step 2 of doc/design.rst Table 7). Added to pending row
        egret:aged:delta_check.
    * - 20
      - ha_2 has two kit load indices whose union already holds 13 points,
@@ -257,14 +260,15 @@ dfrtp_1. Sixteen findings were raised.
      - Aged netlists and aged tables carry view and bin code when built. The
        grids are refined on the C view only, which grids.json records, and
        the RC view writes no library.
-     - Not built yet (build step 2). Added to pending row egret:aged:netlists.
+     - Not built yet (step 2 of doc/design.rst Table 7). Added to pending row
+       egret:aged:netlists.
    * - 22
      - If a bin built later misses the solver's 2.5%, one engine per arc
        would force the fresh library and every bin of the arc to be rebuilt.
      - Medium
      - The engine of an arc is fixed once, and a later bin that misses is a
        failed bin.
-     - Not built yet (build step 6). Added to pending row
+     - Not built yet (step 6 of doc/design.rst Table 7). Added to pending row
        egret:solver:engine.
    * - 23
      - The removal rule gave no glitch limit, no observation window, and
@@ -471,7 +475,7 @@ raised.
      - Low
      - The reference and the limit are in doc/design.rst, and every CI part
        prints its time.
-     - CI log (``part NAME: N s``) and doc/datasheet.rst section 7.
+     - CI log (``part NAME: N s``) and doc/datasheet.rst section 8.
 
 6 Review of the method of the three new cells
 =============================================
