@@ -503,9 +503,12 @@ committed tables, aged minus fresh at every entry).
 Table 10 gives the figures of ``signoff run signoff/aged.toml`` (signoff 1.6c,
 run in this working copy on 2026-12-20 on the eight committed bins, last line
 SIGNOFF PASS), of the shift proof (``make proof`` on the eight bins,
-reports/shift_proof.rst, 2026-12-20) and of the invariants of the main job
-(``make invariants`` on the six combinational bins, reports/aged.rst, named
-there with its date and time).
+reports/shift_proof.rst, 2026-12-20) and of the invariants. reports/aged.rst
+is the main job's run of 2026-12-19 on the four bins of a21boi_1 and nor3_4. A
+run of the same command on the six combinational bins, started on 2026-12-20,
+was stopped after four of them to free the machine, so it wrote no report;
+its log gave the figures quoted below for those four. mux2i_2_b333 and
+ha_2_b33 have the scaling check at five entries only, as CI runs it.
 
 .. list-table:: Sign-off and checks of the aged bins
    :header-rows: 1
@@ -527,7 +530,17 @@ there with its date and time).
    * - Sampling of the flip-flop bins (reports/sampling.rst)
      - 2,000 cycles each; worst shift error from sampling 0.152 mV (b36) and
        0.144 mV (b35)
-@@INVARIANTS@@
+   * - Zero shift against fresh, a21boi_1_b336 (every entry)
+     - 1,188 entries, worst 0.0038 ps (limit 0.1% or 0.1 ps)
+   * - Per-edge scaling, every entry (reports/aged.rst, 2026-12-19)
+     - 3,696 delays of the four bins of a21boi_1 and nor3_4, none falls; 11 of
+       32 arc edges and states not exercised (their conducting devices carry
+       no shift). The stopped run of 2026-12-20 again found none falling in
+       a21boi_1_b006 (990 delays), a21boi_1_b336 (990) and nor3_4_b300 (858).
+   * - Per-edge scaling at five entries (CI, every combinational bin)
+     - none falls in the six bins
+   * - Whole-table scaling, a21boi_1_b006 A1 to Y fall, 1.5 ns, 0.5 fF
+     - 98.83, 94.15, 89.77 and 85.68 ps at scales 0, 0.5, 1 and 1.5
    * - Binning error (reports/stress.rst)
      - 3.73 mV over p of 0.01 to 0.99, 9.65 mV up to 0.999
 
