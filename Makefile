@@ -39,10 +39,10 @@ AGED_TABLES  := build/$(CORNER)/c/$(LAW)/tables
 AGED_LIB     := build/lib/$(CORNER)/c/$(LAW)/aged
 
 .PHONY: all install install-test tools extract tables liberty aged-netlists aged-tables aged-liberty samples grids \
-        invariants sampling constraints test rebuild signoff mapping proof pending
+        invariants sampling constraints centres test rebuild signoff mapping proof pending
 
 # main job
-all: install samples invariants sampling constraints
+all: install samples invariants sampling constraints centres
 
 # Python packages of the main job, and of the tests with patch for the planted faults
 install:
@@ -103,6 +103,10 @@ constraints: samples
 	for name in lib/$(CORNER)/fresh/sky130_fd_sc_hd__dfrtp_1 $(foreach bin,$(SEQUENTIAL_BINS),lib/$(CORNER)/$(LAW)/$(bin)); do \
 	  $(PYTHON) -m egret.characterise.constraint_check $$name.json || exit 1; \
 	done
+
+# committed fresh tables against ngspice at every grid cell centre, to 2.5% or 1 ps
+centres: samples
+	$(PYTHON) -m egret.characterise.centres $(CELLS) --corner $(CORNER)
 
 # gate probabilities of the flip-flop bins; rewrites reports/sampling.rst
 sampling: extract

@@ -143,12 +143,56 @@ by 3 grids (section 5).
      - 9
      - 1,530
 
+Table 5 gives the committed tables against ngspice at the centre of every
+grid cell, where the errors of both axes add (``python3 -m
+egret.characterise.centres``, run on 2026-12-20 on the committed files of this
+landing, 3 workers). Each entry is the largest error of that kind of table
+over the cell's arcs, and in parentheses the smallest margin to 2.5% or 1 ps
+(negative is inside). No centre value of any cell is past the limit: a21boi_1
+960 values, nor3_4 1,440, mux2i_2 1,280, ha_2 1,104 and dfrtp_1 336. The
+nor3_4 C to Y fall reads -22.15% because that delay is a few picoseconds at
+the slowest input edge, where the 1 ps floor governs.
+
+.. list-table:: Largest error at the cell centres, % (margin in ps)
+   :header-rows: 1
+
+   * - Cell
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - a21boi_1
+     - -1.21 (-2.04)
+     - -2.49 (-0.06)
+     - +0.91 (-1.25)
+     - +2.44 (-0.26)
+   * - nor3_4
+     - -0.95 (-1.23)
+     - -22.15 (-0.30)
+     - -1.57 (-0.98)
+     - +3.70 (-0.32)
+   * - mux2i_2
+     - -1.48 (-2.07)
+     - -2.43 (-0.16)
+     - +1.37 (-1.73)
+     - +2.32 (-0.23)
+   * - ha_2
+     - -2.26 (-0.66)
+     - -2.02 (-1.76)
+     - +2.67 (-0.12)
+     - +1.72 (-0.64)
+   * - dfrtp_1
+     - -1.53 (-4.89)
+     - -2.04 (-2.87)
+     - +0.17 (-0.94)
+     - +2.30 (-0.18)
+
 4 Pin capacitance
 =================
 
 Pin capacitance is the charge drawn over a full swing divided by the swing,
 averaged over the distinct side states of the pin's arcs (for dfrtp_1 over the
-states of doc/design.rst section 10). Table 5 gives the committed values (the
+states of doc/design.rst section 10). Table 6 gives the committed values (the
 tables files in lib/tt/fresh/, written by the runs of ``make`` and of
 ``python3 -m egret.characterise tables`` on 2026-12-19 and 2026-12-20).
 
@@ -207,7 +251,7 @@ tables files in lib/tt/fresh/, written by the runs of ``make`` and of
 dfrtp_1 is built as doc/design.rst section 10 gives. Its delay tables share the
 Q grid of Table 4 (slew 0.01 to 1.5 ns, load 0.5 to 174.9 fF). CLK to Q is
 299.6 to 1,822.4 ps rising and 347.0 to 1,165.6 ps falling over the grid, and
-RESET_B to Q 159.7 to 1,345.5 ps. Table 6 gives the constraint tables at the
+RESET_B to Q 159.7 to 1,345.5 ps. Table 7 gives the constraint tables at the
 corners of the kit's 3 by 3 grid (0.01 and 1.5 ns on each axis; rows are the
 CLK transition), from the committed tables file, written by ``python3 -m
 egret.characterise tables sky130_fd_sc_hd__dfrtp_1`` on 2026-12-20.
@@ -256,7 +300,7 @@ The pulse widths are one-axis tables in the pin's own transition: CLK high
 294.9, 607.4 and 1,099.1 ps at 0.01, 0.5 and 1.5 ns. Recovery plus removal is
 above zero at every entry.
 
-Table 7 gives the dense check (``python3 -m egret.characterise.constraint_check
+Table 8 gives the dense check (``python3 -m egret.characterise.constraint_check
 lib/tt/fresh/sky130_fd_sc_hd__dfrtp_1.json``, run on 2026-12-20 on 2
 workers). The entries on the grid gate at 5% or 2 ps; the entries between
 points are listed and stand on signoff/pending (egret:dfrtp_1:constraint_grids).
@@ -391,10 +435,10 @@ CLK to Q delay and one setup value of the engine (tests/test_sequential.py).
 6 Sign-off figures
 ==================
 
-Table 8 gives the figures of ``signoff run signoff/fresh.toml`` (signoff 1.6c)
+Table 9 gives the figures of ``signoff run signoff/fresh.toml`` (signoff 1.6c)
 run in this working copy on 2026-12-20 on the committed samples of this
 landing, after ``make rebuild`` (report in build/signoff/fresh/report.json of
-that run). The last line was SIGNOFF PASS. The clean-clone CI runs of Table 11
+that run). The last line was SIGNOFF PASS. The clean-clone CI runs of Table 12
 gave the same verdict.
 
 .. list-table:: signoff on the fresh samples
@@ -443,7 +487,7 @@ constant nets, 1 to 5 for p of 0.03, 0.15, 0.5, 0.85 and 0.97). The clock pin
 of dfrtp_1 takes no digit: it is a free-running clock at p = 0.5, and the
 inner nets of the flip-flop bins come from the sampled transient of
 reports/sampling.rst. The bins are characterised on the grids frozen for their
-fresh cells and committed under lib/tt/law1/. Table 9 lists them with their
+fresh cells and committed under lib/tt/law1/. Table 10 lists them with their
 largest delay change from the fresh cell, from the committed tables (written by
 ``make`` on 2026-12-19 for a21boi_1 and nor3_4 and by ``python3 -m
 egret.characterise tables`` on 2026-12-20 for the others).
@@ -500,7 +544,7 @@ recovery falls by up to 22 ps. Removal grows by up to 21.5 ps in b36 and
 52.2 ps in b35, where the reset devices carry stress (figures from the
 committed tables, aged minus fresh at every entry).
 
-Table 10 gives the figures of ``signoff run signoff/aged.toml`` (signoff 1.6c,
+Table 11 gives the figures of ``signoff run signoff/aged.toml`` (signoff 1.6c,
 run in this working copy on 2026-12-20 on the eight committed bins, last line
 SIGNOFF PASS), of the shift proof (``make proof`` on the eight bins,
 reports/shift_proof.rst, 2026-12-20) and of the invariants. reports/aged.rst
@@ -550,7 +594,7 @@ The per-edge scaling check is not built for the flip-flop bins
 8 CI time
 =========
 
-Table 11 gives the time of each part of .ci/run on a clean clone with an empty
+Table 12 gives the time of each part of .ci/run on a clean clone with an empty
 HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
 2026-12-19 at commit 4bf8fb1.
 

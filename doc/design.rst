@@ -120,6 +120,14 @@ axis with the larger error. The worst intervals are refined first, and an axis
 stops at 13 points. The grids are refined once (``make grids``) and frozen in
 lib/tt/grids.json, with any miss left after an axis is full.
 
+The main job checks the committed fresh tables again at the centre of every
+grid cell (``python3 -m egret.characterise.centres``), where the errors of
+both axes add, against the same 2.5% or 1 ps, and fails on any miss. A cell
+centre that misses during refinement gives its point to each axis along which
+straight-line interpolation through the cell's edge centres misses too, so
+both axes can gain a point, and to the axis with the larger one-axis error
+where neither line misses alone.
+
 The constraint and pulse-width tables of dfrtp_1 keep the kit's own 3 by 3
 and 3 point grids (0.01, 0.5 and 1.5 ns on each axis). They are exact at their
 entries but miss ngspice between them. A trial refinement on 2026-12-20, with a

@@ -95,13 +95,24 @@ In Yosys, the cells are read as black boxes for mapping with:
 
 ## 5 Time and memory
 
-Table 2 gives the time and the peak memory of each command, from @@TIME@@.
+`make test` took 3,750 s under `taskset -c 0,1` on a machine whose other six
+cores were fully loaded, at commit 3fc4ff5 on 2026-12-20 (a clean clone with
+an empty HOME, the parts in doc/datasheet.rst section 8, which also gives the
+runs of the final commit). An ngspice worker holds about 84 MB (a21boi_1
+tables, 990 runs on 2 workers, before the plots of each run were freed it
+grew to 647 MB).
 
-| Command | Time | Peak memory |
+The main job was not timed as a whole on this machine since the flip-flop was
+added. Table 2 gives its longest parts from named runs of 2026-12-20, each on
+a shared machine.
+
+| Part | Workers | Time |
 |---|---|---|
-| `make` | @@TIME@@ | @@TIME@@ |
-| `make samples` | @@TIME@@ | @@TIME@@ |
-| `make test` | @@TIME@@ | @@TIME@@ |
+| tables of dfrtp_1 (`python3 -m egret.characterise tables`) | 3 | 1,884 s |
+| tables of dfrtp_1_b36 and of dfrtp_1_b35, run side by side | 2 each | 2,802 s and 2,857 s |
+| dense constraint check of one flip-flop file (`make constraints` runs three) | 2 | 1,364 s |
+| cell-centre check of the five cells (`make centres`) | 3 | 1,519 s |
+| invariants on every entry of four bins (`make invariants`, 2026-12-19) | 8 | 984 s |
 
 ## 6 Tools
 
