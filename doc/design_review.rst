@@ -83,8 +83,12 @@ Table 7 that will add its test, and its part stands on signoff/pending.
        write an arc only within the other 2.5%.
      - Grid refinement: egret/characterise/grid.py with tests/test_grid.py,
        frozen grids in lib/tt/grids.json (made by ``make grids``), judged by
-       signoff arcs on and between points. The solver part is not built yet
-       (pending row egret:solver:engine).
+       signoff arcs on and between points. The committed tables are checked
+       at every grid cell centre against 2.5% or 1 ps by
+       egret/characterise/centres.py (tests/test_centres.py, with a table
+       whose axis centres pass and whose cell centre fails), and the run of
+       2026-12-20 found no miss in the five cells (doc/datasheet.rst Table 5).
+       The solver part is not built yet (pending row egret:solver:engine).
    * - 7
      - The solver check on every point of every table is about 39 minutes of
        ngspice on 2 cores.
