@@ -158,8 +158,14 @@ into the pending row of its part.
      - Fresh and every bin of an arc come from one engine, and a gated check
        compares aged-minus-fresh delay with ngspice on arcs and whole paths,
        with a bound relative to that change.
-     - Not built yet (step 2 of doc/design.rst Table 7). Pending row
-       egret:aged:delta_check.
+     - Not landed. The arc part is built on branch issue8
+       (egret/aged/delta.py with tests/test_delta.py), with the bound of
+       finding 19 at 10% or 0.5 ps. Its fixed sample on the eight committed
+       bins, run on 2026-12-20, found no change of the wrong sign in 500 and
+       two past the bound: a21boi_1_b336 A1-Y fall_transition by 0.051 ps
+       and dfrtp_1_b36 RESET_B-Q cell_fall by 0.013 ps. Every interval
+       centre of a21boi_1_b336 gave 9 misses in 3,096 changes, all in
+       transition tables. Pending row egret:aged:delta_check.
    * - 13
      - ha_2 SUM rises through two stages when A rises with B low and through
        three when A falls with B high. One cell_rise table keeps the slower,
