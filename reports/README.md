@@ -8,6 +8,6 @@ the run that made it.
 | aged.rst | `make invariants` (python3 -m egret.aged.invariants) |
 | sampling.rst | `make sampling` (python3 -m egret.aged.sampling) |
 | shift_proof.rst | `make proof` (python3 -m egret.aged proof), also in `make test` |
-| stress.rst | python3 -m egret.stress |
+| stress.rst | python3 -m egret.stress report |
 
 The fresh library's figures are in doc/datasheet.rst.
