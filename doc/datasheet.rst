@@ -595,8 +595,11 @@ The per-edge scaling check is not built for the flip-flop bins
 =========
 
 Table 12 gives the time of each part of .ci/run on a clean clone with an empty
-HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
-2026-12-19 at commit 4bf8fb1.
+HOME on 2026-12-20, under ``taskset -c 0,1`` at commit 55533b1 with the rest
+of the machine idle, and on all 8 cores at commit 5ccc9bf, which differs from
+it only in documents and signoff/pending. The whole CI is bounded at 60
+minutes on 2 cores. An earlier run under ``taskset -c 0,1`` at commit 3fc4ff5,
+while the other six cores were fully loaded, took 3,750 s.
 
 .. list-table:: CI parts (seconds)
    :header-rows: 1
@@ -605,38 +608,52 @@ HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
      - 8 cores
      - 2 cores
    * - install
-     - 2
-     - 2
+     - 4
+     - 3
    * - tools
-     - 0.1
-     - 0.1
+     - 2.2
+     - 1.5
    * - extraction (five cells, two views)
-     - 2.5
-     - 2.8
-   * - aged netlists of the four bins
-     - 18.7
-     - 26.1
-   * - unit tests (613)
-     - 134.6
-     - 178.7
-   * - shift proof of the four bins
-     - 5.5
-     - 6.2
+     - 5.1
+     - 3.8
+   * - aged netlists of the eight bins, with the sampled transients of the
+       two flip-flop bins
+     - 94.6
+     - 76.0
+   * - unit tests
+     - 505.9
+     - 490.7
+   * - shift proof of the eight bins
+     - 19.8
+     - 18.2
    * - rebuild of a21boi_1 and a21boi_1_b336 (1,980 runs)
-     - 65.6
-     - 276.2
-   * - invariants (zero shift on every entry, scaling at five entries)
-     - 194.2
-     - 527.6
-   * - mapping of cmp4, fresh and aged
-     - 2.6
-     - 2.6
-   * - signoff fresh.toml with its fault
-     - 7.5
-     - 6.8
+     - 123.2
+     - 344.1
+   * - dense constraint check of dfrtp_1, entries on the grid
+     - 413.1
+     - 701.7
+   * - invariants (zero shift on every entry of a21boi_1_b336, scaling at
+       five entries of each combinational bin)
+     - 565.4
+     - 1,301.9
+   * - timing groups of the committed Liberty
+     - 1.2
+     - 1.4
+   * - mapping of acc4, fresh and aged
+     - 3.0
+     - 3.3
+   * - signoff fresh.toml with its two faults
+     - 19.0
+     - 25.3
    * - signoff aged.toml with its fault
-     - 34.2
-     - 32.7
+     - 39.7
+     - 51.2
    * - total
-     - 469
-     - 1063
+     - 1,802
+     - 3,026
+
+The largest process held 364 MB in the 2-core run and 366 MB in the 8-core
+run (``/usr/bin/time -v``). The resident memory of all processes on the
+machine, sampled every 5 s, peaked at 492 MB and 1,024 MB, of which about
+100 to 140 MB was there before each run. The unit tests run in one process,
+so they take as long on 8 cores as on 2.

@@ -95,12 +95,12 @@ In Yosys, the cells are read as black boxes for mapping with:
 
 ## 5 Time and memory
 
-`make test` took 3,750 s under `taskset -c 0,1` on a machine whose other six
-cores were fully loaded, at commit 3fc4ff5 on 2026-12-20 (a clean clone with
-an empty HOME, the parts in doc/datasheet.rst section 8, which also gives the
-runs of the final commit). An ngspice worker holds about 84 MB (a21boi_1
-tables, 990 runs on 2 workers, before the plots of each run were freed it
-grew to 647 MB).
+`make test` took 1,802 s on 8 cores and 3,026 s under `taskset -c 0,1`, with
+a peak of about 0.9 GB and 0.36 GB of resident memory, in the .ci/run of a
+clean clone with an empty HOME on 2026-12-20 (commits 5ccc9bf and 55533b1,
+parts in doc/datasheet.rst section 8). An ngspice worker holds about 84 MB
+(a21boi_1 tables, 990 runs on 2 workers; before the plots of each run were
+freed it grew to 647 MB).
 
 The main job was not timed as a whole on this machine since the flip-flop was
 added. Table 2 gives its longest parts from named runs of 2026-12-20, each on
