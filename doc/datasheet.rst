@@ -246,7 +246,7 @@ tables files in lib/tt/fresh/, written by the runs of ``make`` and of
      - 3.931
 
 5 Flip-flop
-==========
+===========
 
 dfrtp_1 is built as doc/design.rst section 10 gives. Its delay tables share the
 Q grid of Table 4 (slew 0.01 to 1.5 ns, load 0.5 to 174.9 fF). CLK to Q is
