@@ -18,7 +18,7 @@ PIN   = re.compile(r"(?P<name>[A-Za-z0-9][A-Za-z0-9._-]*)==(?P<version>[0-9][A-Z
 
 # python that answers pip and names a prefix of its own
 OTHER_PYTHON = """#!/bin/sh
-if [ "$1" = "-c" ]; then echo /nokit/python; fi
+if [ "$1" = "-c" ]; then echo nokit-prefix; fi
 exit 0
 """
 

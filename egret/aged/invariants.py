@@ -501,9 +501,7 @@ def main(argv=None):
     parser.add_argument("--whole", action="store_true", help="also the named whole-table case")
     parser.add_argument("--report", type=Path, default=None)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--law", default="law1")
-    parser.add_argument(laws.TABLE_OPTION, dest="shift_table", type=Path, default=None,
-                        help="shift table of the law (default: the law's committed table)")
+    laws.add_options(parser)
     parser.add_argument("--build", type=Path, default=paths.BUILD)
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)

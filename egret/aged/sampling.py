@@ -254,9 +254,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Sample the inner nets of clocked bins, write "
                                      "their aged netlists and the report of the sampling error.")
     parser.add_argument("bins", nargs="+", metavar="CELL_bCODE")
-    parser.add_argument("--law", default="law1")
-    parser.add_argument(laws.TABLE_OPTION, dest="shift_table", type=Path, default=None,
-                        help="shift table of the law (default: the law's committed table)")
+    laws.add_options(parser)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--view", default="c")
     parser.add_argument("--build", type=Path, default=paths.BUILD)

@@ -19,6 +19,13 @@ GENERATOR = "python3 -m egret.stress table"
 LAWS = {"law1": ROOT / "tests" / "cases" / "bti_shift_table.csv"}
 TABLE_OPTION = "--shift-table"
 
+
+def add_options(parser):
+    """The law and its table, as every step that reads a shift table takes them."""
+    parser.add_argument("--law", default="law1")
+    parser.add_argument(TABLE_OPTION, dest="shift_table", type=Path, default=None,
+                        help="shift table of the law (default: the law's committed table)")
+
 # header lines that list every p a table holds
 ROWS_KEY      = "rows:"
 ROWS_PER_LINE = 9
