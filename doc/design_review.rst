@@ -94,8 +94,12 @@ Table 7 that will add its test, and its part stands on signoff/pending.
        ngspice on 2 cores.
      - CI budget overrun.
      - CI runs a fixed sample, and the full set runs in the main job.
-     - CI prints the time of each part (``part NAME: N s``). The solver sample
-       is not built yet (pending row egret:solver:engine).
+     - CI prints the time of each part (``part NAME: N s``). With the five
+       cells and eight bins, .ci/run on a clean clone took 3,026 s under
+       ``taskset -c 0,1`` with the rest of the machine idle and 1,802 s on 8
+       cores on 2026-12-20 (doc/datasheet.rst section 8); a 2-core run with
+       the other six cores loaded took 3,750 s. The solver sample is not
+       built yet (pending row egret:solver:engine).
    * - 8
      - The five fresh cells and 15 aged bins from ngspice take about 30
        minutes on 2 cores before signoff starts.
@@ -106,8 +110,10 @@ Table 7 that will add its test, and its part stands on signoff/pending.
      - signoff/fresh.toml [[rebuilt]] on sky130_fd_sc_hd__a21boi_1, rebuilt by
        ``make rebuild`` in CI. Constraints of dfrtp_1 by bisection with 12
        steps over 2 ns (egret/characterise/sequential.py,
-       tests/test_sequential.py), one entry of each table against a dense
-       bisection in CI (``python3 -m egret.characterise.constraint_check``).
+       tests/test_sequential.py), one entry on the grid of each table against
+       a dense bisection in CI (``python3 -m egret.characterise.constraint_check
+       --entries grid``, 702 s on 2 cores), and the entries between points in
+       the main job.
    * - 9
      - Plain numpy tricubic evaluation costs 85 us to 324 us per point and
        Newton iteration, two to four times ngspice at fixed steps.
