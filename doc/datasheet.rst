@@ -143,12 +143,56 @@ by 3 grids (section 5).
      - 9
      - 1,530
 
+Table 5 gives the committed tables against ngspice at the centre of every
+grid cell, where the errors of both axes add (``python3 -m
+egret.characterise.centres``, run on 2026-12-20 on the committed files of this
+landing, 3 workers). Each entry is the largest error of that kind of table
+over the cell's arcs, and in parentheses the smallest margin to 2.5% or 1 ps
+(negative is inside). No centre value of any cell is past the limit: a21boi_1
+960 values, nor3_4 1,440, mux2i_2 1,280, ha_2 1,104 and dfrtp_1 336. The
+nor3_4 C to Y fall reads -22.15% because that delay is a few picoseconds at
+the slowest input edge, where the 1 ps floor governs.
+
+.. list-table:: Largest error at the cell centres, % (margin in ps)
+   :header-rows: 1
+
+   * - Cell
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - a21boi_1
+     - -1.21 (-2.04)
+     - -2.49 (-0.06)
+     - +0.91 (-1.25)
+     - +2.44 (-0.26)
+   * - nor3_4
+     - -0.95 (-1.23)
+     - -22.15 (-0.30)
+     - -1.57 (-0.98)
+     - +3.70 (-0.32)
+   * - mux2i_2
+     - -1.48 (-2.07)
+     - -2.43 (-0.16)
+     - +1.37 (-1.73)
+     - +2.32 (-0.23)
+   * - ha_2
+     - -2.26 (-0.66)
+     - -2.02 (-1.76)
+     - +2.67 (-0.12)
+     - +1.72 (-0.64)
+   * - dfrtp_1
+     - -1.53 (-4.89)
+     - -2.04 (-2.87)
+     - +0.17 (-0.94)
+     - +2.30 (-0.18)
+
 4 Pin capacitance
 =================
 
 Pin capacitance is the charge drawn over a full swing divided by the swing,
 averaged over the distinct side states of the pin's arcs (for dfrtp_1 over the
-states of doc/design.rst section 10). Table 5 gives the committed values (the
+states of doc/design.rst section 10). Table 6 gives the committed values (the
 tables files in lib/tt/fresh/, written by the runs of ``make`` and of
 ``python3 -m egret.characterise tables`` on 2026-12-19 and 2026-12-20).
 
@@ -202,12 +246,12 @@ tables files in lib/tt/fresh/, written by the runs of ``make`` and of
      - 3.931
 
 5 Flip-flop
-==========
+===========
 
 dfrtp_1 is built as doc/design.rst section 10 gives. Its delay tables share the
 Q grid of Table 4 (slew 0.01 to 1.5 ns, load 0.5 to 174.9 fF). CLK to Q is
 299.6 to 1,822.4 ps rising and 347.0 to 1,165.6 ps falling over the grid, and
-RESET_B to Q 159.7 to 1,345.5 ps. Table 6 gives the constraint tables at the
+RESET_B to Q 159.7 to 1,345.5 ps. Table 7 gives the constraint tables at the
 corners of the kit's 3 by 3 grid (0.01 and 1.5 ns on each axis; rows are the
 CLK transition), from the committed tables file, written by ``python3 -m
 egret.characterise tables sky130_fd_sc_hd__dfrtp_1`` on 2026-12-20.
@@ -256,7 +300,7 @@ The pulse widths are one-axis tables in the pin's own transition: CLK high
 294.9, 607.4 and 1,099.1 ps at 0.01, 0.5 and 1.5 ns. Recovery plus removal is
 above zero at every entry.
 
-Table 7 gives the dense check (``python3 -m egret.characterise.constraint_check
+Table 8 gives the dense check (``python3 -m egret.characterise.constraint_check
 lib/tt/fresh/sky130_fd_sc_hd__dfrtp_1.json``, run on 2026-12-20 on 2
 workers). The entries on the grid gate at 5% or 2 ps; the entries between
 points are listed and stand on signoff/pending (egret:dfrtp_1:constraint_grids).
@@ -391,10 +435,10 @@ CLK to Q delay and one setup value of the engine (tests/test_sequential.py).
 6 Sign-off figures
 ==================
 
-Table 8 gives the figures of ``signoff run signoff/fresh.toml`` (signoff 1.6c)
+Table 9 gives the figures of ``signoff run signoff/fresh.toml`` (signoff 1.6c)
 run in this working copy on 2026-12-20 on the committed samples of this
 landing, after ``make rebuild`` (report in build/signoff/fresh/report.json of
-that run). The last line was SIGNOFF PASS. The clean-clone CI runs of Table 11
+that run). The last line was SIGNOFF PASS. The clean-clone CI runs of Table 12
 gave the same verdict.
 
 .. list-table:: signoff on the fresh samples
@@ -443,7 +487,7 @@ constant nets, 1 to 5 for p of 0.03, 0.15, 0.5, 0.85 and 0.97). The clock pin
 of dfrtp_1 takes no digit: it is a free-running clock at p = 0.5, and the
 inner nets of the flip-flop bins come from the sampled transient of
 reports/sampling.rst. The bins are characterised on the grids frozen for their
-fresh cells and committed under lib/tt/law1/. Table 9 lists them with their
+fresh cells and committed under lib/tt/law1/. Table 10 lists them with their
 largest delay change from the fresh cell, from the committed tables (written by
 ``make`` on 2026-12-19 for a21boi_1 and nor3_4 and by ``python3 -m
 egret.characterise tables`` on 2026-12-20 for the others).
@@ -500,12 +544,15 @@ recovery falls by up to 22 ps. Removal grows by up to 21.5 ps in b36 and
 52.2 ps in b35, where the reset devices carry stress (figures from the
 committed tables, aged minus fresh at every entry).
 
-Table 10 gives the figures of ``signoff run signoff/aged.toml`` (signoff 1.6c,
+Table 11 gives the figures of ``signoff run signoff/aged.toml`` (signoff 1.6c,
 run in this working copy on 2026-12-20 on the eight committed bins, last line
 SIGNOFF PASS), of the shift proof (``make proof`` on the eight bins,
-reports/shift_proof.rst, 2026-12-20) and of the invariants of the main job
-(``make invariants`` on the six combinational bins, reports/aged.rst, named
-there with its date and time).
+reports/shift_proof.rst, 2026-12-20) and of the invariants. reports/aged.rst
+is the main job's run of 2026-12-19 on the four bins of a21boi_1 and nor3_4. A
+run of the same command on the six combinational bins, started on 2026-12-20,
+was stopped after four of them to free the machine, so it wrote no report;
+its log gave the figures quoted below for those four. mux2i_2_b333 and
+ha_2_b33 have the scaling check at five entries only, as CI runs it.
 
 .. list-table:: Sign-off and checks of the aged bins
    :header-rows: 1
@@ -527,7 +574,17 @@ there with its date and time).
    * - Sampling of the flip-flop bins (reports/sampling.rst)
      - 2,000 cycles each; worst shift error from sampling 0.152 mV (b36) and
        0.144 mV (b35)
-@@INVARIANTS@@
+   * - Zero shift against fresh, a21boi_1_b336 (every entry)
+     - 1,188 entries, worst 0.0038 ps (limit 0.1% or 0.1 ps)
+   * - Per-edge scaling, every entry (reports/aged.rst, 2026-12-19)
+     - 3,696 delays of the four bins of a21boi_1 and nor3_4, none falls; 11 of
+       32 arc edges and states not exercised (their conducting devices carry
+       no shift). The stopped run of 2026-12-20 again found none falling in
+       a21boi_1_b006 (990 delays), a21boi_1_b336 (990) and nor3_4_b300 (858).
+   * - Per-edge scaling at five entries (CI, every combinational bin)
+     - none falls in the six bins
+   * - Whole-table scaling, a21boi_1_b006 A1 to Y fall, 1.5 ns, 0.5 fF
+     - 98.83, 94.15, 89.77 and 85.68 ps at scales 0, 0.5, 1 and 1.5
    * - Binning error (reports/stress.rst)
      - 3.73 mV over p of 0.01 to 0.99, 9.65 mV up to 0.999
 
@@ -537,9 +594,12 @@ The per-edge scaling check is not built for the flip-flop bins
 8 CI time
 =========
 
-Table 11 gives the time of each part of .ci/run on a clean clone with an empty
-HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
-2026-12-19 at commit 4bf8fb1.
+Table 12 gives the time of each part of .ci/run on a clean clone with an empty
+HOME on 2026-12-20, under ``taskset -c 0,1`` at commit 55533b1 with the rest
+of the machine idle, and on all 8 cores at commit 5ccc9bf, which differs from
+it only in documents and signoff/pending. The whole CI is bounded at 60
+minutes on 2 cores. An earlier run under ``taskset -c 0,1`` at commit 3fc4ff5,
+while the other six cores were fully loaded, took 3,750 s.
 
 .. list-table:: CI parts (seconds)
    :header-rows: 1
@@ -548,38 +608,52 @@ HOME, on this machine (8 cores) and under ``taskset -c 0,1``, both on
      - 8 cores
      - 2 cores
    * - install
-     - 2
-     - 2
+     - 4
+     - 3
    * - tools
-     - 0.1
-     - 0.1
+     - 2.2
+     - 1.5
    * - extraction (five cells, two views)
-     - 2.5
-     - 2.8
-   * - aged netlists of the four bins
-     - 18.7
-     - 26.1
-   * - unit tests (613)
-     - 134.6
-     - 178.7
-   * - shift proof of the four bins
-     - 5.5
-     - 6.2
+     - 5.1
+     - 3.8
+   * - aged netlists of the eight bins, with the sampled transients of the
+       two flip-flop bins
+     - 94.6
+     - 76.0
+   * - unit tests
+     - 505.9
+     - 490.7
+   * - shift proof of the eight bins
+     - 19.8
+     - 18.2
    * - rebuild of a21boi_1 and a21boi_1_b336 (1,980 runs)
-     - 65.6
-     - 276.2
-   * - invariants (zero shift on every entry, scaling at five entries)
-     - 194.2
-     - 527.6
-   * - mapping of cmp4, fresh and aged
-     - 2.6
-     - 2.6
-   * - signoff fresh.toml with its fault
-     - 7.5
-     - 6.8
+     - 123.2
+     - 344.1
+   * - dense constraint check of dfrtp_1, entries on the grid
+     - 413.1
+     - 701.7
+   * - invariants (zero shift on every entry of a21boi_1_b336, scaling at
+       five entries of each combinational bin)
+     - 565.4
+     - 1,301.9
+   * - timing groups of the committed Liberty
+     - 1.2
+     - 1.4
+   * - mapping of acc4, fresh and aged
+     - 3.0
+     - 3.3
+   * - signoff fresh.toml with its two faults
+     - 19.0
+     - 25.3
    * - signoff aged.toml with its fault
-     - 34.2
-     - 32.7
+     - 39.7
+     - 51.2
    * - total
-     - 469
-     - 1063
+     - 1,802
+     - 3,026
+
+The largest process held 364 MB in the 2-core run and 366 MB in the 8-core
+run (``/usr/bin/time -v``). The resident memory of all processes on the
+machine, sampled every 5 s, peaked at 492 MB and 1,024 MB, of which about
+100 to 140 MB was there before each run. The unit tests run in one process,
+so they take as long on 8 cores as on 2.

@@ -83,15 +83,23 @@ Table 7 that will add its test, and its part stands on signoff/pending.
        write an arc only within the other 2.5%.
      - Grid refinement: egret/characterise/grid.py with tests/test_grid.py,
        frozen grids in lib/tt/grids.json (made by ``make grids``), judged by
-       signoff arcs on and between points. The solver part is not built yet
-       (pending row egret:solver:engine).
+       signoff arcs on and between points. The committed tables are checked
+       at every grid cell centre against 2.5% or 1 ps by
+       egret/characterise/centres.py (tests/test_centres.py, with a table
+       whose axis centres pass and whose cell centre fails), and the run of
+       2026-12-20 found no miss in the five cells (doc/datasheet.rst Table 5).
+       The solver part is not built yet (pending row egret:solver:engine).
    * - 7
      - The solver check on every point of every table is about 39 minutes of
        ngspice on 2 cores.
      - CI budget overrun.
      - CI runs a fixed sample, and the full set runs in the main job.
-     - CI prints the time of each part (``part NAME: N s``). The solver sample
-       is not built yet (pending row egret:solver:engine).
+     - CI prints the time of each part (``part NAME: N s``). With the five
+       cells and eight bins, .ci/run on a clean clone took 3,026 s under
+       ``taskset -c 0,1`` with the rest of the machine idle and 1,802 s on 8
+       cores on 2026-12-20 (doc/datasheet.rst section 8); a 2-core run with
+       the other six cores loaded took 3,750 s. The solver sample is not
+       built yet (pending row egret:solver:engine).
    * - 8
      - The five fresh cells and 15 aged bins from ngspice take about 30
        minutes on 2 cores before signoff starts.
@@ -102,8 +110,10 @@ Table 7 that will add its test, and its part stands on signoff/pending.
      - signoff/fresh.toml [[rebuilt]] on sky130_fd_sc_hd__a21boi_1, rebuilt by
        ``make rebuild`` in CI. Constraints of dfrtp_1 by bisection with 12
        steps over 2 ns (egret/characterise/sequential.py,
-       tests/test_sequential.py), one entry of each table against a dense
-       bisection in CI (``python3 -m egret.characterise.constraint_check``).
+       tests/test_sequential.py), one entry on the grid of each table against
+       a dense bisection in CI (``python3 -m egret.characterise.constraint_check
+       --entries grid``, 702 s on 2 cores), and the entries between points in
+       the main job.
    * - 9
      - Plain numpy tricubic evaluation costs 85 us to 324 us per point and
        Newton iteration, two to four times ngspice at fixed steps.
@@ -154,8 +164,14 @@ into the pending row of its part.
      - Fresh and every bin of an arc come from one engine, and a gated check
        compares aged-minus-fresh delay with ngspice on arcs and whole paths,
        with a bound relative to that change.
-     - Not built yet (step 2 of doc/design.rst Table 7). Pending row
-       egret:aged:delta_check.
+     - Not landed. The arc part is built on branch issue8
+       (egret/aged/delta.py with tests/test_delta.py), with the bound of
+       finding 19 at 10% or 0.5 ps. Its fixed sample on the eight committed
+       bins, run on 2026-12-20, found no change of the wrong sign in 500 and
+       two past the bound: a21boi_1_b336 A1-Y fall_transition by 0.051 ps
+       and dfrtp_1_b36 RESET_B-Q cell_fall by 0.013 ps. Every interval
+       centre of a21boi_1_b336 gave 9 misses in 3,096 changes, all in
+       transition tables. Pending row egret:aged:delta_check.
    * - 13
      - ha_2 SUM rises through two stages when A rises with B low and through
        three when A falls with B high. One cell_rise table keeps the slower,
