@@ -37,12 +37,15 @@ FRESH_TABLES := build/$(CORNER)/c/fresh/tables
 FRESH_LIB    := build/lib/$(CORNER)/c/fresh
 AGED_TABLES  := build/$(CORNER)/c/$(LAW)/tables
 AGED_LIB     := build/lib/$(CORNER)/c/$(LAW)/aged
+RECORDS      := lib/$(CORNER)/$(LAW)/delta
+# a bin without a record keeps every arc, and the ageing-shift check then fails on it
+leave_out     = $$(test -f $(RECORDS)/$(1).json && echo --leave-out $(RECORDS)/$(1).json)
 
 .PHONY: all install install-test tools extract tables liberty aged-netlists aged-tables aged-liberty samples grids \
-        invariants sampling constraints centres test rebuild signoff mapping proof pending
+        invariants sampling constraints centres delta test rebuild signoff mapping proof pending
 
 # main job
-all: install samples invariants sampling constraints centres
+all: install samples invariants sampling constraints centres delta
 
 # Python packages of the main job, and of the tests with patch for the planted faults
 install:
@@ -75,9 +78,10 @@ aged-netlists: extract
 aged-tables: aged-netlists
 	$(PYTHON) -m egret.characterise tables $(BINS) --corner $(CORNER) --law $(LAW)
 
+# each bin's ageing-shift record names the arcs that leave its Liberty
 aged-liberty: aged-tables
 	for bin in $(BINS); do \
-	  $(PYTHON) -m egret.liberty $(AGED_TABLES)/$$bin.json $(AGED_LIB)/$$bin.lib || exit 1; \
+	  $(PYTHON) -m egret.liberty $(AGED_TABLES)/$$bin.json $(AGED_LIB)/$$bin.lib $(call leave_out,$$bin) || exit 1; \
 	done
 
 # committed samples are generated files: tables and Liberty
@@ -108,13 +112,24 @@ constraints: samples
 centres: samples
 	$(PYTHON) -m egret.characterise.centres $(CELLS) --corner $(CORNER)
 
+# ageing change of every committed bin against ngspice at every interval centre; rewrites reports/delta.rst
+delta: samples
+	$(PYTHON) -m egret.aged.delta $(BINS) $(AGED_OPTIONS) --points all --record --report reports/delta.rst
+	for bin in $(BINS); do \
+	  $(PYTHON) -m egret.liberty $(AGED_TABLES)/$$bin.json $(AGED_LIB)/$$bin.lib $(call leave_out,$$bin) && \
+	  cp $(AGED_LIB)/$$bin.lib lib/$(CORNER)/$(LAW)/$$bin.lib || exit 1; \
+	done
+
 # gate probabilities of the flip-flop bins; rewrites reports/sampling.rst
 sampling: extract
 	$(PYTHON) -m egret.aged.sampling $(SEQUENTIAL_BINS) $(AGED_OPTIONS)
 
-# grid refinement against ngspice; rewrites lib/CORNER/grids.json
-grids: extract
-	$(PYTHON) -m egret.characterise grids $(CELLS) --corner $(CORNER)
+# grid refinement against ngspice and the ageing change of the bins; rewrites lib/CORNER/grids.json
+# nor3_4 and dfrtp_1 are refined on the fresh cell alone (doc/design.rst section 4)
+GRID_BINS ?= sky130_fd_sc_hd__a21boi_1_b006 sky130_fd_sc_hd__a21boi_1_b336 \
+           sky130_fd_sc_hd__mux2i_2_b333 sky130_fd_sc_hd__ha_2_b33
+grids: aged-netlists
+	$(PYTHON) -m egret.characterise grids $(CELLS) --corner $(CORNER) --law $(LAW) --bins $(GRID_BINS)
 
 # tests and the CI flow
 test: install-test
@@ -128,6 +143,7 @@ test: install-test
 	  lib/$(CORNER)/fresh/sky130_fd_sc_hd__dfrtp_1.json --entries grid
 	$(TIMED) invariants -- $(PYTHON) -m egret.aged.invariants $(AGED_OPTIONS) --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) \
 	  --points sample --whole
+	$(TIMED) delta-check -- $(PYTHON) -m egret.aged.delta $(BINS) $(AGED_OPTIONS) --points sample
 	$(TIMED) timing-groups -- $(PYTHON) -m egret.liberty.check lib/$(CORNER)/fresh/*.lib lib/$(CORNER)/$(LAW)/*.lib
 	$(TIMED) mapping -- $(MAKE) --no-print-directory mapping
 	$(TIMED) signoff-fresh -- signoff run signoff/fresh.toml
@@ -138,7 +154,8 @@ rebuild:
 	$(PYTHON) -m egret.characterise tables $(REBUILT) --corner $(CORNER) --job rebuild
 	$(PYTHON) -m egret.liberty $(FRESH_TABLES)/$(REBUILT).json $(FRESH_LIB)/$(REBUILT).lib
 	$(PYTHON) -m egret.characterise tables $(REBUILT_BIN) --corner $(CORNER) --law $(LAW) --job rebuild
-	$(PYTHON) -m egret.liberty $(AGED_TABLES)/$(REBUILT_BIN).json $(AGED_LIB)/$(REBUILT_BIN).lib
+	$(PYTHON) -m egret.liberty $(AGED_TABLES)/$(REBUILT_BIN).json $(AGED_LIB)/$(REBUILT_BIN).lib \
+	  $(call leave_out,$(REBUILT_BIN))
 
 # acc4 on the fresh cells and on the aged bins of its uses
 mapping:

@@ -105,11 +105,15 @@ and high for the negative_unate half.
 
 Each output pin's delay grid starts from the kit's 7 by 7 index and was refined
 against ngspice until bilinear lookup met 2.5% or 1 ps at every interval
-centre, with no miss left. The grids are frozen in lib/tt/grids.json. Table 4
-gives the sizes and ngspice runs of the runs of ``python3 -m egret.characterise
-grids`` on 2026-12-19 (a21boi_1, nor3_4) and 2026-12-20 (mux2i_2, ha_2,
-dfrtp_1), each on 8 workers. The flip-flop's constraint tables keep the kit's 3
-by 3 grids (section 5).
+centre and cell centre of the fresh tables, with no miss left. The grids of
+a21boi_1, mux2i_2 and ha_2 were also refined against the ageing change of their
+committed bins, to 10% of ngspice's change or 0.5 ps (doc/design.rst section
+4), and those of nor3_4 and dfrtp_1 against the fresh cell alone. The grids are
+frozen in lib/tt/grids.json. Table 4 gives the sizes and ngspice runs of
+``python3 -m egret.characterise grids`` on 8 workers, on 2026-12-19 (nor3_4)
+and 2026-12-20 (the others, a21boi_1, mux2i_2 and ha_2 with their bins, on a
+shared machine). The flip-flop's constraint tables keep the kit's 3 by 3
+grids (section 5).
 
 .. list-table:: Refined delay grids
    :header-rows: 1
@@ -117,39 +121,58 @@ by 3 grids (section 5).
    * - Cell, output
      - Slew points
      - Load points
+     - Refined against
      - Runs
+     - Changes still past the bound
    * - a21boi_1 Y
-     - 11
-     - 9
-     - 3,570
+     - 13
+     - 12
+     - fresh, b006, b336
+     - 17,250
+     - 4 (A1 to Y rise transition)
    * - nor3_4 Y
      - 13
      - 11
+     - fresh
      - 3,150
+     - not refined on the change
    * - mux2i_2 Y
-     - 11
-     - 9
-     - 4,284
+     - 13
+     - 13
+     - fresh, b333
+     - 15,000
+     - 17 (A0 and A1 to Y rise transition)
    * - ha_2 COUT
-     - 8
+     - 9
      - 7
-     - 780
+     - fresh, b33
+     - 1,768
+     - 0
    * - ha_2 SUM
      - 9
      - 7
-     - 1,768
+     - fresh, b33
+     - 3,536
+     - 0
    * - dfrtp_1 Q
      - 8
      - 9
+     - fresh
      - 1,530
+     - not refined on the change
+
+A change still past the bound when its slew axis is full leaves its arc out of
+the bin's Liberty (section 7).
 
 Table 5 gives the committed tables against ngspice at the centre of every
 grid cell, where the errors of both axes add (``python3 -m
-egret.characterise.centres``, run on 2026-12-20 on the committed files of this
-landing, 3 workers). Each entry is the largest error of that kind of table
-over the cell's arcs, and in parentheses the smallest margin to 2.5% or 1 ps
-(negative is inside). No centre value of any cell is past the limit: a21boi_1
-960 values, nor3_4 1,440, mux2i_2 1,280, ha_2 1,104 and dfrtp_1 336. The
+egret.characterise.centres``). The rows of a21boi_1, mux2i_2 and ha_2 are of
+runs on the grids of Table 4 on 2026-12-20 (2 workers), and those of nor3_4
+and dfrtp_1 of the run on 2026-12-20 on the same files before this landing (3
+workers). Each entry is the largest error of that kind of table over the
+cell's arcs, and in parentheses the smallest margin to 2.5% or 1 ps (negative
+is inside). No centre value of any cell is past the limit: a21boi_1 1,584
+values, nor3_4 1,440, mux2i_2 2,304, ha_2 1,152 and dfrtp_1 336. The
 nor3_4 C to Y fall reads -22.15% because that delay is a few picoseconds at
 the slowest input edge, where the 1 ps floor governs.
 
@@ -162,9 +185,9 @@ the slowest input edge, where the 1 ps floor governs.
      - rise_transition
      - fall_transition
    * - a21boi_1
-     - -1.21 (-2.04)
-     - -2.49 (-0.06)
-     - +0.91 (-1.25)
+     - -0.59 (-2.04)
+     - -1.24 (-0.86)
+     - +0.73 (-1.25)
      - +2.44 (-0.26)
    * - nor3_4
      - -0.95 (-1.23)
@@ -172,15 +195,15 @@ the slowest input edge, where the 1 ps floor governs.
      - -1.57 (-0.98)
      - +3.70 (-0.32)
    * - mux2i_2
-     - -1.48 (-2.07)
-     - -2.43 (-0.16)
-     - +1.37 (-1.73)
+     - -0.79 (-2.07)
+     - -1.36 (-0.86)
+     - -0.97 (-1.71)
      - +2.32 (-0.23)
    * - ha_2
-     - -2.26 (-0.66)
-     - -2.02 (-1.76)
+     - -1.35 (-2.39)
+     - -1.24 (-3.01)
      - +2.67 (-0.12)
-     - +1.72 (-0.64)
+     - -1.56 (-0.57)
    * - dfrtp_1
      - -1.53 (-4.89)
      - -2.04 (-2.87)
@@ -438,7 +461,7 @@ CLK to Q delay and one setup value of the engine (tests/test_sequential.py).
 Table 9 gives the figures of ``signoff run signoff/fresh.toml`` (signoff 1.6c)
 run in this working copy on 2026-12-20 on the committed samples of this
 landing, after ``make rebuild`` (report in build/signoff/fresh/report.json of
-that run). The last line was SIGNOFF PASS. The clean-clone CI runs of Table 12
+that run). The last line was SIGNOFF PASS. The clean-clone CI runs of Table 13
 gave the same verdict.
 
 .. list-table:: signoff on the fresh samples
@@ -448,7 +471,7 @@ gave the same verdict.
      - Value
    * - Kit median error, pooled over the five cells
        (kit_median_error_tt_extracted_pct)
-     - 7.08% of 6,376 entries (limit 10%); a21boi_1 is furthest, at 10.2%
+     - 7.42% of 8,236 entries (limit 10%); a21boi_1 is furthest, at 10.1%
    * - Kit median of the constraints (kit_median_error_tt_constraints_pct)
      - 12.5%, not judged by signoff, because the definitions of constraints
        vary between characterisers
@@ -456,9 +479,8 @@ gave the same verdict.
      - 163 of 163 items pass: 70 delay and 70 slew items, 14 capacitances, and
        setup, hold, recovery, removal and pulse-width items of dfrtp_1
    * - Worst delay or slew against signoff's ngspice
-     - 3.21%, -1.37 ps (ha_2 A to SUM fall slew, negative_unate half, between
-       points; limit 5% or 2 ps); a21boi_1 0.84%, nor3_4 1.33%, mux2i_2
-       1.08%, dfrtp_1 1.41%
+     - 3.19%, -1.36 ps (ha_2 A to SUM fall slew, negative_unate half, between
+       points; limit 5% or 2 ps)
    * - rebuilt
      - a21boi_1 rebuilt from ngspice equals its committed file (0 entries
        differ)
@@ -548,7 +570,8 @@ Table 11 gives the figures of ``signoff run signoff/aged.toml`` (signoff 1.6c,
 run in this working copy on 2026-12-20 on the eight committed bins, last line
 SIGNOFF PASS), of the shift proof (``make proof`` on the eight bins,
 reports/shift_proof.rst, 2026-12-20) and of the invariants. reports/aged.rst
-is the main job's run of 2026-12-19 on the four bins of a21boi_1 and nor3_4. A
+is the main job's run of 2026-12-19 on the four bins of a21boi_1 and nor3_4,
+on the grids before the a21boi_1 grid was refined against its bins. A
 run of the same command on the six combinational bins, started on 2026-12-20,
 was stopped after four of them to free the machine, so it wrote no report;
 its log gave the figures quoted below for those four. mux2i_2_b333 and
@@ -560,11 +583,12 @@ ha_2_b33 have the scaling check at five entries only, as CI runs it.
    * - Figure
      - Value
    * - signoff aged.toml
-     - SIGNOFF PASS; arcs 241 of 241, liberty 28 of 28, logic 9 of 9, rebuilt
+     - SIGNOFF PASS; arcs 157 of 157 (signoff notes the arcs that the bins'
+       records leave out), liberty 28 of 28, logic 9 of 9, rebuilt
        a21boi_1_b336 (0 entries differ), kit comparison not applicable
        (unlike_kit)
    * - Worst delay or slew against signoff's ngspice
-     - 3.75%, -1.69 ps (ha_2_b33 A to SUM fall slew, negative_unate half,
+     - 3.76%, -1.70 ps (ha_2_b33 A to SUM fall slew, negative_unate half,
        between points; limit 5% or 2 ps)
    * - Planted fault, shift table indexed by 1 - p
      - caught by the shift proof's table test on a21boi_1_b006
@@ -591,10 +615,69 @@ ha_2_b33 have the scaling check at five entries only, as CI runs it.
 The per-edge scaling check is not built for the flip-flop bins
 (signoff/pending, egret:aged:invariants_dfrtp_1).
 
+The ageing-shift check compares each bin's change (aged minus fresh) with
+ngspice's at points off the grid, to 10% of ngspice's change or 0.5 ps
+(doc/design.rst section 8). Table 12 gives the runs of ``python3 -m
+egret.aged.delta ... --record`` of 2026-12-20 that wrote the committed records
+under lib/tt/law1/delta, each on 3 to 5 workers of a shared machine, and the
+arcs that they leave out of the written Liberty. reports/delta.rst is the CI
+sample on the eight bins, read against those records.
+
+.. list-table:: Ageing-shift check of the committed bins
+   :header-rows: 1
+
+   * - Bins
+     - Points
+     - Changes
+     - Past the bound
+     - Arcs left out (worst error, limit)
+   * - a21boi_1_b006, a21boi_1_b336
+     - every interval centre, 419 a bin
+     - 5,028 each
+     - 2 each
+     - A1 to Y (rise transition, +0.678 ps of 0.500 ps and +0.634 ps of
+       0.500 ps at 0.559 ns, 6.16 fF)
+   * - nor3_4_b300, nor3_4_b330
+     - every interval centre, 382 a bin
+     - 4,584 each
+     - 37 each, one of them of the wrong sign
+     - A, B and C to Y (C to Y rise transition, +2.284 ps of 0.730 ps and
+       +2.258 ps of 0.685 ps at 0.969 ns, 31.9 fF)
+   * - mux2i_2_b333
+     - every interval centre, 456 points
+     - 7,296
+     - 17, one of them of the wrong sign
+     - A0 and A1 to Y (rise transition, +1.005 ps and +1.305 ps of 0.500 ps
+       at 0.374 ns, 3.0 fF)
+   * - ha_2_b33
+     - CI sample, 10 points
+     - 120
+     - 0
+     - none
+   * - dfrtp_1_b36
+     - CI sample, 5 points
+     - 30
+     - 1
+     - RESET_B to Q (cell fall, -0.513 ps of 0.500 ps at 0.01 ns, 120.4 fF)
+   * - dfrtp_1_b35
+     - CI sample, 5 points
+     - 30
+     - 0
+     - none
+
+The arcs left out change the aged mapping of acc4 (doc/design.rst section 9).
+NAND2 takes the fresh a21boi_1, NOR2 and NOT the fresh nor3_4 and MUX2 the
+fresh mux2i_2, because their bins leave out arcs that these uses time. XOR2
+keeps ha_2_b33, DFFR keeps dfrtp_1_b35, and DFF keeps dfrtp_1_b36, whose arc
+left out starts at RESET_B, which that use ties high. The ageing-shift misses
+lie in the rise transition, along the slow-input and small-load diagonal of
+doc/design.rst section 4, apart from C to Y cell rise of the nor3_4 bins and
+RESET_B to Q cell fall of dfrtp_1_b36.
+
 8 CI time
 =========
 
-Table 12 gives the time of each part of .ci/run on a clean clone with an empty
+Table 13 gives the time of each part of .ci/run on a clean clone with an empty
 HOME on 2026-12-20, under ``taskset -c 0,1`` at commit 55533b1 with the rest
 of the machine idle, and on all 8 cores at commit 5ccc9bf, which differs from
 it only in documents and signoff/pending. The whole CI is bounded at 60

@@ -120,6 +120,31 @@ axis with the larger error. The worst intervals are refined first, and an axis
 stops at 13 points. The grids are refined once (``make grids``) and frozen in
 lib/tt/grids.json, with any miss left after an axis is full.
 
+The grids of a21boi_1, mux2i_2 and ha_2 also serve their committed bins. Each
+round runs every bin of the cell under law1 at the same points, and the change of
+every delay and slew (aged minus fresh) counts as a table of its own, held to
+the bound of the ageing-shift check (section 8): 10% of ngspice's change or
+0.5 ps, whichever is larger. Grids refined on the fresh cell alone met 2.5% or
+1 ps on each table, yet the difference of two tables missed ngspice's change at
+16 of 6,192 interval centres of the two a21boi_1 bins, by up to 1.1 ps. The
+misses lie along a diagonal of slow input and small load (0.374 ns and 2.7 fF
+to 0.863 ns and 10.2 fF on A1 to Y rise transition), where the output edge
+ends near the corner of the input ramp and a shifted pfet moves that corner
+across it. A change that still misses when its axis holds 13 points leaves
+its arc out of the bin's Liberty (section 8).
+
+The grids of nor3_4 and dfrtp_1 are refined on the fresh cell alone. For
+nor3_4 the change took a slew point that the fresh tables need, because the
+refinement ranks every miss by its excess alone: the grid refined against its
+two bins (13 by 13, 11,250 runs) dropped 1.288 ns for 0.374 ns, and the fresh
+C to Y fall then missed 2.5% or 1 ps by 0.043 ps at the cell centre of 1.288 ns
+and 4.72 fF. A refinement that serves the fresh tables first is not built
+(signoff/pending, egret:grids:change_first). The flip-flop's refinement
+against its two bins is about 4,600 runs at about 10 core-seconds each, and a
+trial on 2026-12-20 was stopped after 73 runs. The bins of both cells rely on
+the ageing-shift check alone. A second law is not part of the refinement, so
+its bins are judged by the ageing-shift check on the grids of law1.
+
 The main job checks the committed fresh tables again at the centre of every
 grid cell (``python3 -m egret.characterise.centres``), where the errors of
 both axes add, against the same 2.5% or 1 ps, and fails on any miss. A cell
@@ -246,6 +271,38 @@ CI runs the zero-shift check on every entry of a21boi_1_b336 and the scaling
 check at the four corners and the middle of each committed bin's grid. The main
 job (``make invariants``) runs the scaling check on every entry and writes
 reports/aged.rst, which also gives the whole-table change per edge.
+
+The ageing-shift check (``python3 -m egret.aged.delta``) bounds the change
+itself. At points off the grid, the library's change (the bilinear value of the
+bin's table minus that of the fresh cell's) is compared with ngspice's change
+(the aged netlist's value minus the fresh netlist's, with the side-state rule
+of the library) for every arc edge of every delay and transition table, both
+halves of a non-unate arc included. The library's change must lie within 10%
+of ngspice's change or 0.5 ps, whichever is larger, and must have its sign
+wherever ngspice's change exceeds 0.5 ps. The floor is needed because a change
+of well under a picosecond is common (a21boi_1 B1_N fall changes by -0.45 to
+-0.80 ps in b606), and two integrator settings move it by up to 0.12 ps.
+
+An arc that misses leaves the bin's written Liberty, both halves of a
+non-unate arc together, and the bin's record (lib/tt/law1/delta/BIN.json)
+names it with its worst miss. The Liberty writer takes the record
+(``--leave-out``), and an output whose every arc is left out keeps its pin
+without a timing group. egret.liberty.check requires the arc to be absent. The
+mapping puts a use whose bin leaves out an arc that the use times on its fresh
+cell, because OpenSTA drops the paths through a missing arc without a warning.
+An arc from an input that the use ties to a constant, or to an output that it
+leaves open, carries no path there and keeps the bin. Every arc
+left out stands on signoff/pending by name with its error. The main job
+(``make delta``) runs every point of the lattice off the grid (every interval
+centre of one axis at a grid value of the other, and every cell centre) of
+every committed bin, rewrites
+the records and reports/delta.rst, and writes the bins' Liberty again. CI runs
+five points a pin on every committed bin (the centres of the first, middle and
+last cells, the centre of the last slew interval at the largest load and the
+centre of the last load interval at the smallest slew) and fails on a miss
+whose arc the committed record does not leave out. The constraint and
+pulse-width tables of dfrtp_1 are not part of this check, and the path part
+comes with the path check (step 7 of Table 7).
 
 9 Mapping
 =========
@@ -444,10 +501,12 @@ of one file took about 23 minutes on 2 workers.
 11 Build steps
 ==============
 
-The project is built in the ten steps of Table 7. Steps 1 and 3 are built,
-and step 2 is built except for the ageing-shift check of section 12. Every row
-of signoff/pending that belongs to a step names it, as does every finding of
-doc/design_review.rst whose part is not built yet.
+The project is built in the ten steps of Table 7. Steps 1 and 3 are built.
+Step 2 is built except for the path part of the ageing-shift check (section
+12), its comparison of the flip-flop's constraint tables and the cell-centre
+check of the bins. Every row of signoff/pending that belongs to a step names
+it, as does every finding of doc/design_review.rst whose part is not built
+yet.
 
 .. list-table:: Build steps
    :header-rows: 1
@@ -463,7 +522,8 @@ doc/design_review.rst whose part is not built yet.
    * - 2
      - Shift table, stress levels, aged netlists, shift proof, invariants,
        the aged bins, their mapping and the ageing-shift check
-     - egret:aged:delta_check
+     - egret:aged:delta_check, egret:aged:delta_constraints,
+       egret:aged:centres
    * - 3
      - The remaining cells mux2i_2, ha_2 and dfrtp_1, the flip-flop with its
        constraint and pulse-width tables
@@ -499,7 +559,8 @@ doc/design_review.rst whose part is not built yet.
 ================================
 
 One rule of the second review (doc/design_review.rst section 2, case 12)
-changes a part that is not built yet. It stands on signoff/pending until the
-part is built: fresh tables and every aged bin of an arc come from one engine,
-and a gated check compares the aged-minus-fresh delay with ngspice on arcs and
-whole paths, with a bound relative to that change.
+changes parts that are not built yet: fresh tables and every aged bin of an
+arc come from one engine, and a gated check compares the aged-minus-fresh
+delay with ngspice on whole paths as well as on arcs, with a bound relative to
+that change. The arc part is built (section 8). The path part stands on
+signoff/pending (egret:aged:delta_check) until the path check is built.

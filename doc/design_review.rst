@@ -640,3 +640,225 @@ the new parts, and from signoff.
        7.08% in the run named in doc/datasheet.rst. The extracted widths of
        every cell were compared with the kit's CDL and agree.
      - signoff run of signoff/fresh.toml (reference).
+
+8 Review of the ageing-change grids and the arcs left out
+==========================================================
+
+The change of doc/design.rst sections 4 and 8 (grids refined against the
+ageing change of the committed bins, the ageing-shift check, and arcs that
+miss it leaving the written Liberty) was read against the requirements alone,
+without the code and without simulation. Eighteen findings were raised. The
+rows below give each with what covers it.
+
+.. list-table:: Findings on the ageing-change grids and the arcs left out
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 58
+     - The constraint and pulse-width tables of dfrtp_1 miss ngspice
+       between points (setup rise 19.6 ps, recovery 26.8 ps at CLK 255 ps
+       and 1.5 ns) and are still written, where a model that misses must
+       leave the library.
+     - High
+     - Refine these tables too, or leave a table that still misses out of
+       the Liberty and list it.
+     - Not done. The miss stands on signoff/pending
+       (egret:dfrtp_1:constraint_grids), as it did before this change.
+   * - 59
+     - The dense constraint check runs the first cell of each table only,
+       while the known worst points lie in the last row.
+     - High
+     - Run every interval and cell centre of each constraint table in the
+       main job.
+     - Not done; named in egret:dfrtp_1:constraint_grids.
+   * - 60
+     - If the main job ran interval centres only, a miss at a cell centre
+       found by CI would never be written to a record.
+     - High (if so)
+     - None needed: the main job's points (``--points all``) are every
+       point of the lattice off the grid, cell centres included, which
+       contains the CI sample. The wording of doc/design.rst section 8 now
+       says so.
+     - tests/test_delta.py (test_sample_holds_the_last_interval_of_both_axes:
+       the sample lies within the points of ``--points all``).
+   * - 61
+     - The aged tables themselves are never held to 2.5% or 1 ps between
+       points; a fresh error of 0.9 ps plus a change error of 0.5 ps puts
+       an aged table 1.4 ps off.
+     - High
+     - Hold the committed bins to the cell-centre check as well.
+     - Not done. signoff's aged configuration re-simulates every arc of
+       the eight bins, on and between points, against 5% or 2 ps (SIGNOFF
+       PASS in CI). The cell-centre check of the bins is listed on
+       signoff/pending (egret:aged:centres).
+   * - 62
+     - A miss left when an axis holds 13 points stays in grids.json only.
+     - Medium
+     - Such a miss of a fresh table fails the frozen-grid test, and such a
+       miss of a change must have its arc left out by the bin's record. The
+       grid file keeps every miss left (finding 77).
+     - tests/test_grids_frozen.py.
+   * - 63
+     - The ageing change of the flip-flop's setup, hold, recovery and
+       removal tables is never compared with ngspice.
+     - Medium
+     - Compare them at points off the grid with a bisection per point.
+     - Not done; listed on signoff/pending (egret:aged:delta_constraints).
+   * - 64
+     - A use whose bin leaves an arc out is timed on the fresh cell, which
+       hides the lost ageing from the figure of the design.
+     - Medium
+     - The mapping prints a note per such use, and signoff/pending names
+       the use and the arc.
+     - tests/test_mapping.py (notes printed); egret:aged:left_out.
+   * - 65
+     - The cost of the check in CI is not stated against the 60 minutes on
+       2 cores.
+     - Medium
+     - The CI log gives the time of the check, and doc/datasheet.rst gives
+       it from a named run.
+     - CI log (delta-check part).
+   * - 66
+     - Nothing shows that the diagonal misses of a21boi_1 can be removed
+       within 13 points; A1 to Y would then leave both a21boi_1 bins and
+       every NAND2 would be timed fresh.
+     - Medium
+     - Run the refinement and name the result.
+     - ``make grids`` on 2026-12-20: the slew axis of a21boi_1 Y is full
+       and four change misses remain (A1 to Y rise transition, both bins),
+       so A1 to Y leaves both bins' Liberty and NAND2 is mapped on the
+       fresh cell (doc/datasheet.rst).
+   * - 67
+     - A second law's record could overwrite the first's.
+     - Medium
+     - None needed: records are kept under lib/CORNER/LAW/delta, and a
+       missing or garbled record fails the check.
+     - tests/test_delta.py (record path, missing and garbled records).
+   * - 68
+     - The fresh cell-centre check runs only in the main job.
+     - Medium
+     - Compare the fresh runs of the CI sample with the fresh tables.
+     - Not done; the main job's check stands (make centres).
+   * - 69
+     - An arc left out could never be measured again.
+     - Medium
+     - None needed: the check reads the tables files, which keep every
+       arc, not the Liberty.
+     - tests/test_delta.py (records read, arcs of the tables compared).
+   * - 70
+     - The integrator settings must be the same for the tables, the
+       refinement and the checks.
+     - Low
+     - None needed: all of them run the same deck templates (decks/cell.sp,
+       decks/seq.sp) through one runner.
+     - tests/test_delta.py (library change equals the difference of the
+       committed tables at one point in ngspice).
+   * - 71
+     - Nothing ties the arcs left out to signoff/pending.
+     - Low
+     - A test compares each record with the row egret:aged:left_out.
+     - tests/test_delta.py (committed records named on pending).
+   * - 72
+     - Several rules were stated loosely: the middle cell of an even count,
+       the grid of a cell against the grid of a pin, and the bins that take
+       part in the refinement.
+     - Low
+     - The middle of n intervals is the one at index (n - 1) // 2, every
+       output pin has its own grid, and the refinement takes the committed
+       combinational bins of the Makefile.
+     - tests/test_delta.py (sample points); doc/design.rst section 4.
+   * - 73
+     - The invariants report of a law with no committed bin could pass
+       having judged nothing.
+     - Low
+     - Fail on a law with no bin.
+     - Not checked in this change; named in the closing note.
+   * - 74
+     - The report and the tests of the check were not stated.
+     - Low
+     - reports/delta.rst gives histograms per bin and names the worst
+       point; tests cover a point just past each limit, the worst in both
+       orders, and missing and garbled inputs.
+     - tests/test_delta.py, reports/delta.rst.
+   * - 75
+     - grids.json can go stale after a change of the law table or of the
+       committed bins.
+     - Low
+     - grids.json names the law and the bins that refined each cell, and a
+       test requires them to be committed bins.
+     - tests/test_grids_frozen.py. A change of the law's table is not
+       detected.
+
+9 Findings while building the ageing-shift check
+================================================
+
+The rows below were found while the refinement against the ageing change, the
+ageing-shift check and the arcs left out were built.
+
+.. list-table:: Findings while building the ageing-shift check
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 76
+     - Refined against its two bins, the nor3_4 grid gave the slew point
+       1.288 ns to 0.374 ns, and the fresh C to Y fall then missed 2.5% or
+       1 ps by 0.043 ps at the cell centre of 1.288 ns and 4.72 fF (cell-centre
+       check of 2026-12-20).
+     - High
+     - nor3_4 keeps its grid refined on the fresh cell alone. A refinement
+       that meets the fresh tables first is not built.
+     - ``make grids`` refines nor3_4 without bins; egret:grids:change_first.
+   * - 77
+     - The grid file kept the 20 worst misses left, so the fresh C to Y
+       miss of nor3_4 was not among those stored and the frozen-grid test
+       did not see it.
+     - Medium
+     - The refinement stores every miss left.
+     - tests/test_grids_frozen.py on the file as written by ``make grids``.
+   * - 78
+     - The Liberty writer took a record of another corner or law of the
+       same bin, and a record whose error was text stopped with a traceback.
+     - Medium
+     - The record must state the bin, corner and law of the tables, and its
+       figures must be numbers.
+     - tests/test_liberty.py (bad records).
+   * - 79
+     - egret.liberty.check counted combinational groups only, so a flip-flop
+       bin whose record leaves out CLK to Q passed with the group still
+       written.
+     - Medium
+     - Left-out pairs are looked up among the groups of every timing type.
+     - tests/test_liberty_check.py (dfrtp_1_b35 pass and fault).
+   * - 80
+     - A record whose left_out was an object or a string, or held a pin that
+       is not text, was read as leaving nothing out or stopped with a
+       traceback.
+     - Low
+     - Such a record is reported as garbled.
+     - tests/test_liberty_check.py (garbled records).
+   * - 81
+     - The input pin of an arc left out had no timing table left to take its
+       max_transition from, so the writer stopped.
+     - Medium
+     - Pin limits span every measured arc, left-out arcs included.
+     - tests/test_liberty.py (limits with arcs left out).
+   * - 82
+     - A use whose bin leaves out an arc from an input that the use ties to a
+       constant (RESET_B of dfrtp_1_b36 in the DFF use, C of nor3_4 in NOR2
+       and NOT) carries no path through it, so falling back to the fresh cell
+       there would lose ageing for nothing.
+     - Low
+     - A use falls back only for an arc that it times, and the mapping's
+       check of the fresh cell's arcs does not ask for an arc from a tied
+       input or to an open output.
+     - tests/test_mapping.py (tied inputs, uses against the techmap).

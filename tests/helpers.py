@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import sys
 
+import docutils.core
+import docutils.utils
 import numpy
 import pytest
 
@@ -60,3 +62,12 @@ def crossing(time, wave, level, edge, after=0.0):
     index = found[0]
     share = -above[index] / (above[index + 1] - above[index])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def rst_problem(text):
+    """The first docutils warning or error in a document, or an empty string."""
+    try:
+        docutils.core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 5})
+    except docutils.utils.SystemMessage as message:
+        return str(message)
+    return ""

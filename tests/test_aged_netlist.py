@@ -513,7 +513,8 @@ def test_bins_of_two_cells_in_parallel(build, b336, capsys, monkeypatch):
     monkeypatch.setenv("EGRET_JOBS", "2")
     assert main([f"{NOR3}_b300", f"{A21BOI}_b336", "--build", str(build)]) == 0
     lines = sorted(capsys.readouterr().out.splitlines())
-    assert [line.split(":")[0] for line in lines] == ["a21boi_1_b336", "nor3_4_b300"]
+    # progress lines come every few seconds on a loaded machine, so only the result lines count
+    assert [line.split(":")[0] for line in lines if " devices, " in line] == ["a21boi_1_b336", "nor3_4_b300"]
     a21boi = json.loads(paths.aged_netlist("tt", "c", "law1", f"{A21BOI}_b336", build)
                         .with_suffix(".json").read_text())
     assert a21boi == b336[1]

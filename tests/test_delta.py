@@ -5,10 +5,8 @@
 import json
 import shutil
 
-import docutils.core
-import docutils.utils
 import pytest
-from helpers import extract
+from helpers import extract, rst_problem
 
 from egret import paths
 from egret.aged import delta
@@ -24,14 +22,6 @@ BIN    = "sky130_fd_sc_hd__a21boi_1_b336"
 HA2    = "sky130_fd_sc_hd__ha_2"
 FLOP   = "sky130_fd_sc_hd__dfrtp_1"
 PS     = 1e-3
-
-
-def rst_problem(text):
-    try:
-        docutils.core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 5})
-    except docutils.utils.SystemMessage as message:
-        return str(message)
-    return ""
 
 
 # ---------------------------------------------------------------------------
@@ -206,7 +196,8 @@ def test_bad_tables_file_fails(name, message):
 
 @pytest.fixture
 def library(tmp_path, monkeypatch):
-    """A lib folder with a21boi_1's committed files, and a build folder with b336's aged netlist and record."""
+    """A lib folder with a21boi_1's committed files and an empty delta record of b336, and a build folder
+    with b336's aged netlist and netlist record."""
     root = tmp_path / "lib"
     (root / "tt" / paths.FRESH).mkdir(parents=True)
     (root / "tt" / "law1").mkdir()
@@ -221,6 +212,9 @@ def library(tmp_path, monkeypatch):
     aged = json.loads((root / "tt" / "law1" / f"{BIN}.json").read_text())
     record = {"digits": aged["digits"], "shift_table": aged["shift_table"], "scale": {}}
     netlist.with_suffix(".json").write_text(json.dumps(record))
+    leaves = delta.record_path("tt", "law1", BIN, root)
+    leaves.parent.mkdir()
+    leaves.write_text(delta.record_text(BIN, "tt", "law1", "sample", {"rows": []}, "test fixture"))
     return root, build
 
 
@@ -486,6 +480,200 @@ def test_report():
 
 
 # ---------------------------------------------------------------------------
+# Arcs left out
+# ---------------------------------------------------------------------------
+
+MUX_BIN = "sky130_fd_sc_hd__mux2i_2_b336"
+
+
+def _change(related, pin, excess_ps, slew=0.1, arc=None, name=BIN):
+    """A row against an ngspice change of 10 ps (limit 1 ps), past the limit by excess_ps."""
+    return {"bin": name, "arc": arc or f"{related}-{pin}", "related_pin": related, "pin": pin, "edge": "rise",
+            "table": "cell_rise", "slew_ns": slew, "load_pf": 0.001, **judge((11 + excess_ps) * PS, 10 * PS)}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("slews", [(0.1, 0.2), (0.2, 0.1)])
+def test_left_out_keeps_the_worst_miss_of_each_arc(flip, slews):
+    small, large = _change("A1", "Y", 0.2, slews[0]), _change("A1", "Y", 0.3, slews[1])
+    other, within = _change("A2", "Y", 0.1), _change("B1_N", "Y", -0.1)
+    rows = [small, large, other, within]
+    assert delta.left_out(rows[::-1] if flip else rows) == {("A1", "Y"): large, ("A2", "Y"): other}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_left_out_tie_keeps_the_first_in_order(flip):
+    first, second = _change("A1", "Y", 0.2, 0.1), _change("A1", "Y", 0.2, 0.2)
+    assert first["excess_ns"] == second["excess_ns"]
+    rows = [second, first] if flip else [first, second]
+    assert delta.left_out(rows)[("A1", "Y")] is first
+
+
+def test_left_out_just_past_the_limit():
+    past, inside = _change("A1", "Y", 1e-6), _change("A2", "Y", -1e-6)
+    assert past["excess_ns"] > 0 >= inside["excess_ns"]
+    assert set(delta.left_out([past, inside])) == {("A1", "Y")}
+    assert delta.left_out([inside]) == {}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_left_out_takes_both_halves_of_a_non_unate_arc(flip):
+    positive = _change("S", "Y", 0.4, arc="S-Y/pos", name=MUX_BIN)
+    negative = _change("S", "Y", 0.6, arc="S-Y/neg", name=MUX_BIN)
+    rows = [negative, positive] if flip else [positive, negative]
+    assert delta.left_out(rows) == {("S", "Y"): negative}
+
+
+def test_record_round_trip(tmp_path):
+    rows = [_change("B1_N", "Y", -0.1), _change("A1", "Y", 0.25), _change("A1", "Y", 0.1, 0.2)]
+    text = delta.record_text(BIN, "tt", "law1", "sample", {"rows": rows}, "python3 -m egret.aged.delta X")
+    path = delta.record_path("tt", "law1", BIN, tmp_path)
+    assert path == tmp_path / "tt" / "law1" / "delta" / f"{BIN}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    assert delta.read_record(BIN, "tt", "law1", tmp_path) == {("A1", "Y")}
+    data = json.loads(text)
+    assert (data["bin"], data["corner"], data["law"], data["points"]) == (BIN, "tt", "law1", "sample")
+    assert (data["changes"], data["misses"]) == (3, 2)
+    assert data["left_out"] == [{"related_pin": "A1", "pin": "Y", "arc": "A1-Y", "table": "cell_rise",
+                                 "slew_ns": 0.1, "load_pf": 0.001, "library_ps": 11.25, "ngspice_ps": 10.0,
+                                 "error_ps": 1.25, "limit_ps": 1.0}]
+
+
+def _entry(**fields):
+    return {"related_pin": "A1", "pin": "Y", **fields}
+
+
+RECORD_FAULTS = {
+    "garbled":       (None, "is garbled"),
+    "list":          ([], "holds no left_out list"),
+    "no_list":       ({"bin": BIN, "corner": "tt", "law": "law1"}, "holds no left_out list"),
+    "object_list":   ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": {}}, "holds no left_out list"),
+    "other_bin":     ({"bin": BIN[:-3] + "006", "corner": "tt", "law": "law1", "left_out": []}, "is of bin .*_b006"),
+    "other_corner":  ({"bin": BIN, "corner": "ss", "law": "law1", "left_out": []}, "is of bin .*, corner ss"),
+    "other_law":     ({"bin": BIN, "corner": "tt", "law": "law2", "left_out": []}, "is of bin .*, law law2"),
+    "no_pin":        ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": [{"related_pin": "A1"}]},
+                      "holds an arc without related_pin and pin"),
+    "number_pin":    ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": [_entry(pin=3)]},
+                      "holds an arc without related_pin and pin"),
+    "string_entry":  ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": ["A1-Y"]},
+                      "holds an arc without related_pin and pin"),
+}
+
+
+@pytest.mark.parametrize("data, message", list(RECORD_FAULTS.values()), ids=list(RECORD_FAULTS))
+def test_bad_record_fails(data, message, tmp_path):
+    path = delta.record_path("tt", "law1", BIN, tmp_path)
+    path.parent.mkdir(parents=True)
+    if data is None:
+        shutil.copy(CASES / "garbled.json", path)
+    else:
+        path.write_text(json.dumps(data))
+    with pytest.raises(StepError, match=f"record .*{BIN}.json {message}") as caught:
+        delta.read_record(BIN, "tt", "law1", tmp_path)
+    assert caught.value.step == "delta" and caught.value.cell == BIN
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(StepError, match=f"record missing: .*law1/delta/{BIN}.json .python3 -m egret.aged.delta "
+                                        f"{BIN} --record writes it") as caught:
+        delta.read_record(BIN, "tt", "law1", tmp_path)
+    assert caught.value.cell == BIN
+
+
+def test_failed_is_a_miss_still_written():
+    miss, within = _change("A1", "Y", 0.1), _change("A2", "Y", -0.1)
+    assert delta.failed(miss) and not delta.failed(within)
+    assert not delta.failed({**miss, "left_out": True})
+    assert delta.failed({**miss, "left_out": False})
+    assert not delta.failed({**within, "left_out": True})
+
+
+def _stand_in(monkeypatch, rows):
+    """check() on one bin whose comparison gives rows; the calls of measure are counted."""
+    opened = delta.Bin(BIN, A21BOI, "c", {}, {}, {"Y": ([0.01, 1.5], [0.0005, 0.08])}, {}, None)
+    calls = []
+
+    def measure(*args, **kwargs):
+        calls.append(args)
+        return {}, 10
+
+    monkeypatch.setattr(delta, "open_bin", lambda *args: opened)
+    monkeypatch.setattr(delta, "measure", measure)
+    monkeypatch.setattr(delta, "compare", lambda *args: [dict(row) for row in rows])
+    return calls
+
+
+def _check(lib, record=False):
+    lines = []
+    results = delta.check([BIN], which={"Y": [(0.1, 0.001)]}, log=lines.append, record=record, lib=lib)
+    return results[BIN]["rows"], lines[-1]
+
+
+def _write_record(lib, rows):
+    path = delta.record_path("tt", "law1", BIN, lib)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(delta.record_text(BIN, "tt", "law1", "sample", {"rows": rows}, "test"))
+
+
+MISSES = [_change("A1", "Y", 0.3), _change("A1", "Y", -0.2, 0.2), _change("A2", "Y", 0.1), _change("B1_N", "Y", -0.1)]
+
+
+def test_check_marks_the_arcs_of_the_record(tmp_path, monkeypatch):
+    _stand_in(monkeypatch, MISSES)
+    _write_record(tmp_path, MISSES[:2])
+    rows, verdict = _check(tmp_path)
+    assert [row["left_out"] for row in rows] == [True, True, False, False]
+    assert [row["arc"] for row in rows if delta.failed(row)] == ["A2-Y"]
+    assert verdict.endswith(": MISS (left out: A1-Y)")
+
+
+def test_check_with_record_leaves_out_every_miss(tmp_path, monkeypatch):
+    _stand_in(monkeypatch, MISSES)
+    rows, verdict = _check(tmp_path, record=True)
+    assert [row["left_out"] for row in rows] == [True, True, True, False]
+    assert not any(delta.failed(row) for row in rows)
+    assert verdict.endswith(": PASS (left out: A1-Y, A2-Y)")
+    assert not (tmp_path / "tt").exists()
+
+
+def test_check_without_record_fails_before_ngspice(tmp_path, monkeypatch):
+    calls = _stand_in(monkeypatch, MISSES)
+    with pytest.raises(StepError, match="record missing"):
+        _check(tmp_path)
+    assert calls == []
+
+
+def test_command_writes_and_reads_the_record(library, monkeypatch, capsys):
+    root, _ = library
+    _stand_in(monkeypatch, MISSES)
+    assert delta.main([BIN]) == 1
+    assert "2 of 4 changes miss 10% or 0.5 ps" in capsys.readouterr().err
+    assert delta.main([BIN, "--record"]) == 0
+    path = delta.record_path("tt", "law1", BIN, root)
+    assert f"delta: {path}" in capsys.readouterr().out
+    data = json.loads(path.read_text())
+    assert data["generator"].startswith(f"python3 -m egret.aged.delta {BIN} --corner tt --law law1 --points sample "
+                                        f"--record (on ")
+    assert [entry["arc"] for entry in data["left_out"]] == ["A1-Y", "A2-Y"]
+    assert delta.main([BIN]) == 0
+    assert ": PASS (left out: A1-Y, A2-Y)" in capsys.readouterr().out
+
+
+def test_report_names_the_arcs_left_out():
+    rows = [{**_change("A1", "Y", 0.3), "left_out": True}, {**_change("A2", "Y", 0.1), "left_out": False}]
+    text = report_text("python3 -m egret.aged.delta X (on 2026-12-20, 3 s)", {BIN: _result(rows)},
+                       "sample", "tt", "law1")
+    assert rst_problem(text) == ""
+    section = " ".join(text[text.index("4 Misses"):].split())
+    assert "the bin's record under lib/tt/law1/delta names it with its worst miss. 2 changes miss the bound" \
+        in section
+    assert "A1-Y cell_rise at 0.1 ns, 1 fF, library +11.300 ps" in section
+    assert "error +1.300 ps of limit 1.000 ps, arc left out" in section
+    assert "error +1.100 ps of limit 1.000 ps, arc still in the written Liberty" in section
+
+
+# ---------------------------------------------------------------------------
 # One bin in ngspice
 # ---------------------------------------------------------------------------
 
@@ -526,3 +714,25 @@ def test_one_point_within_the_bound(measured):
     rises = [row for row in results[BIN]["rows"] if row["table"] == "cell_rise" and row["arc"] != "B1_N-Y"]
     assert all(row["spice_ns"] > LIMIT_FLOOR_NS for row in rises)
     assert [row for row in results[BIN]["rows"] if missed(row)] == []
+
+
+# ---------------------------------------------------------------------------
+# Committed records
+# ---------------------------------------------------------------------------
+
+COMMITTED = sorted(path.stem for path in (paths.LIB / "tt" / "law1").glob("*.json"))
+
+
+@pytest.mark.parametrize("name", COMMITTED)
+def test_committed_bin_has_a_record_named_on_pending(name):
+    pairs = delta.read_record(name, "tt", "law1")
+    data = json.loads(delta.record_path("tt", "law1", name).read_text())
+    assert data["points"] in ("sample", "all")
+    assert data["generator"].startswith("python3 -m egret.aged.delta ")
+    rows = {line.split(None, 1)[0]: line for line in (paths.ROOT / "signoff" / "pending").read_text().splitlines()
+            if line and not line.startswith("#")}
+    for entry in data["left_out"]:
+        assert (entry["related_pin"], entry["pin"]) in pairs
+        named = f"{name.removeprefix('sky130_fd_sc_hd__')} {entry['related_pin']} to {entry['pin']} " \
+                f"({entry['table']} {entry['error_ps']:+.3f} ps of {entry['limit_ps']:.3f} ps"
+        assert named in rows.get("egret:aged:left_out", ""), f"signoff/pending does not name {named}"

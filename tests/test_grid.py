@@ -294,3 +294,115 @@ def test_cell_grids_fault_fails(name, cell, telltale):
 def test_cell_grids_rejects_nan():
     with pytest.raises(EgretError):
         grid.cell_grids(CASES / "nan.json", CELL)
+
+
+# ---------------------------------------------------------------------------
+# Ageing change as a refinement criterion
+# ---------------------------------------------------------------------------
+
+from egret.aged import delta                       # noqa: E402
+from egret.characterise import __main__ as command  # noqa: E402
+from egret.errors import StepError                  # noqa: E402
+
+CHANGE_NAME = "sky130_fd_sc_hd__a21boi_1_b336/A1-Y/fall/slew change"
+
+
+def _change_values(bump):
+    """A planar fresh slew and a planar change, the change bumped by bump (ns) at one cell centre."""
+    values = _lattice_values(lambda x, y: {"slew": 0.5 + x + 7 * y, CHANGE_NAME: 0.001 + 0.002 * x + 0.01 * y})
+    x = grid.midpoint(AXIS_1[1], AXIS_1[2])
+    y = grid.midpoint(AXIS_2[0], AXIS_2[1])
+    values[(x, y)][CHANGE_NAME] += bump
+    return values, x, y
+
+
+def test_change_limits_follow_the_shift_check():
+    assert command.change_limits(CHANGE_NAME) == (delta.LIMIT_FRACTION, delta.LIMIT_FLOOR_NS) == (0.10, 0.0005)
+    assert command.change_limits("A1-Y/fall/slew") == (grid.LIMIT_FRACTION, grid.LIMIT_FLOOR_NS) == (0.025, 0.001)
+
+
+@pytest.mark.parametrize("factor, missed", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_change_floor_just_either_side(factor, missed, sign):
+    # the change is about 1.5 ps at this centre, so its floor of 0.5 ps is the limit; the
+    # grid's own bound (1 ps) would let 0.505 ps pass
+    values, x, y = _change_values(0.0)
+    exact = values[(x, y)][CHANGE_NAME]
+    assert 0.1 * abs(exact) < delta.LIMIT_FLOOR_NS
+    values[(x, y)][CHANGE_NAME] = exact - sign * factor * delta.LIMIT_FLOOR_NS
+    worst_1, worst_2, where = grid.misses(AXIS_1, AXIS_2, values, command.change_limits)
+    assert bool(where) == missed
+    if missed:
+        assert [(name, at_x, at_y) for _, name, at_x, at_y in where] == [(CHANGE_NAME, x, y)]
+    assert grid.misses(AXIS_1, AXIS_2, values) == ({}, {}, [])
+
+
+@pytest.mark.parametrize("factor, missed", [(0.99, False), (1.01, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_change_fraction_just_either_side(factor, missed, sign):
+    # a change of about 20 ps: 10% of it (2 ps) is the limit, past the floor
+    values = _lattice_values(lambda x, y: {"slew": 0.5 + x + 7 * y, CHANGE_NAME: sign * (0.02 + 0.002 * x + 0.01 * y)})
+    x = grid.midpoint(AXIS_1[1], AXIS_1[2])
+    y = grid.midpoint(AXIS_2[0], AXIS_2[1])
+    bilinear = values[(x, y)][CHANGE_NAME]
+    exact = bilinear / (1 + delta.LIMIT_FRACTION * factor)
+    assert delta.LIMIT_FRACTION * abs(exact) > delta.LIMIT_FLOOR_NS
+    values[(x, y)][CHANGE_NAME] = exact
+    where = grid.misses(AXIS_1, AXIS_2, values, command.change_limits)[2]
+    assert [(name, at_x, at_y) for _, name, at_x, at_y in where] == ([(CHANGE_NAME, x, y)] if missed else [])
+
+
+def test_refine_grows_for_a_change_alone():
+    # the fresh slew is straight, so only the change's curvature along axis 2 adds points
+    def evaluate(points):
+        return {(x, y): {"slew": 0.5 + x + y, CHANGE_NAME: 0.001 * y * y} for x, y in points}
+
+    index_1, index_2, left = grid.refine(START, START, evaluate, log=lambda line: None,
+                                         limits=command.change_limits)
+    assert left == []
+    assert index_1 == START
+    assert len(index_2) > len(START)
+    assert grid.refine(START, START, evaluate, log=lambda line: None) == (START, START, [])
+
+
+FRESH = {("A1-Y", "fall", 0.1, 0.001): {"delay": 0.030, "slew": 0.020},
+         ("A1-Y", "rise", 0.1, 0.001): {"delay": 0.040, "slew": 0.050}}
+
+
+def test_point_values_name_each_change():
+    aged = {"b1": {key: {"delay": entry["delay"] + 0.002, "slew": entry["slew"] - 0.001}
+                   for key, entry in FRESH.items()}}
+    values = command.point_values(FRESH, aged)
+    here = values[(0.1, 0.001)]
+    assert here["A1-Y/fall/delay"] == 0.030
+    assert here["A1-Y/rise/slew"] == 0.050
+    assert here["b1/A1-Y/fall/delay change"] == pytest.approx(0.002)
+    assert here["b1/A1-Y/rise/slew change"] == pytest.approx(-0.001)
+    assert len(here) == 8
+
+
+@pytest.mark.parametrize("cut", ["point", "slew"])
+def test_point_values_missing_aged_value_fails(cut):
+    aged = {key: dict(entry) for key, entry in FRESH.items()}
+    if cut == "point":
+        del aged[("A1-Y", "rise", 0.1, 0.001)]
+    else:
+        del aged[("A1-Y", "fall", 0.1, 0.001)]["slew"]
+    with pytest.raises(StepError) as caught:
+        command.point_values(FRESH, {"b1": aged})
+    assert caught.value.cell == "b1"
+
+
+def test_bins_of_another_cell_or_without_law_fail():
+    assert command.main(["grids", CELL, "--law", "law1", "--bins", "sky130_fd_sc_hd__nor3_4_b300"]) != 0
+    assert command.main(["grids", CELL, "--bins", "sky130_fd_sc_hd__a21boi_1_b336"]) != 0
+    assert command.main(["tables", "sky130_fd_sc_hd__a21boi_1_b336", "--law", "law1",
+                         "--bins", "sky130_fd_sc_hd__a21boi_1_b336"]) != 0
+
+
+def test_missing_aged_netlist_fails(tmp_path):
+    with pytest.raises(StepError, match="aged netlist missing") as caught:
+        command.aged_netlist("sky130_fd_sc_hd__a21boi_1_b336", CELL, "tt", "c", "law1", tmp_path)
+    assert caught.value.cell == "sky130_fd_sc_hd__a21boi_1_b336"
+    with pytest.raises(StepError, match="not of"):
+        command.aged_netlist("sky130_fd_sc_hd__nor3_4_b300", CELL, "tt", "c", "law1")

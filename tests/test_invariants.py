@@ -6,10 +6,8 @@ import copy
 import json
 import shutil
 
-import docutils.core
-import docutils.utils
 import pytest
-from helpers import extract
+from helpers import extract, rst_problem
 
 from egret import cells, corners, paths
 from egret.aged import invariants
@@ -44,15 +42,6 @@ def a21boi_levels(a1, a2, b1_n):
     """Every net level of a21boi_1, written out from its function."""
     return {"A1": a1, "A2": a2, "B1_N": b1_n, INNER: 1 - b1_n, "Y": int((not (a1 and a2)) and b1_n),
             "VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
-
-
-def rst_problem(text):
-    """The first docutils warning or error in a document, or an empty string."""
-    try:
-        docutils.core.publish_doctree(text, settings_overrides={"halt_level": 2, "report_level": 5})
-    except docutils.utils.SystemMessage as message:
-        return str(message)
-    return ""
 
 
 # ---------------------------------------------------------------------------
@@ -470,7 +459,7 @@ def test_sample_points():
 def scaling(tmp_path_factory):
     folder = extract(tmp_path_factory.mktemp("build"), A21BOI)
     index_1, index_2 = cell_grids(paths.grids("tt"), A21BOI)["Y"]
-    point = (index_1[4], index_2[3])
+    point = (index_1[4], index_2[4])
     assert point == pytest.approx((0.1224745, 0.00616436), abs=1e-6)
     rows = monotonic_check(BIN, {"Y": [point]}, folder, jobs=4)
     _, found = devices(paths.extracted("c", A21BOI, folder).read_text(), A21BOI)

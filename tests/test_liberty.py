@@ -975,6 +975,169 @@ def test_smallest_printed_pulse_width(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# Arcs left out by the ageing-shift check
+# ---------------------------------------------------------------------------
+
+MUX_BIN = MUX2I + "_b336"
+RECORD  = "lib/tt/law1/delta/sky130_fd_sc_hd__mux2i_2_b336.json"
+
+
+def _aged_case(name, code="336"):
+    tables = _case(name)
+    tables.update(law="law1", cell=f"{name}_b{code}", base_cell=name, shift_table="tests/cases/bti_shift_table.csv")
+    return tables
+
+
+def _record(tables, *pairs, error_ps=1.234):
+    entries = [{"related_pin": related, "pin": pin, "arc": f"{related}-{pin}", "table": "cell_fall",
+                "slew_ns": 0.2, "load_pf": 0.01, "library_ps": 5.0, "ngspice_ps": 5.0 - error_ps,
+                "error_ps": error_ps, "limit_ps": 0.5} for related, pin in pairs]
+    return {"generator": "test", "bin": tables["cell"], "corner": tables["corner"], "law": tables["law"],
+            "points": "sample", "changes": 48, "misses": len(pairs), "left_out": entries}
+
+
+def _leave_out(tables, record, folder, name=None):
+    path = folder / f"{name or tables['cell']}.lib"
+    writer.write_liberty(tables, path, str(CASES / f"{MUX2I}.json"), None if record is None else (record, RECORD))
+    return path
+
+
+def test_leave_out_drops_both_halves(tmp_path):
+    tables = _aged_case(MUX2I)
+    _, cell = _read(_leave_out(tables, _record(tables, ("S", "Y")), tmp_path), MUX_BIN)
+    assert sorted(key[:3] for key in _groups(cell)) == [("A0", "Y", "negative_unate"),
+                                                         ("A1", "Y", "negative_unate")]
+    assert cell.get_group("pin", "S")["max_transition"] == 0.9
+
+
+# the largest transition of Y (S to Y falling, 1.2622) in a left-out arc and in a kept one
+@pytest.mark.parametrize("related", [("S",), ("A0", "A1")])
+def test_leave_out_keeps_pin_limits(related, tmp_path):
+    tables = _aged_case(MUX2I)
+    record = _record(tables, *[(name, "Y") for name in related])
+    _, cell = _read(_leave_out(tables, record, tmp_path), MUX_BIN)
+    kept = {key[0] for key in _groups(cell)}
+    assert kept == {"A0", "A1", "S"} - set(related)
+    output = cell.get_group("pin", "Y")
+    assert output["max_transition"] == _largest_transition(tables, "Y") == 1.2622
+    assert output["max_capacitance"] == 0.12
+    for name in ("A0", "A1", "S"):
+        assert cell.get_group("pin", name)["max_transition"] == 0.9
+
+
+def test_leave_out_comment(tmp_path):
+    tables = _aged_case(MUX2I)
+    record = _record(tables, ("A0", "Y"), ("S", "Y"))
+    record["left_out"][0].update(table="rise_transition", error_ps=-0.612, limit_ps=0.6)
+    comment = _comment(_leave_out(tables, record, tmp_path))
+    assert comment.endswith("Left out, because the ageing change of the arc misses ngspice's by more than 10% "
+                            f"or 0.5 ps (ageing-shift check record {RECORD}): "
+                            "A0 to Y: rise_transition error -0.612 ps of 0.600 ps "
+                            "S to Y: cell_fall error +1.234 ps of 0.500 ps")
+
+
+def test_empty_record_leaves_the_file_unchanged(tmp_path):
+    tables = _aged_case(MUX2I)
+    plain = _leave_out(copy.deepcopy(tables), None, tmp_path, "plain").read_bytes()
+    assert _leave_out(tables, _record(tables), tmp_path).read_bytes() == plain
+
+
+def test_leave_out_on_two_outputs(tmp_path):
+    # an output whose every arc is left out keeps its pin and limits
+    tables = _aged_case(HA, "33")
+    _, cell = _read(_leave_out(tables, _record(tables, ("A", "COUT")), tmp_path), tables["cell"])
+    assert sorted(key[:2] for key in _groups(cell) if key[1] == "COUT") == [("B", "COUT")]
+    assert cell.get_group("pin", "COUT")["max_transition"] == _largest_transition(tables, "COUT")
+    _, cell = _read(_leave_out(tables, _record(tables, ("A", "COUT"), ("B", "COUT")), tmp_path / "both"),
+                    tables["cell"])
+    assert [key for key in _groups(cell) if key[1] == "COUT"] == []
+    assert cell.get_group("pin", "COUT")["max_transition"] == _largest_transition(tables, "COUT")
+    assert sorted({key[:2] for key in _groups(cell) if key[1] == "SUM"}) == [("A", "SUM"), ("B", "SUM")]
+
+
+def _changed(key, value):
+    def change(record):
+        if value is None:
+            del record[key]
+        else:
+            record[key] = value
+        return record
+    return change
+
+
+def _entry_changed(key, value):
+    def change(record):
+        if value is None:
+            del record["left_out"][0][key]
+        else:
+            record["left_out"][0][key] = value
+        return record
+    return change
+
+
+RECORD_FAULTS = {
+    "other_bin":          (_changed("bin", MUX2I + "_b006"), "is not the ageing-shift record of"),
+    "fresh_cell":         (_changed("bin", MUX2I), "is not the ageing-shift record of"),
+    "other_law":          (_changed("law", "law2"), f"is not the ageing-shift record of {MUX_BIN} (corner tt, "
+                                                      "law law1)"),
+    "other_corner":       (_changed("corner", "ss"), "is not the ageing-shift record of"),
+    "not_an_object":      (lambda record: record["left_out"], "is not the ageing-shift record of"),
+    "no_left_out":        (_changed("left_out", None), "is not the ageing-shift record of"),
+    "left_out_object":    (_changed("left_out", {"S": "Y"}), "is not the ageing-shift record of"),
+    "entry_no_pin":       (_entry_changed("pin", None), "holds an arc without related_pin, pin, table"),
+    "entry_no_table":     (_entry_changed("table", None), "holds an arc without related_pin, pin, table"),
+    "entry_no_error":     (_entry_changed("error_ps", None), "holds an arc without"),
+    "entry_text_error":   (_entry_changed("error_ps", "1.234"), "error_ps of S->Y is not a number: '1.234'"),
+    "entry_no_limit":     (_entry_changed("limit_ps", None), "holds an arc without"),
+    "entry_nan_limit":    (_entry_changed("limit_ps", float("nan")), "limit_ps of S->Y is nan"),
+    "entry_as_text":      (lambda record: {**record, "left_out": ["S-Y"]}, "holds an arc without"),
+    "pair_not_in_tables": (_entry_changed("related_pin", "B"), "leaves out B->Y, which the tables do not hold"),
+    "pair_reversed":      (lambda record: _entry_changed("pin", "S")(_entry_changed("related_pin", "Y")(record)),
+                           "leaves out Y->S, which the tables do not hold"),
+}
+
+
+@pytest.mark.parametrize("change, telltale", list(RECORD_FAULTS.values()), ids=list(RECORD_FAULTS))
+def test_bad_record_fails(change, telltale, tmp_path):
+    tables = _aged_case(MUX2I)
+    with pytest.raises(StepError) as caught:
+        _leave_out(tables, change(_record(tables, ("S", "Y"))), tmp_path)
+    assert caught.value.step == "liberty" and caught.value.cell == MUX_BIN
+    assert telltale in str(caught.value)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("record", ["absent.json", "garbled.json"])
+def test_unreadable_record_fails(record, tmp_path):
+    source = tmp_path / "tables.json"
+    source.write_text(json.dumps(_aged_case(MUX2I)))
+    output = tmp_path / "out.lib"
+    with pytest.raises(StepError, match=f"cannot read tests/cases/delta/{record}") as caught:
+        writer.write_from_file(source, output, ROOT / "tests" / "cases" / "delta" / record)
+    assert caught.value.cell == MUX_BIN
+    assert not output.exists()
+
+
+def test_leave_out_command_line(tmp_path):
+    tables = _aged_case(MUX2I)
+    source, record = tmp_path / "tables.json", tmp_path / "record.json"
+    source.write_text(json.dumps(tables))
+
+    def run(data):
+        record.write_text(json.dumps(data))
+        return subprocess.run([sys.executable, "-m", "egret.liberty", str(source), str(tmp_path / "out.lib"),
+                               "--leave-out", str(record)], cwd=ROOT, capture_output=True, text=True)
+
+    result = run(_record(tables, ("S", "Y")))
+    assert result.returncode == 0, result.stderr
+    _, cell = _read(tmp_path / "out.lib", MUX_BIN)
+    assert "S" not in {key[0] for key in _groups(cell)}
+    result = run({**_record(tables, ("S", "Y")), "bin": MUX2I + "_b006"})
+    assert result.returncode == 1
+    assert f"liberty: {MUX_BIN}: record " in result.stderr and "is not the ageing-shift record" in result.stderr
+
+
+# ---------------------------------------------------------------------------
 # Readers
 # ---------------------------------------------------------------------------
 

@@ -14,8 +14,9 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString, Group
 
 from egret import cells, kit
+from egret.aged import delta
 from egret.liberty import check, writer
-from egret.paths import ROOT
+from egret.paths import ROOT, shown
 
 CASES   = ROOT / "tests" / "cases" / "liberty"
 TEXT    = ROOT / "tests" / "cases" / "liberty_check"
@@ -201,6 +202,112 @@ def test_unknown_cell_fails(capsys):
     assert len(lines) == 1
     assert lines[0].startswith("FAULT tests/cases/liberty_check/unknown_cell.lib: sky130_fd_sc_hd__xor2_1: "
                                "neither a cell of the catalogue")
+
+
+# ---------------------------------------------------------------------------
+# Arcs left out by the ageing-shift record
+# ---------------------------------------------------------------------------
+
+MUX_BIN  = MUX2I + "_b336"
+LEFT_OUT = "is left out by the ageing-shift record and still has"
+
+
+def _aged(name=MUX2I, code="336"):
+    tables = _case(name)
+    tables.update(law="law1", cell=f"{name}_b{code}", base_cell=name, shift_table="tests/cases/bti_shift_table.csv")
+    return tables
+
+
+def _record(tables, folder, *pairs):
+    """The bin's record beside its Liberty file, as egret.aged.delta writes it, one miss of each pair."""
+    rows = [{"bin": tables["cell"], "arc": f"{related}-{pin}", "related_pin": related, "pin": pin, "edge": "fall",
+             "table": "cell_fall", "slew_ns": 0.2, "load_pf": 0.01, **delta.judge(0.0062, 0.005)}
+            for related, pin in pairs]
+    path = folder / "delta" / f"{tables['cell']}.json"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(delta.record_text(tables["cell"], "tt", "law1", "sample", {"rows": rows}, "test"))
+    return path
+
+
+def _written(tables, folder, record=None):
+    path = folder / f"{tables['cell']}.lib"
+    source = str(CASES / f"{tables['base_cell']}.json")
+    writer.write_liberty(tables, path, source, writer.read_record(record, tables["cell"]) if record else None)
+    return path
+
+
+def test_left_out_pair_absent_passes(tmp_path, capsys):
+    tables = _aged()
+    path = _written(tables, tmp_path, _record(tables, tmp_path, ("S", "Y")))
+    code, lines = _run(capsys, path)
+    assert code == 0, lines
+    assert lines == [f"{path}: {MUX_BIN}: 2 combinational groups, S to Y left out, pass"]
+
+
+def test_left_out_pair_still_present_fails(tmp_path, capsys):
+    tables = _aged()
+    path = _written(tables, tmp_path)
+    _record(tables, tmp_path, ("A0", "Y"), ("S", "Y"))
+    code, lines = _run(capsys, path)
+    assert code == 1
+    assert lines == [f"{path}: {MUX_BIN}: 4 combinational groups, A0 to Y left out, S to Y left out, 2 faults",
+                     f"FAULT {path}: {MUX_BIN}: A0 to Y {LEFT_OUT} 1 negative_unate",
+                     f"FAULT {path}: {MUX_BIN}: S to Y {LEFT_OUT} 1 negative_unate, 1 positive_unate"]
+
+
+def test_left_out_pair_that_is_no_arc_fails(tmp_path, capsys):
+    tables = _aged()
+    path = _written(tables, tmp_path, _record(tables, tmp_path, ("S", "Y")))
+    _record(tables, tmp_path, ("S", "Y"), ("Y", "S"))
+    code, lines = _run(capsys, path)
+    assert code == 1
+    assert _faults(lines) == [f"FAULT {path}: {MUX_BIN}: the ageing-shift record leaves out Y to S, "
+                              f"which is no arc of {MUX2I}"]
+
+
+def test_left_out_flip_flop_arc(tmp_path, capsys):
+    tables = _aged(DFRTP, "35")
+    good = _written(tables, tmp_path, _record(tables, tmp_path, ("CLK", "Q")))
+    code, lines = _run(capsys, good)
+    assert code == 0, lines
+    assert lines == [f"{good}: {DFRTP}_b35: 0 combinational groups, CLK to Q left out, pass"]
+    _written(tables, tmp_path)
+    code, lines = _run(capsys, good)
+    assert code == 1
+    assert _faults(lines) == [f"FAULT {good}: {DFRTP}_b35: CLK to Q {LEFT_OUT} 1 rising_edge"]
+
+
+GARBLED_RECORDS = {
+    "not_json":         None,
+    "binary":           b"{\xff}",
+    "array":            [],
+    "no_left_out":      {"bin": MUX_BIN},
+    "left_out_object":  {"bin": MUX_BIN, "left_out": {}},
+    "left_out_text":    {"bin": MUX_BIN, "left_out": "S Y"},
+    "entry_no_pin":     {"bin": MUX_BIN, "left_out": [{"related_pin": "S"}]},
+    "entry_as_text":    {"bin": MUX_BIN, "left_out": ["S-Y"]},
+    "entry_null_pin":   {"bin": MUX_BIN, "left_out": [{"related_pin": None, "pin": "Y"},
+                                                      {"related_pin": "S", "pin": "Y"}]},
+    "other_bin":        {"bin": MUX2I + "_b006", "left_out": []},
+}
+
+
+@pytest.mark.parametrize("content", list(GARBLED_RECORDS.values()), ids=list(GARBLED_RECORDS))
+def test_garbled_record_fails(content, tmp_path, capsys):
+    path = _written(_aged(), tmp_path)
+    record = tmp_path / "delta" / f"{MUX_BIN}.json"
+    record.parent.mkdir()
+    if content is None:
+        shutil.copy(ROOT / "tests" / "cases" / "delta" / "garbled.json", record)
+    elif isinstance(content, bytes):
+        record.write_bytes(content)
+    else:
+        record.write_text(json.dumps(content))
+    code, lines = _run(capsys, path)
+    assert code == 1
+    assert lines[0] == f"{path}: {MUX_BIN}: 4 combinational groups, 1 fault"
+    assert lines[1].startswith(f"FAULT {path}: {MUX_BIN}: ageing-shift record {shown(record)} is garbled (")
+    assert len(lines) == 2
 
 
 # ---------------------------------------------------------------------------

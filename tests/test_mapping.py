@@ -2,7 +2,9 @@
 # test_mapping.py  Tests of the design mapping, proof and timing
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import itertools
+import json
 import os
 import random
 import re
@@ -39,7 +41,8 @@ CMP4 = DESIGNS / "cmp4.v"
 CMP4_INPUTS = [f"{bus}[{bit}]" for bus in "ab" for bit in range(4)]
 CMP4_OUTPUTS = ("gt", "eq", "lt", "parity")
 BASE_GATES = {gate: FRESH_GATES[gate] for gate in REQUIRED}
-BASE_AGED = {gate: AGED_GATES[gate] for gate in REQUIRED}
+# a use whose bin leaves an arc out is on its fresh cell (egret.mapping.aged_gates)
+BASE_AGED = {gate: mapping.aged_gates()[0][gate] for gate in REQUIRED}
 
 
 def base_liberty():
@@ -199,7 +202,7 @@ def catalogue_cells(*names):
         cell = catalogue.get(name)
         pins = {**{pin: "input" for pin in cell.inputs}, **{pin: "output" for pin in cell.outputs}}
         clock = "CLK" if cell.notes == "sequential" else None
-        found[name] = Cell(name, None, pins, clock)
+        found[name] = Cell(name, None, pins, clock, arcs=frozenset(mapping.twin_arcs(name)))
     return found
 
 
@@ -313,35 +316,44 @@ def test_aged_bins_map_prove_and_time(aged_combinational):
     used = {instance.type for instance in module.instances}
     assert used == set(BASE_AGED.values())
     for instance in module.instances:
+        if instance.type.startswith(NOR_CELL):
+            assert instance.pins["C"] == "1'b0"
         if instance.type.endswith("_b300"):
-            assert instance.pins["B"] == instance.pins["C"] == "1'b0"
+            assert instance.pins["B"] == "1'b0"
         elif instance.type.endswith("_b330"):
-            assert instance.pins["C"] == "1'b0" and constant(instance.pins["B"]) is None
-        else:
+            assert constant(instance.pins["B"]) is None
+        elif instance.type.startswith(NAND_CELL):
             assert instance.pins["B1_N"] == "1'b1"
     report = (aged_combinational.out / "timing.log").read_text()
     assert "Warning" not in report and "Error" not in report
 
 
-@pytest.mark.parametrize("swap", [("_b300", "_b330"), ("_b330", "_b300"), ("_b336", "_b006")])
+@pytest.mark.parametrize("swap", [("nor3_4", "1'b0", "_b330"), ("nor3_4", None, "_b300"),
+                                  ("a21boi_1", None, "_b006")])
 def test_bin_whose_digits_disagree_with_its_ties_fails(aged_combinational, tmp_path, swap):
+    # the first instance of the cell whose pin B (nor3_4) is tied as given, or a net, takes the other bin
+    cell, tie, new = swap
     text = (aged_combinational.out / "mapped.v").read_text()
-    old, new = swap
-    wrong = re.sub(rf"(sky130_fd_sc_hd__\w+){old}\b", rf"\g<1>{new}", text, count=1)
+    module = top_module(aged_combinational.out / "mapped.v")
+    chosen = next(instance for instance in module.instances
+                  if re.fullmatch(rf"sky130_fd_sc_hd__{cell}(_b\d+)?", instance.type)
+                  and (cell != "nor3_4" or (instance.pins["B"] == tie if tie else constant(instance.pins["B"]) is None)))
+    wrong = re.sub(rf"\b{chosen.type} {re.escape(chosen.name)} \(", f"sky130_fd_sc_hd__{cell}{new} {chosen.name} (",
+                   text, count=1)
     assert wrong != text
     netlist = tmp_path / "wrong.v"
     netlist.write_text(wrong)
-    extra = paths.LIB / "tt" / mapping.LAW / f"{NAND_CELL}_b006.lib"
-    libraries = base_aged_liberty() + ([extra] if new == "_b006" else [])
+    extra = paths.LIB / "tt" / mapping.LAW / f"sky130_fd_sc_hd__{cell}{new}.lib"
+    libraries = base_aged_liberty() + ([extra] if extra not in base_aged_liberty() else [])
     with pytest.raises(StepError, match="bin digit"):
         check_cells(netlist, "cmp4", read_cells(libraries))
 
 
 def test_failed_step_places_nothing(tmp_path):
-    # fresh cell names against the aged libraries
+    # a21boi_1 chosen for NAND2 against a library that lacks it
     out = tmp_path / "design" / "aged"
     with pytest.raises(StepError, match=f"cell {NAND_CELL} chosen for NAND2 is not defined"):
-        map_design(CMP4, "cmp4", base_aged_liberty(), BASE_GATES, out)
+        map_design(CMP4, "cmp4", [paths.committed_liberty("tt", NOR_CELL)], BASE_GATES, out)
     assert not out.exists()
 
 
@@ -538,14 +550,17 @@ def aged_registered(tmp_path_factory):
 
 def test_aged_registered_mapping_places_every_bin(aged_registered):
     result, out = aged_registered
-    assert [line.split()[1:3] for line in result.stdout.splitlines()] == \
+    assert [line.split()[1:3] for line in result.stdout.splitlines() if " note: " not in line] == \
         [["map", "ok"], ["cells", "ok"], ["proof", "ok"], ["timing", "ok"]]
     module = top_module(out / "mapped.v", ACC4_TOP)
-    assert {instance.type for instance in module.instances} == set(AGED_GATES.values())
+    gates, notes = mapping.aged_gates()
+    assert {instance.type for instance in module.instances} == set(gates.values())
+    assert [line for line in result.stdout.splitlines() if " note: " in line] == \
+        [f"{ACC4_TOP:<10} note: {note}" for note in notes]
     for instance in module.instances:
-        if instance.type == AGED_GATES["DFF"]:
+        if instance.type == gates["DFF"]:
             assert instance.pins["RESET_B"] == "1'b1"
-        elif instance.type == AGED_GATES["DFFR"]:
+        elif instance.type == gates["DFFR"]:
             assert instance.pins["RESET_B"] == "reset_n"
     report = (out / "timing.log").read_text()
     assert "Warning" not in report and "Error" not in report
@@ -555,7 +570,7 @@ def test_aged_registered_mapping_places_every_bin(aged_registered):
 def test_reset_digit_that_disagrees_with_its_tie_fails(aged_registered, tmp_path, old, new):
     _, out = aged_registered
     text = (out / "mapped.v").read_text()
-    wrong = re.sub(rf"({FLOP_CELL}){old}\b", rf"\g<1>{new}", text, count=1)
+    wrong = re.sub(rf"({FLOP_CELL})(?:{old})?\b", rf"\g<1>{new}", text, count=1)
     assert wrong != text
     netlist = tmp_path / "wrong.v"
     netlist.write_text(wrong)
@@ -746,3 +761,85 @@ def test_missing_tool_is_named(name, tmp_path, monkeypatch):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert f"'{name}'" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Arcs of the fresh cell
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("gate, cell, pair", [
+    ("NAND2", NAND_CELL, ("A1", "Y")),
+    ("NAND2", NAND_CELL, ("A2", "Y")),
+    ("NOR2", NOR_CELL, ("B", "Y")),
+    ("DFFR", FLOP_CELL, ("RESET_B", "Q")),
+    ("DFF", FLOP_CELL, ("CLK", "Q")),
+])
+def test_cell_without_an_arc_of_its_fresh_cell_fails(gate, cell, pair):
+    cells = catalogue_cells(NAND_CELL, NOR_CELL, FLOP_CELL)
+    cells[cell] = dataclasses.replace(cells[cell], arcs=cells[cell].arcs - {pair})
+    gates = {**BASE_GATES, gate: cell}
+    with pytest.raises(StepError, match=f"chosen for {gate} has no timing arc {pair[0]} to {pair[1]} of its fresh"):
+        check_gates(gates, cells)
+
+
+@pytest.mark.parametrize("gate, cell, pair", [
+    ("NAND2", NAND_CELL, ("B1_N", "Y")),
+    ("NOT", NOR_CELL, ("C", "Y")),
+    ("DFF", FLOP_CELL, ("RESET_B", "Q")),
+])
+def test_arc_from_a_tied_input_may_be_missing(gate, cell, pair):
+    cells = catalogue_cells(NAND_CELL, NOR_CELL, FLOP_CELL)
+    cells[cell] = dataclasses.replace(cells[cell], arcs=cells[cell].arcs - {pair})
+    only = {gate: cell, **{other: BASE_GATES[other] for other in REQUIRED if other != gate}}
+    if gate == "NOT":
+        # NOR2 times C on nor3_4, so it takes another copy of the cell
+        copy = f"{NOR_CELL}_b330"
+        cells[copy] = dataclasses.replace(catalogue_cells(NOR_CELL)[NOR_CELL], name=copy)
+        only["NOR2"] = copy
+    check_gates(only, cells)
+
+
+def test_uses_tie_what_the_techmap_ties():
+    text = (paths.TCL / "techmap_gates.v").read_text()
+    for gate in ("NAND2", "NOR2", "NOT"):
+        module = text[text.index(f"`EGRET_{gate} _TECHMAP_REPLACE_"):].split(";")[0]
+        tied = tuple(pin for pin, value in re.findall(r"\.(\w+)\((1'b[01])\)", module))
+        assert tied == mapping.USES[gate].tied, gate
+    module = text[text.index("`EGRET_XOR2 _TECHMAP_REPLACE_"):].split(";")[0]
+    assert "COUT" not in module and mapping.USES["XOR2"].open == ("COUT",)
+
+
+def test_liberty_arcs_are_read_per_output():
+    cells = read_cells([paths.committed_liberty("tt", NAND_CELL), paths.committed_liberty("tt", FLOP_CELL)])
+    assert cells[NAND_CELL].arcs == {("A1", "Y"), ("A2", "Y"), ("B1_N", "Y")}
+    assert cells[FLOP_CELL].arcs == {("CLK", "Q"), ("RESET_B", "Q")}
+
+
+def _record(folder, name, pairs):
+    record = folder / "tt" / mapping.LAW / "delta" / f"{name}.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text(json.dumps({"bin": name, "left_out": [{"related_pin": related, "pin": pin}
+                                                            for related, pin in pairs]}))
+    return record
+
+
+def test_use_whose_bin_leaves_an_arc_out_takes_the_fresh_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "LIB", tmp_path)
+    _record(tmp_path, AGED_GATES["NAND2"], [("A1", "Y")])
+    _record(tmp_path, AGED_GATES["NOR2"], [])
+    _record(tmp_path, AGED_GATES["NOT"], [("C", "Y")])
+    gates, notes = mapping.aged_gates()
+    assert gates == {**AGED_GATES, "NAND2": FRESH_GATES["NAND2"]}
+    assert notes == [f"NAND2 on fresh {FRESH_GATES['NAND2']}, because the ageing-shift record of "
+                     f"{AGED_GATES['NAND2']} leaves out A1 to Y",
+                     f"NOT on {AGED_GATES['NOT']}, whose ageing-shift record leaves out C to Y, untimed in "
+                     f"this use"]
+    assert paths.committed_liberty("tt", FRESH_GATES["NAND2"]) in mapping.aged_liberty()
+
+
+@pytest.mark.parametrize("text", ["{", "{\"bin\": \"x\"}", "{\"left_out\": [{\"pin\": \"Y\"}]}"])
+def test_garbled_record_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(paths, "LIB", tmp_path)
+    _record(tmp_path, AGED_GATES["NOR2"], []).write_text(text)
+    with pytest.raises(StepError, match="garbled"):
+        mapping.aged_gates()

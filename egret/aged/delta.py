@@ -18,6 +18,9 @@ from egret.stress import levels
 STEP = "delta"
 JOB  = "delta"
 
+# folder of the bins' records under lib/CORNER/LAW
+RECORDS = "delta"
+
 # bound on the library's change, signed values
 LIMIT_FRACTION = 0.10
 LIMIT_FLOOR_NS = 0.0005
@@ -61,6 +64,11 @@ def judge(library, spice):
 
 def missed(row):
     return row["excess_ns"] > 0 or row["wrong_sign"]
+
+
+def failed(row):
+    """A miss on an arc that the written Liberty still holds."""
+    return missed(row) and not row.get("left_out", False)
 
 
 def order(row):
@@ -256,6 +264,66 @@ def open_bin(name, corner_name, law, build=paths.BUILD, shift_table=None):
 
 
 # ---------------------------------------------------------------------------
+# Arcs left out
+# ---------------------------------------------------------------------------
+
+def record_path(corner_name, law, name, lib=None):
+    """Record of a bin's last check: its points and the arcs that leave the written Liberty."""
+    return Path(paths.LIB if lib is None else lib) / corner_name / law / RECORDS / f"{name}.json"
+
+
+def left_out(rows):
+    """Worst miss of every arc that misses, keyed (related pin, pin), both halves of an arc together."""
+    found = {}
+    for row in sorted(rows, key=order):
+        if not missed(row):
+            continue
+        pair = (row["related_pin"], row["pin"])
+        if pair not in found or row["excess_ns"] > found[pair]["excess_ns"]:
+            found[pair] = row
+    return found
+
+
+def record_entry(row):
+    return {"related_pin": row["related_pin"], "pin": row["pin"], "arc": row["arc"], "table": row["table"],
+            "slew_ns": row["slew_ns"], "load_pf": row["load_pf"],
+            "library_ps": round(row["library_ns"] * 1e3, 3), "ngspice_ps": round(row["spice_ns"] * 1e3, 3),
+            "error_ps": round(row["error_ns"] * 1e3, 3), "limit_ps": round(row["limit_ns"] * 1e3, 3)}
+
+
+def record_text(name, corner_name, law, which, result, run):
+    entries = [record_entry(row) for _, row in sorted(left_out(result["rows"]).items())]
+    data = {"generator": run, "bin": name, "corner": corner_name, "law": law, "points": which,
+            "changes": len(result["rows"]), "misses": sum(1 for row in result["rows"] if missed(row)),
+            "left_out": entries}
+    return json.dumps(data, indent=1) + "\n"
+
+
+def read_record(name, corner_name, law, lib=None):
+    """(related pin, pin) pairs that a bin's record leaves out; a missing or garbled record fails."""
+    path = record_path(corner_name, law, name, lib)
+    where = paths.shown(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise StepError(STEP, name, f"record missing: {where} (python3 -m egret.aged.delta {name} --record "
+                                    f"writes it)") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StepError(STEP, name, f"record {where} is garbled: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("left_out"), list):
+        raise StepError(STEP, name, f"record {where} holds no left_out list")
+    stated = (data.get("bin"), data.get("corner"), data.get("law"))
+    if stated != (name, corner_name, law):
+        raise StepError(STEP, name, f"record {where} is of bin {stated[0]}, corner {stated[1]}, law {stated[2]}")
+    pairs = set()
+    for entry in data["left_out"]:
+        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) for key in ("related_pin", "pin")):
+            raise StepError(STEP, name, f"record {where} holds an arc without related_pin and pin")
+        pairs.add((entry["related_pin"], entry["pin"]))
+    return pairs
+
+
+# ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
 
@@ -308,22 +376,26 @@ def compare(opened, points, fresh, aged):
                     verdict = judge(library, values[1] - values[0])
                 except EgretError as error:
                     raise StepError(STEP, opened.name, f"{where}: {error}") from None
-                rows.append({"bin": opened.name, "arc": arc_name, "edge": edge, "table": table,
-                             "slew_ns": x, "load_pf": y, **verdict})
+                rows.append({"bin": opened.name, "arc": arc_name, "related_pin": key[0], "pin": key[1],
+                             "edge": edge, "table": table, "slew_ns": x, "load_pf": y, **verdict})
     return rows
 
 
 def check(names, corner_name="tt", law="law1", which="sample", build=paths.BUILD, jobs=None, log=print,
-          shift_table=None):
+          shift_table=None, record=False, lib=None):
     """Rows and run counts of every bin, the fresh cell run once for the bins it shares.
 
     which is "sample", "all" or a map of output pin to points for every bin.
+    Without record a row that misses on an arc which the bin's committed
+    record leaves out is marked left_out; with record every arc that misses
+    is left out and the caller writes the new record.
     """
     corners.corner(corner_name)
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise EgretError(f"{STEP}: bin {repeated[0]} is named twice")
     opened = [open_bin(name, corner_name, law, build, shift_table) for name in names]
+    listed = {item.name: set() if record else read_record(item.name, corner_name, law, lib) for item in opened}
     by_cell = {}
     for item in opened:
         by_cell.setdefault(item.cell, []).append(item)
@@ -347,6 +419,9 @@ def check(names, corner_name="tt", law="law1", which="sample", build=paths.BUILD
             log(f"{STEP}: {cells.short(item.name)} aged, {count} points (bin {done} of {len(opened)})")
             aged, runs = measure(cell, points, corner_name, item.view, build, jobs, item.netlist, item.name, log)
             rows = compare(item, points, fresh, aged)
+            pairs = set(left_out(rows)) if record else listed[item.name]
+            for row in rows:
+                row["left_out"] = (row["related_pin"], row["pin"]) in pairs
             found[item.name] = {"rows": rows, "points": count, "runs": runs,
                                 "fresh_runs": fresh_runs if item is group[0] else 0,
                                 "seconds": time.time() - started}
@@ -357,11 +432,12 @@ def check(names, corner_name="tt", law="law1", which="sample", build=paths.BUILD
 def verdict_line(name, result):
     rows = result["rows"]
     top = worst(rows)
-    bad = [row for row in rows if missed(row)]
+    bad = [row for row in rows if failed(row)]
+    out = sorted({row["arc"] for row in rows if missed(row) and row.get("left_out")})
     return (f"{STEP} {cells.short(name)}: {len(rows)} changes at {result['points']} points, "
             f"{sum(1 for row in rows if row['excess_ns'] > 0)} past the bound, "
             f"{sum(1 for row in rows if row['wrong_sign'])} of wrong sign, worst {describe(top)}: "
-            + ("MISS" if bad else "PASS"))
+            + ("MISS" if bad else "PASS") + (f" (left out: {', '.join(out)})" if out else ""))
 
 
 def describe(row):
@@ -482,8 +558,12 @@ def report_text(run, results, which, corner_name, law):
     misses = [row for row in everything if missed(row)]
     lines += ["4 Misses", "========", ""]
     if misses:
-        lines += [f"{len(misses)} changes miss the bound:", ""]
-        lines += [f"* {row['bin']} {describe(row)}" for row in sorted(misses, key=order)]
+        lines += [f"An arc that misses leaves the written Liberty of its bin, both halves of a non-unate arc "
+                  f"together, and the bin's record under lib/{corner_name}/{law}/{RECORDS} names it with its "
+                  f"worst miss. {len(misses)} changes miss the bound:", ""]
+        lines += [f"* {row['bin']} {describe(row)}" + (", arc left out" if row.get("left_out") else
+                                                       ", arc still in the written Liberty")
+                  for row in sorted(misses, key=order)]
     else:
         lines += ["No change misses the bound."]
     return "\n".join(_wrapped(lines)).rstrip("\n") + "\n"
@@ -505,6 +585,9 @@ def main(argv=None):
                         help="shift table of the law (default: the law's committed table)")
     parser.add_argument("--points", choices=tuple(POINTS), default="sample")
     parser.add_argument("--report", type=Path, default=None)
+    parser.add_argument("--record", action="store_true",
+                        help="leave out every arc that misses and rewrite each bin's record under "
+                             "lib/CORNER/LAW/delta (default: read the committed records)")
     parser.add_argument("--build", type=Path, default=paths.BUILD)
     parser.add_argument("--jobs", type=int, default=None, help="ngspice processes at once (default: EGRET_JOBS "
                         "or one a core)")
@@ -517,18 +600,29 @@ def main(argv=None):
         corners.corner(args.corner)
         table = laws.load(args.law, args.shift_table)
         results = check(args.bins, args.corner, args.law, args.points, args.build, args.jobs,
-                        lambda line: print(line, flush=True), paths.shown(table.path))
+                        lambda line: print(line, flush=True), paths.shown(table.path), args.record)
         rows = [row for result in results.values() for row in result["rows"]]
         runs = sum(result["runs"] + result["fresh_runs"] for result in results.values())
+        command = "python3 -m egret.aged.delta " + " ".join(argv if argv is not None else sys.argv[1:])
+        if args.record:
+            # the record names the run without its machine's paths and worker count
+            run = (f"python3 -m egret.aged.delta {' '.join(args.bins)} --corner {args.corner} --law {args.law} "
+                   f"--points {args.points} --record (on {datetime.date.today().isoformat()})")
+            for name, result in results.items():
+                target = record_path(args.corner, args.law, name)
+                target.parent.mkdir(parents=True, exist_ok=True)
+                temporary = target.with_name(target.name + ".part")
+                temporary.write_text(record_text(name, args.corner, args.law, args.points, result, run))
+                os.replace(temporary, target)
+                print(f"{STEP}: {paths.shown(target)}", flush=True)
         if args.report:
-            run = "python3 -m egret.aged.delta " + " ".join(argv if argv is not None else sys.argv[1:])
-            run += f" (on {datetime.date.today().isoformat()}, {time.time() - started:.0f} s)"
+            run = command + f" (on {datetime.date.today().isoformat()}, {time.time() - started:.0f} s)"
             text = report_text(run, results, args.points, args.corner, args.law)
             args.report.parent.mkdir(parents=True, exist_ok=True)
             temporary = args.report.with_name(args.report.name + ".part")
             temporary.write_text(text)
             os.replace(temporary, args.report)
-        bad = sorted((row for row in rows if missed(row)), key=order)
+        bad = sorted((row for row in rows if failed(row)), key=order)
         print(f"{STEP}: {len(rows)} changes of {len(results)} bins, {runs} runs, {time.time() - started:.0f} s",
               flush=True)
         if bad:

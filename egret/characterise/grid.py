@@ -62,10 +62,12 @@ def _linear(a, b, fa, fb, x):
     return fa + (fb - fa) * (x - a) / (b - a)
 
 
-def misses(index_1, index_2, values):
+def misses(index_1, index_2, values, limits=None):
     """Intervals of each axis whose centre misses bilinear, with the worst excess.
 
-    values maps (x, y) on the lattice of both indexes to {table: value}. A miss
+    values maps (x, y) on the lattice of both indexes to {table: value}, and
+    limits(table) gives the (fraction, floor) of a table, by default the
+    interpolation share of LIMIT_FRACTION or LIMIT_FLOOR_NS. A miss
     on an interval centre of one axis, at a grid value of the other, counts
     against that axis. A miss at the centre of a cell counts against each axis
     along which straight-line interpolation through the exact values at the
@@ -73,6 +75,7 @@ def misses(index_1, index_2, values):
     axis with the larger error.
     """
     names = sorted(values[(index_1[0], index_2[0])])
+    bound = {name: limits(name) if limits else (LIMIT_FRACTION, LIMIT_FLOOR_NS) for name in names}
     tables = {name: [[values[(x, y)][name] for y in index_2] for x in index_1] for name in names}
     worst_1, worst_2 = {}, {}
     where = []
@@ -88,7 +91,7 @@ def misses(index_1, index_2, values):
                 continue
             for name in names:
                 exact = values[(x, y)][name]
-                excess = miss(bilinear(index_1, index_2, tables[name], x, y), exact)
+                excess = miss(bilinear(index_1, index_2, tables[name], x, y), exact, *bound[name])
                 if excess <= 0:
                     continue
                 where.append((excess, name, x, y))
@@ -99,8 +102,10 @@ def misses(index_1, index_2, values):
                 else:
                     i, j = _interval(index_1, x), _interval(index_2, y)
                     x0, x1, y0, y1 = index_1[i], index_1[i + 1], index_2[j], index_2[j + 1]
-                    along_1 = miss(_linear(x0, x1, values[(x0, y)][name], values[(x1, y)][name], x), exact)
-                    along_2 = miss(_linear(y0, y1, values[(x, y0)][name], values[(x, y1)][name], y), exact)
+                    along_1 = miss(_linear(x0, x1, values[(x0, y)][name], values[(x1, y)][name], x), exact,
+                                   *bound[name])
+                    along_2 = miss(_linear(y0, y1, values[(x, y0)][name], values[(x, y1)][name], y), exact,
+                                   *bound[name])
                     if along_1 > 0:
                         record(worst_1, i, excess)
                     if along_2 > 0:
@@ -123,10 +128,11 @@ def _grow(index, worst, limit):
     return grown, len(grown) > len(index)
 
 
-def refine(index_1, index_2, evaluate, limit=MAX_POINTS, log=print):
+def refine(index_1, index_2, evaluate, limit=MAX_POINTS, log=print, limits=None):
     """Add interval centres until bilinear lookup meets the limit or both axes are full.
 
-    evaluate(points) returns {(x, y): {table: value}} for a list of points.
+    evaluate(points) returns {(x, y): {table: value}} for a list of points, and
+    limits(table) the (fraction, floor) of a table as misses() takes it.
     Returns the new indexes and the misses that remain.
     """
     index_1 = [key(v) for v in index_1]
@@ -140,7 +146,7 @@ def refine(index_1, index_2, evaluate, limit=MAX_POINTS, log=print):
             if missing:
                 raise EgretError(f"grid refinement: no value at {missing[0]}")
             values.update(found)
-        worst_1, worst_2, where = misses(index_1, index_2, values)
+        worst_1, worst_2, where = misses(index_1, index_2, values, limits)
         log(f"grid {len(index_1)}x{len(index_2)}: {len(where)} misses"
             + (f", worst {where[0][1]} at ({where[0][2]:g}, {where[0][3]:g}) by {where[0][0] * 1e3:.2f} ps"
                if where else ""))

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import json
 from collections import Counter
 from pathlib import Path
 
@@ -50,17 +51,20 @@ def expected_groups(cell):
     return found, senses
 
 
-def found_groups(cell_group):
-    """Senses of the combinational timing groups of a Liberty cell, as {(related, pin): [sense, ...]}."""
+def found_groups(cell_group, every=False):
+    """Senses of the combinational timing groups of a Liberty cell, as {(related, pin): [sense, ...]}.
+
+    With every the groups of other timing types are counted as well, under their timing_type.
+    """
     found = {}
     for pin_group in cell_group.get_groups("pin"):
         for pin in (str(_text(argument)) for argument in pin_group.args):
             for timing in pin_group.get_groups("timing"):
                 # combinational is the Liberty default timing_type
                 kind = _text(timing.get("timing_type", COMBINATIONAL))
-                if kind != COMBINATIONAL:
+                if kind != COMBINATIONAL and not every:
                     continue
-                sense = _text(timing.get("timing_sense", NO_SENSE))
+                sense = _text(timing.get("timing_sense", NO_SENSE)) if kind == COMBINATIONAL else kind
                 for related in str(_text(timing.get("related_pin", ""))).split() or ["(none)"]:
                     found.setdefault((related, pin), []).append(str(sense))
     return found
@@ -76,10 +80,35 @@ def _plural(count, noun):
     return f"{count} {noun}" + ("" if count == 1 else "s")
 
 
-def judge_cell(cell_group):
+def left_out(path, name):
+    """Pin pairs that a bin's ageing-shift record beside the Liberty file leaves out, and a fault line.
+
+    The record is lib/CORNER/LAW/delta/BIN.json for lib/CORNER/LAW/BIN.lib. A
+    bin without one leaves nothing out.
+    """
+    record = Path(path).parent / "delta" / f"{name}.json"
+    if name in cells.CATALOGUE or not record.exists():
+        return set(), None
+    try:
+        data = json.loads(record.read_text())
+        if not isinstance(data["left_out"], list):
+            raise TypeError("left_out is not a list")
+        pairs = {(entry["related_pin"], entry["pin"]) for entry in data["left_out"]}
+        if not all(isinstance(pin, str) for pair in pairs for pin in pair):
+            raise TypeError("an entry's related_pin or pin is not a pin name")
+        if data["bin"] != name:
+            raise ValueError(f"it is the record of {data['bin']}")
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        return set(), f"{name}: ageing-shift record {shown(record)} is garbled ({error})"
+    return pairs, None
+
+
+def judge_cell(cell_group, omitted=frozenset()):
     """Fault lines of one Liberty cell and the number of combinational groups read.
 
-    The count is None for a cell that is not judged because it is not known.
+    omitted holds the pin pairs that the bin's ageing-shift record leaves out,
+    which must be absent. The count is None for a cell that is not judged
+    because it is not known.
     """
     name = _cell_name(cell_group)
     try:
@@ -89,8 +118,18 @@ def judge_cell(cell_group):
         return [f"{name}: neither a cell of the catalogue nor a stress bin of one ({error})"], None
 
     found = found_groups(cell_group)
+    timed = found_groups(cell_group, every=True)
     faults = []
+    for pair in sorted(omitted):
+        if pair in timed:
+            faults.append(f"{name}: {pair[0]} to {pair[1]} is left out by the ageing-shift record and still "
+                          f"has {_counted(timed[pair])}")
+        elif pair not in expected and cell.notes != "sequential":
+            faults.append(f"{name}: the ageing-shift record leaves out {pair[0]} to {pair[1]}, "
+                          f"which is no arc of {cell.name}")
     for pair, wanted in expected.items():
+        if pair in omitted:
+            continue
         present = found.get(pair, [])
         if Counter(present) == wanted:
             continue
@@ -126,10 +165,14 @@ def judge_file(path):
 
     lines, count = [], 0
     for cell_group in cell_groups:
-        faults, groups = judge_cell(cell_group)
+        omitted, garbled = left_out(path, _cell_name(cell_group))
+        faults, groups = judge_cell(cell_group, omitted)
+        if garbled:
+            faults.insert(0, garbled)
         if groups is not None:
             verdict = _plural(len(faults), "fault") if faults else "pass"
-            lines.append(f"{label}: {_cell_name(cell_group)}: {_plural(groups, 'combinational group')}, "
+            out = "".join(f", {related} to {pin} left out" for related, pin in sorted(omitted))
+            lines.append(f"{label}: {_cell_name(cell_group)}: {_plural(groups, 'combinational group')}{out}, "
                          f"{verdict}")
         lines += [f"FAULT {label}: {fault}" for fault in faults]
         count += len(faults)

@@ -500,7 +500,7 @@ def _base_cell(tables):
     return base
 
 
-def _comment(tables, library_name, source):
+def _comment(tables, library_name, source, dropped=(), record=None):
     cell, corner, view, law = (tables[key] for key in ("cell", "corner", "view", "law"))
     lines = [
         f"Library {library_name}",
@@ -530,6 +530,12 @@ def _comment(tables, library_name, source):
                   f"threshold shift under law {law} is a stated assumption, not a calibrated",
                   "model, because the kits carry no BTI data. It is taken from",
                   f"  {shift}"]
+    if dropped:
+        lines += ["", "Left out, because the ageing change of the arc misses ngspice's by more",
+                  "than 10% or 0.5 ps (ageing-shift check record",
+                  f"  {record}):"]
+        lines += [f"  {pair[0]} to {pair[1]}: {entry['table']} error {entry['error_ps']:+.3f} ps of "
+                  f"{entry['limit_ps']:.3f} ps" for pair, entry in dropped]
     if any("*/" in line for line in lines):
         raise _Fault("a name in the header comment contains '*/'")
     return "/*\n" + "".join(f" * {line}".rstrip() + "\n" for line in lines) + " */\n"
@@ -570,12 +576,45 @@ def _check_identity(tables):
         raise _Fault(f"units are {tables.get('units')!r}, expected {UNITS}")
 
 
-def render(tables, source):
-    """Liberty text of one cell; faults are raised as _Fault or EgretError."""
+def _leave_out(arcs, record, identity):
+    """Arcs without the pin pairs that a bin's ageing-shift record leaves out, both halves of a pair.
+
+    identity is the (cell, corner, law) that the record must state.
+    """
+    if record is None:
+        return arcs, []
+    data, where = record
+    if (not isinstance(data, dict) or (data.get("bin"), data.get("corner"), data.get("law")) != identity
+            or not isinstance(data.get("left_out"), list)):
+        raise _Fault(f"record {where} is not the ageing-shift record of {identity[0]} "
+                     f"(corner {identity[1]}, law {identity[2]})")
+    pairs = []
+    for entry in data["left_out"]:
+        fields = ("related_pin", "pin", "table", "error_ps", "limit_ps")
+        if not isinstance(entry, dict) or not all(key in entry for key in fields):
+            raise _Fault(f"record {where} holds an arc without {', '.join(fields)}")
+        pair = (entry["related_pin"], entry["pin"])
+        # the header comment prints these, so a garbled one must fail here
+        for key in ("error_ps", "limit_ps"):
+            _finite(entry[key], f"record {where}: {key} of {pair[0]}->{pair[1]}")
+        if not any(key[:2] == pair for key in arcs):
+            raise _Fault(f"record {where} leaves out {pair[0]}->{pair[1]}, which the tables do not hold")
+        pairs.append((pair, entry))
+    kept = {key: value for key, value in arcs.items() if key[:2] not in {pair for pair, _ in pairs}}
+    return kept, pairs
+
+
+def render(tables, source, record=None):
+    """Liberty text of one cell; faults are raised as _Fault or EgretError.
+
+    record is (data, path) of the bin's ageing-shift record, whose arcs are left out.
+    """
     _check_identity(tables)
     cell, corner, law = tables["cell"], tables["corner"], tables["law"]
     pins = _read_pins(tables)
-    arcs = _read_arcs(tables, pins)
+    measured_arcs = _read_arcs(tables, pins)
+    arcs, dropped = _leave_out(measured_arcs, record, (cell, corner, law))
+    # an output whose every arc is left out keeps its pin and limits without a timing group
     constraints = _read_constraints(tables, pins)
     ff = _read_ff(tables, pins)
     if constraints and ff is None:
@@ -610,8 +649,11 @@ def render(tables, source):
     slews = {name: [] for name in pins}
     loads = {name: [] for name in pins}
     transitions = {name: [] for name in pins}
-    for (related, pin, _, _), (arc, index_1, index_2, measured) in arcs.items():
-        timings[pin].append(_timing(arc, template("delay", index_1, index_2), index_1, index_2, measured))
+    # pin limits span the characterised range, left-out arcs included
+    for key, (arc, index_1, index_2, measured) in measured_arcs.items():
+        related, pin = key[:2]
+        if key in arcs:
+            timings[pin].append(_timing(arc, template("delay", index_1, index_2), index_1, index_2, measured))
         slews[related].append(float(index_1[-1]))
         loads[pin].append(float(index_2[-1]))
         transitions[pin] += [float(value) for table in ("rise_transition", "fall_transition")
@@ -648,7 +690,7 @@ def render(tables, source):
 
     name = library_name(cell, corner, law)
     library = Group("library", [EscapedString(name)], attributes, groups)
-    text = _comment(tables, name, source) + str(library) + "\n"
+    text = _comment(tables, name, source, dropped, record[1] if record else None) + str(library) + "\n"
     if not text.isascii():
         raise _Fault("the Liberty text holds non-ASCII characters")
     return text
@@ -685,12 +727,12 @@ def _cell_name(tables):
     return cell if isinstance(cell, str) and cell else "(no cell)"
 
 
-def write_liberty(tables, out_path, source):
+def write_liberty(tables, out_path, source, record=None):
     cell = _cell_name(tables)
     try:
         if cell == "(no cell)":
             raise _Fault("the tables name no cell")
-        text = render(tables, source)
+        text = render(tables, source, record)
     except StepError:
         raise
     except (_Fault, EgretError) as error:
@@ -713,5 +755,19 @@ def read_tables(path):
     return tables
 
 
-def write_from_file(tables_path, out_path):
-    return write_liberty(read_tables(tables_path), out_path, str(tables_path))
+def read_record(path, cell):
+    """An ageing-shift record as (data, shown path); a missing or garbled one fails."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise StepError(STEP, cell, f"cannot read {_relative(path)}: {error.strerror}") from None
+    except ValueError as error:
+        raise StepError(STEP, cell, f"cannot read {_relative(path)}: {error}") from None
+    return data, _relative(path)
+
+
+def write_from_file(tables_path, out_path, record_path=None):
+    tables = read_tables(tables_path)
+    record = read_record(record_path, _cell_name(tables)) if record_path else None
+    return write_liberty(tables, out_path, str(tables_path), record)

@@ -46,15 +46,21 @@ class Use:
     abc: str = ""
     flop: bool = False
     also: tuple = ()
+    tied: tuple = ()
+    open: tuple = ()
+
+    def times(self, related, pin):
+        """Whether an arc carries paths in this use: a tied input or an open output carries none."""
+        return related not in self.tied and pin not in self.open
 
 
 USES = {
-    "NAND2": Use("$_NAND_",    ("A1", "A2", "B1_N"),     ("Y",),           abc="NAND"),
-    "NOR2":  Use("$_NOR_",     ("A", "B", "C"),          ("Y",),           abc="NOR"),
-    "NOT":   Use("$_NOT_",     ("A", "B", "C"),          ("Y",)),
-    "XOR2":  Use("$_XOR_",     ("A", "B"),               ("COUT", "SUM"),  abc="XOR"),
+    "NAND2": Use("$_NAND_",    ("A1", "A2", "B1_N"),     ("Y",),           abc="NAND", tied=("B1_N",)),
+    "NOR2":  Use("$_NOR_",     ("A", "B", "C"),          ("Y",),           abc="NOR", tied=("C",)),
+    "NOT":   Use("$_NOT_",     ("A", "B", "C"),          ("Y",),           tied=("B", "C")),
+    "XOR2":  Use("$_XOR_",     ("A", "B"),               ("COUT", "SUM"),  abc="XOR", open=("COUT",)),
     "MUX2":  Use("$_MUX_",     ("A0", "A1", "S"),        ("Y",),           abc="MUX", also=("NOT",)),
-    "DFF":   Use("$_DFF_P_",   ("CLK", "D", "RESET_B"),  ("Q",),           flop=True),
+    "DFF":   Use("$_DFF_P_",   ("CLK", "D", "RESET_B"),  ("Q",),           flop=True, tied=("RESET_B",)),
     "DFFR":  Use("$_DFF_PN0_", ("CLK", "D", "RESET_B"),  ("Q",),           flop=True),
 }
 REQUIRED = ("NAND2", "NOR2", "NOT")
@@ -85,8 +91,44 @@ def fresh_liberty():
     return [paths.committed_liberty(CORNER, cell) for cell in sorted(set(FRESH_GATES.values()))]
 
 
+def left_out_arcs(name, law=LAW):
+    """Pin pairs that a bin's ageing-shift record leaves out of its Liberty; a garbled record fails."""
+    record = paths.LIB / CORNER / law / "delta" / f"{name}.json"
+    if not record.exists():
+        return []
+    try:
+        data = json.loads(record.read_text())
+        return sorted((entry["related_pin"], entry["pin"]) for entry in data["left_out"])
+    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
+        raise StepError(STEP, name, f"ageing-shift record {paths.shown(record)} is garbled ({error})") from None
+
+
+def aged_gates(law=LAW):
+    """The bin of each use and notes; a use whose bin leaves out an arc that it times takes its fresh cell.
+
+    A bin without one of its arcs would drop every path through that arc from
+    the timing without a warning. An arc from a tied input or to an open
+    output carries no path in the use.
+    """
+    gates, notes = {}, []
+    for gate, name in AGED_GATES.items():
+        pairs = left_out_arcs(name, law)
+        timed = [pair for pair in pairs if USES[gate].times(*pair)]
+        gates[gate] = FRESH_GATES[gate] if timed else name
+        if timed:
+            notes.append(f"{gate} on fresh {FRESH_GATES[gate]}, because the ageing-shift record of {name} "
+                         f"leaves out " + ", ".join(f"{related} to {pin}" for related, pin in timed))
+        elif pairs:
+            notes.append(f"{gate} on {name}, whose ageing-shift record leaves out "
+                         + ", ".join(f"{related} to {pin}" for related, pin in pairs) + ", untimed in this use")
+    return gates, notes
+
+
 def aged_liberty(law=LAW):
-    return [paths.LIB / CORNER / law / f"{cell}.lib" for cell in sorted(set(AGED_GATES.values()))]
+    gates, _ = aged_gates(law)
+    fresh = set(FRESH_GATES.values())
+    return [paths.committed_liberty(CORNER, cell) if cell in fresh else paths.LIB / CORNER / law / f"{cell}.lib"
+            for cell in sorted(set(gates.values()))]
 
 
 # ---------------------------------------------------------------------------
@@ -100,6 +142,7 @@ class Cell:
     pins: dict
     clock: str = None
     rising: bool = True
+    arcs: frozenset = frozenset()
 
 
 def _text(value):
@@ -149,7 +192,10 @@ def read_cells(libraries, design=TOP):
                 raise StepError(STEP, design, f"cell {name} is defined in both"
                                               f" {cells[name].file} and {path}")
             pins = {_text(pin.args[0]): _text(pin["direction"]) for pin in cell.get_groups("pin")}
-            cells[name] = Cell(name, path, pins, *_clock(cell, name, path, design))
+            arcs = frozenset((related, _text(pin.args[0])) for pin in cell.get_groups("pin")
+                             if _text(pin["direction"]) == "output" for timing in pin.get_groups("timing")
+                             for related in _text(timing.get("related_pin", "")).split())
+            cells[name] = Cell(name, path, pins, *_clock(cell, name, path, design), arcs=arcs)
     return cells
 
 
@@ -177,6 +223,26 @@ def check_gates(gates, cells, design=TOP):
                                           f" on the rising edge of {CLOCK_PIN}")
         if not use.flop and clock is not None:
             raise StepError(STEP, design, f"cell {name} chosen for {gate} is a flip-flop")
+        missing = sorted(pair for pair in twin_arcs(name, design) - cells[name].arcs if use.times(*pair))
+        if missing:
+            raise StepError(STEP, design, f"cell {name} chosen for {gate} has no timing arc "
+                                          + ", ".join(f"{related} to {pin}" for related, pin in missing)
+                                          + " of its fresh cell")
+
+
+def twin_arcs(name, design=TOP):
+    """(related pin, output) of every timing arc that the fresh cell of a cell or bin carries."""
+    from egret import cells as catalogue
+    try:
+        base = name if name in catalogue.CATALOGUE else levels.parse_aged_name(name)[0]
+        info = catalogue.get(base)
+    except EgretError as error:
+        raise StepError(STEP, design, f"cell {name} is neither a cell of the catalogue nor a bin of one "
+                                      f"({error})") from None
+    if info.notes == "sequential":
+        from egret.characterise import sequential
+        return {(sequential.CLOCK, sequential.OUTPUT), (sequential.CLEAR, sequential.OUTPUT)}
+    return {(arc.related_pin, arc.pin) for arc in catalogue.arcs(info)}
 
 
 def placed_cells(gates, counts):

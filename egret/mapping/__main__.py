@@ -7,7 +7,7 @@ from pathlib import Path
 
 from egret import paths
 from egret.errors import run_step
-from egret.mapping import (AGED_GATES, DESIGN, FRESH_GATES, OUT, TOP, USES, aged_liberty,
+from egret.mapping import (AGED_GATES, DESIGN, FRESH_GATES, OUT, TOP, USES, aged_gates, aged_liberty,
                            fresh_liberty, map_design)
 
 
@@ -50,7 +50,9 @@ def main(argv=None):
         parser.error("--fresh and --aged take no --lib or --gate")
     if args.aged:
         libraries = aged_liberty(args.aged)
-        gates = dict(AGED_GATES)
+        gates, notes = aged_gates(args.aged)
+        for note in notes:
+            print(f"{args.top:<10} note: {note}", flush=True)
         out = args.out or paths.BUILD / "design" / args.aged
     else:
         libraries = args.lib or fresh_liberty()

@@ -29,11 +29,15 @@ On a fresh machine, from the repository root:
 
 The main job extracts the cells, characterises the fresh library and the aged
 bins built so far, and runs the long checks on them (the invariants on every
-entry, the sampling of the flip-flop bins and the dense constraint check).
+entry, the sampling of the flip-flop bins, the dense constraint check, the
+cell-centre check and the ageing-shift check at every interval centre).
 `make samples` builds the fresh library and the aged bins without the long
 checks. `make test` is what .ci/run calls. `make grids` refines the delay grids
-against ngspice and rewrites lib/tt/grids.json; it is run once per cell, and
-the grids are then frozen.
+against ngspice and against the ageing change of the combinational bins, and
+rewrites lib/tt/grids.json; it is run once per cell, and the grids are then
+frozen. `make delta` rewrites each bin's record under lib/tt/law1/delta, which
+names the arcs that leave the bin's Liberty because their ageing change misses
+ngspice, and writes the bins' Liberty again.
 
 Both commands install with pip into the Python that runs them, which is
 `python3` on PATH. Another interpreter, such as a fresh virtual environment,
@@ -66,7 +70,9 @@ committed files.
 | build/runs/ | ngspice decks and logs of every batch, one folder per job and cell |
 | lib/tt/fresh/, lib/tt/law1/ | committed Liberty of the cells and bins, each beside the tables it was written from |
 | lib/tt/grids.json | frozen delay grids, rewritten by `make grids` only |
+| lib/tt/law1/delta/ | each bin's ageing-shift record: the points run and the arcs left out |
 | reports/aged.rst, reports/sampling.rst | reports of the invariants and of the flip-flop sampling |
+| reports/delta.rst | report of the ageing-shift check, rewritten by `make delta` (the committed one is the CI sample on the eight bins) |
 | reports/shift_proof.rst | report of the shift proof, rewritten by `make test` |
 
 The files under lib/ and reports/ are generated and committed with their
@@ -113,6 +119,8 @@ a shared machine.
 | dense constraint check of one flip-flop file (`make constraints` runs three) | 2 | 1,364 s |
 | cell-centre check of the five cells (`make centres`) | 3 | 1,519 s |
 | invariants on every entry of four bins (`make invariants`, 2026-12-19) | 8 | 984 s |
+| grid refinement of a21boi_1 against its two bins (`make grids` runs every cell) | 8 | 983 s |
+| ageing-shift check at every interval centre of the two a21boi_1 bins (`make delta` runs every bin) | 4 | 1,847 s |
 
 ## 6 Tools
 
