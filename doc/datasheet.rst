@@ -599,7 +599,7 @@ ha_2_b33 have the scaling check at five entries only, as CI runs it.
      - 2,000 cycles each; worst shift error from sampling 0.152 mV (b36) and
        0.144 mV (b35)
    * - Zero shift against fresh, a21boi_1_b336 (every entry)
-     - 1,188 entries, worst 0.0038 ps (limit 0.1% or 0.1 ps)
+     - 1,872 entries, worst 0.0038 ps (limit 0.1% or 0.1 ps; CI of 2026-12-21)
    * - Per-edge scaling, every entry (reports/aged.rst, 2026-12-19)
      - 3,696 delays of the four bins of a21boi_1 and nor3_4, none falls; 11 of
        32 arc edges and states not exercised (their conducting devices carry
@@ -680,9 +680,13 @@ RESET_B to Q cell fall of dfrtp_1_b36.
 Table 13 gives the time of each part of .ci/run on a clean clone with an empty
 HOME on 2026-12-20, under ``taskset -c 0,1`` at commit 55533b1 with the rest
 of the machine idle, and on all 8 cores at commit 5ccc9bf, which differs from
-it only in documents and signoff/pending. The whole CI is bounded at 60
-minutes on 2 cores. An earlier run under ``taskset -c 0,1`` at commit 3fc4ff5,
-while the other six cores were fully loaded, took 3,750 s.
+it only in documents and signoff/pending. The last column is the run on all 8
+cores at commit 7c0ec7a of 2026-12-21, which adds the ageing-shift check and
+the grids refined against the ageing change. The whole CI is bounded at 60
+minutes on 2 cores, and that run has not been repeated on 2 cores since the
+check was added (signoff/pending, egret:ci:two_cores). An earlier run under
+``taskset -c 0,1`` at commit 3fc4ff5, while the other six cores were fully
+loaded, took 3,750 s.
 
 .. list-table:: CI parts (seconds)
    :header-rows: 1
@@ -690,50 +694,70 @@ while the other six cores were fully loaded, took 3,750 s.
    * - Part
      - 8 cores
      - 2 cores
+     - 8 cores, this landing
    * - install
      - 4
      - 3
+     - 3.0
    * - tools
      - 2.2
      - 1.5
+     - 2.5
    * - extraction (five cells, two views)
      - 5.1
      - 3.8
+     - 4.7
    * - aged netlists of the eight bins, with the sampled transients of the
        two flip-flop bins
      - 94.6
      - 76.0
+     - 76.0
    * - unit tests
      - 505.9
      - 490.7
+     - 614.2
    * - shift proof of the eight bins
      - 19.8
      - 18.2
-   * - rebuild of a21boi_1 and a21boi_1_b336 (1,980 runs)
+     - 20.6
+   * - rebuild of a21boi_1 and a21boi_1_b336 (1,980 runs, and 3,120 on the
+       grid of this landing)
      - 123.2
      - 344.1
+     - 198.2
    * - dense constraint check of dfrtp_1, entries on the grid
      - 413.1
      - 701.7
+     - 428.7
    * - invariants (zero shift on every entry of a21boi_1_b336, scaling at
        five entries of each combinational bin)
      - 565.4
      - 1,301.9
+     - 717.2
    * - timing groups of the committed Liberty
      - 1.2
      - 1.4
+     - 2.0
    * - mapping of acc4, fresh and aged
      - 3.0
      - 3.3
+     - 5.5
    * - signoff fresh.toml with its two faults
      - 19.0
      - 25.3
+     - 30.7
    * - signoff aged.toml with its fault
      - 39.7
      - 51.2
+     - 74.0
+   * - ageing-shift check, CI sample of the eight bins
+     - not run
+     - not run
+     - 481.3
    * - total
      - 1,802
      - 3,026
+     - 2,665
 
 The largest process held 364 MB in the 2-core run and 366 MB in the 8-core
 run (``/usr/bin/time -v``). The resident memory of all processes on the

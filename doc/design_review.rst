@@ -722,7 +722,8 @@ rows below give each with what covers it.
      - Medium
      - The CI log gives the time of the check, and doc/datasheet.rst gives
        it from a named run.
-     - CI log (delta-check part).
+     - CI log (delta-check part): 481 s on 8 cores on 2026-12-21. The
+       2-core time is not measured (egret:ci:two_cores).
    * - 66
      - Nothing shows that the diagonal misses of a21boi_1 can be removed
        within 13 points; A1 to Y would then leave both a21boi_1 bins and

@@ -101,7 +101,9 @@ In Yosys, the cells are read as black boxes for mapping with:
 
 ## 5 Time and memory
 
-`make test` took 1,802 s on 8 cores and 3,026 s under `taskset -c 0,1`, with
+`make test` took 2,665 s on 8 cores at commit 7c0ec7a (2026-12-21), which
+added the ageing-shift check; the 2-core time has not been measured since.
+Before it, `make test` took 1,802 s on 8 cores and 3,026 s under `taskset -c 0,1`, with
 a peak of about 0.9 GB and 0.36 GB of resident memory, in the .ci/run of a
 clean clone with an empty HOME on 2026-12-20 (commits 5ccc9bf and 55533b1,
 parts in doc/datasheet.rst section 8). An ngspice worker holds about 84 MB
