@@ -42,10 +42,10 @@ RECORDS      := lib/$(CORNER)/$(LAW)/delta
 leave_out     = $$(test -f $(RECORDS)/$(1).json && echo --leave-out $(RECORDS)/$(1).json)
 
 .PHONY: all install install-test tools extract tables liberty aged-netlists aged-tables aged-liberty samples grids \
-        invariants sampling constraints centres delta test rebuild signoff mapping proof pending
+        invariants sampling constraints centres delta devices bench test rebuild signoff mapping proof pending
 
 # main job
-all: install samples invariants sampling constraints centres delta
+all: install samples invariants sampling constraints centres delta devices
 
 # Python packages of the main job, and of the tests with patch for the planted faults
 install:
@@ -120,6 +120,17 @@ delta: samples
 	  cp $(AGED_LIB)/$$bin.lib lib/$(CORNER)/$(LAW)/$$bin.lib || exit 1; \
 	done
 
+# device tables of every geometry, their checks against ngspice and the table DC operating point of
+# every cell, view and one bin a cell; rewrites sections 1 and 2 of reports/solver.rst
+devices: aged-netlists
+	$(PYTHON) -m egret.devices sample --corner $(CORNER)
+	$(PYTHON) -m egret.devices.table_check --corner $(CORNER) --report reports/solver.rst
+	$(PYTHON) -m egret.devices.operating --corner $(CORNER) --report reports/solver.rst
+
+# evaluation time and table memory, a benchmark on one core; rewrites section 3 of reports/solver.rst
+bench: devices
+	$(PYTHON) -m egret.devices.bench --corner $(CORNER) --report reports/solver.rst
+
 # gate probabilities of the flip-flop bins; rewrites reports/sampling.rst
 sampling: extract
 	$(PYTHON) -m egret.aged.sampling $(SEQUENTIAL_BINS) $(AGED_OPTIONS)
@@ -144,6 +155,9 @@ test: install-test
 	$(TIMED) invariants -- $(PYTHON) -m egret.aged.invariants $(AGED_OPTIONS) --zero $(REBUILT_BIN) --monotonic $(COMBINATIONAL_BINS) \
 	  --points sample --whole
 	$(TIMED) delta-check -- $(PYTHON) -m egret.aged.delta $(BINS) $(AGED_OPTIONS) --points sample
+	$(TIMED) device-tables -- $(PYTHON) -m egret.devices sample --corner $(CORNER) --served
+	$(TIMED) table-check -- $(PYTHON) -m egret.devices.table_check --corner $(CORNER) --served
+	$(TIMED) dc-check -- $(PYTHON) -m egret.devices.operating --corner $(CORNER) --served
 	$(TIMED) timing-groups -- $(PYTHON) -m egret.liberty.check lib/$(CORNER)/fresh/*.lib lib/$(CORNER)/$(LAW)/*.lib
 	$(TIMED) mapping -- $(MAKE) --no-print-directory mapping
 	$(TIMED) signoff-fresh -- signoff run signoff/fresh.toml

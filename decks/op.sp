@@ -8,6 +8,7 @@
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
+${options}
 
 * supplies
 .param vdd=${vdd}

@@ -764,3 +764,87 @@ run (``/usr/bin/time -v``). The resident memory of all processes on the
 machine, sampled every 5 s, peaked at 492 MB and 1,024 MB, of which about
 100 to 140 MB was there before each run. The unit tests run in one process,
 so they take as long on 8 cores as on 2.
+
+9 Device tables
+===============
+
+The own solver reads the transistors of the five cells from tables sampled in
+ngspice at tt (doc/design.rst section 13). Table 14 lists the geometries with
+the series resistance of each side, which the tables leave out and the solver
+stamps, as measured from the kit's wrapper in the sampling run of 2026-12-21
+(``python3 -m egret.devices sample --corner tt --jobs 2``, 122 s on 2 workers,
+233 core seconds). Each table holds 125 by 97 by 29 points of Vgs, Vds and Vbs.
+
+.. list-table:: Transistor geometries of the five cells
+   :header-rows: 1
+
+   * - Model
+     - W (um)
+     - L (um)
+     - Devices
+     - Series resistance a side (ohm)
+   * - sky130_fd_pr__nfet_01v8
+     - 0.42
+     - 0.15
+     - 14
+     - 218.55
+   * - sky130_fd_pr__nfet_01v8
+     - 0.64
+     - 0.15
+     - 1
+     - 127.47
+   * - sky130_fd_pr__nfet_01v8
+     - 0.65
+     - 0.15
+     - 29
+     - 125.05
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 0.42
+     - 0.15
+     - 11
+     - 782.84
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 0.64
+     - 0.15
+     - 7
+     - 449.11
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 0.84
+     - 0.15
+     - 1
+     - 319.79
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 1
+     - 0.15
+     - 29
+     - 259.00
+   * - sky130_fd_pr__special_nfet_01v8
+     - 0.36
+     - 0.15
+     - 4
+     - 0
+
+Table 15 gives the checks of the tables against ngspice, from the runs that
+reports/solver.rst names.
+
+.. list-table:: Checks of the device tables
+   :header-rows: 1
+
+   * - Check
+     - Bound
+     - Worst
+   * - drain current, 210 points a model off the grid
+     - 1% of Id or 0.1% of Id at Vgs = Vds = 1.8 V
+     - 0.178 of the bound (special_nfet_01v8 at Vgs 0.571, Vds 0.756 and
+       Vbs 0.547 V), no miss in 630 points
+   * - terminal charge along gate, drain and bulk ramps
+     - 2% of the swing
+     - 0.327% of the swing (special_nfet_01v8, bulk ramp, bulk charge)
+   * - drain current with a gate source of +30 mV and -30 mV
+     - as the drain current
+     - 0.0102 of the bound (nfet_01v8, drain and source exchanged), no miss
+       in 72 points
+   * - node voltages of every vector, five cells, C and RC views, one bin each
+     - 1 mV against ngspice .op
+     - -0.341 mV (ha_2 RC view, a_389_47.t1), no node set by gmin, no
+       failed vector

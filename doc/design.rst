@@ -504,7 +504,8 @@ of one file took about 23 minutes on 2 workers.
 The project is built in the ten steps of Table 7. Steps 1 and 3 are built.
 Step 2 is built except for the path part of the ageing-shift check (section
 12), its comparison of the flip-flop's constraint tables and the cell-centre
-check of the bins. Every row of signoff/pending that belongs to a step names
+check of the bins. Step 4 is built (section 13) except for what its pending
+rows name. Every row of signoff/pending that belongs to a step names
 it, as does every finding of doc/design_review.rst whose part is not built
 yet.
 
@@ -529,9 +530,9 @@ yet.
        constraint and pulse-width tables
      - none
    * - 4
-     - Device tables with overlap and junction charges and their tricubic
-       interpolation
-     - egret:solver:device_tables
+     - Device tables with overlap and junction charges, their tricubic
+       interpolation and the table DC operating point
+     - egret:devices:junction_forward, egret:devices:speed
    * - 5
      - Own transient solver, its check against ngspice on unseen points and
        its benchmark
@@ -564,3 +565,103 @@ arc come from one engine, and a gated check compares the aged-minus-fresh
 delay with ngspice on whole paths as well as on arcs, with a bound relative to
 that change. The arc part is built (section 8). The path part stands on
 signoff/pending (egret:aged:delta_check) until the path check is built.
+
+13 Device tables and DC operating point
+=======================================
+
+The own solver reads the transistors from tables sampled in ngspice. The five
+cells hold 96 transistors, but only 8 geometries (model, w, l, nf), because
+Magic gives nearly every device its own junction areas and perimeters and the
+netlists carry no nf. Each geometry is swept once in one deck
+(decks/device.sp, ``python3 -m egret.devices sample``): 29 copies of the
+intrinsic device, one for each Vbs level, share a drain and a gate source, and
+one DC sweep of the drain inside the gate gives the drain current, the
+substrate current and the intrinsic charges of every copy at every point. The
+tables are written to build/CORNER/devices and are never committed. Table 8
+gives the axes, in n-type sign. A pfet is stored with its voltages and values
+negated, as ngspice reports them, and a negative Vds is served by exchanging
+drain and source.
+
+.. list-table:: Axes of the device tables
+   :header-rows: 1
+
+   * - Axis
+     - Range (V)
+     - Step
+     - Levels
+   * - Vgs
+     - -2.2 to 2.4
+     - 0.1 V up to -0.2 V, 25 mV above
+     - 125
+   * - Vds
+     - 0 to 2.4
+     - 25 mV
+     - 97
+   * - Vbs
+     - -2.2 to 0.6
+     - 0.1 V
+     - 29
+   * - Junction voltage
+     - -4.6 to 0.6
+     - 25 mV
+     - 209
+
+The sampled device is the BSIM4 card without the wrapper's series drain and
+source resistors (nrd = nrs = 0), because the solver stamps those resistors
+itself with an inner node on each side. Their values are measured in the same
+deck from the wrapper's inner voltages at Vgs = Vds = 1.8 V, and the wrapper
+as extracted is compared with the intrinsic device between resistors of those
+values at half the drain bias. The charges that BSIM4 reports are intrinsic,
+so the overlap capacitances that ngspice reports at each point are integrated
+over the voltage that each depends on (Vgs, Vgd and Vgb) and added, and the
+bulk charge follows from conservation. The junctions are affine in area and
+perimeter, so three junction devices of other areas and perimeters give the
+area, sidewall and gate-edge terms of each junction's charge (capbd and capbs
+integrated) and current over the junction axis. ngspice's gmin of 1e-12 S is
+left out of the junction current and stamped by the solver across each
+junction, as ngspice does.
+
+Interpolation is tensor-product cubic Hermite in the three axes
+(egret/devices/hermite.py). Node slopes come from the parabola through each
+node and its neighbours, so the tables reproduce quadratics exactly, and the
+64 coefficients of every table cell and quantity are computed once and stored
+in single precision. The tables of several geometries sit in one array, so one
+evaluation of every device of a batch is one gather and a dot product, giving
+each quantity and its three partials. A point outside an axis fails, and a
+threshold shift enters as an offset on Vgs.
+
+The DC operating point (egret/devices/dc.py) is a modified nodal analysis of
+the extracted netlist: the transistors from the tables with their series
+resistors and junctions, the resistors of the RC view, and no capacitors. The
+gate source of each device in an aged netlist becomes its Vgs offset. Newton
+starts every free node at half the supply, moves no node by more than 0.2 V in
+one iteration, holds the iterates within 0.15 V of the rails and ends when no
+node moves by more than 0.1 uV. A vector that does not converge in 100
+iterations is solved again along a ramp of the supply and inputs in 10 steps,
+and one that still fails is a failed vector, never a value.
+
+Four checks hold the tables to ngspice, each written to its section of
+reports/solver.rst by the command that its run line names. The drain current
+at 210 bias points a model off the grid, some in the last interval of each
+axis and ten beside the -0.2 V joint of Vgs, must lie within 1% of Id or 0.1%
+of the device's current at Vgs = Vds = 1.8 V. The terminal charges of one
+device a model, with the junction areas of an extracted instance, must follow
+the integrated terminal currents of three slow ngspice ramps (gate, drain and
+bulk) within 2% of each ramp's swing. The drain current with a series gate
+source of +30 mV and -30 mV must match the table with its Vgs offset, to the
+current check's bound. Every node voltage of every input vector of the five
+cells (dfrtp_1 with RESET_B low), on the C and RC views and on one committed
+bin of each cell, must lie within 1 mV of ngspice .op on the same netlist. A
+node between two off devices is set by femtoamp currents, so one that misses
+passes only where it has no path to a rail through resistors and devices whose
+gate drive exceeds half the supply at ngspice's solution, and ngspice's own
+value moves by more than the miss when gmin is raised tenfold.
+
+The solver serves the cells and views of a committed list
+(egret/devices/__init__.py), which holds a21boi_1 and nor3_4 on the C view.
+CI samples their four geometries and holds them, with their bins
+a21boi_1_b336 and nor3_4_b330, to the table and DC checks, so that a miss
+there fails CI. The main job (``make devices``) samples every geometry and
+runs every check on every cell and view. The cells and views outside the list
+stand on signoff/pending with their measured errors. ``make bench`` times one
+evaluation of every device against a per-device loop on one core.

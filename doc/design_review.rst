@@ -54,8 +54,11 @@ Table 7 that will add its test, and its part stands on signoff/pending.
      - Wrong result (solver fast by tens of percent).
      - Overlap charges and integrated capbd and capbs are added to the device
        tables, and one device per model is compared with a slow ngspice ramp.
-     - Not built yet (step 4 of doc/design.rst Table 7). Pending row
-       egret:solver:device_tables.
+     - egret/devices/sample.py (doc/design.rst section 13). tests/test_devices.py
+       holds the slope of each table's gate charge against ngspice's AC gate
+       capacitance at three biases of an nfet and a pfet. The charge check of
+       reports/solver.rst section 2 holds one device per model to slow
+       ngspice ramps.
    * - 4
      - Evenly spaced stress levels round a net at p = 0.88 to 1, giving 0 mV
        where the law gives 28.2 mV.
@@ -120,8 +123,12 @@ Table 7 that will add its test, and its part stands on signoff/pending.
      - Budget overrun of the main job.
      - Precomputed coefficients, batches per cell, adaptive steps, and the
        engine chosen per arc by measured accuracy and speed.
-     - Not built yet (step 5 of doc/design.rst Table 7). Pending row
-       egret:solver:engine.
+     - The coefficients and the batched evaluation are built
+       (egret/devices/hermite.py). ``make bench`` gives the time of one
+       evaluation in reports/solver.rst section 3, which is still above 10 us
+       a point at batch 49 (pending row egret:devices:speed). The transient,
+       its steps and the engine choice are not built yet (step 5 of
+       doc/design.rst Table 7, pending row egret:solver:engine).
    * - 10
      - A load 1000 times too large fails its points, so their arcs fall back
        to ngspice and signoff arcs never turns from pass to fail.
@@ -863,3 +870,158 @@ ageing-shift check and the arcs left out were built.
        check of the fresh cell's arcs does not ask for an arc from a tied
        input or to an open output.
      - tests/test_mapping.py (tied inputs, uses against the techmap).
+
+10 Device tables and the table DC operating point
+=================================================
+
+The rows below cover the second review of the solver plan, whose five cases
+concern the device tables and the solver, and the findings on the method as
+built (doc/design.rst section 13). That method was read against the
+requirements by a reviewer given only the requirements and the method, who
+ran short ngspice decks of single devices and of a21boi_1 and dfrtp_1 to show
+each case.
+
+.. list-table:: Findings on the device tables and the DC operating point
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 85
+     - A two-term fit of capbd of nfet_01v8 W 0.65 to sweeps at two areas
+       and perimeters predicts nor3_4's commonest junction at 0.216 fF
+       against 0.283 fF, -24% at 0 V (second review of the solver plan,
+       case 12).
+     - High
+     - Area, sidewall and gate-edge terms per geometry from three junction
+       devices, checked on a fourth device taken from a Magic netlist.
+     - tests/test_devices.py (a21boi_1 X1 and X0 against the fit from -1 V to
+       0.6 V). Capacitance is within 1e-6 at every level. Current misses at
+       0.5 V and 0.6 V by up to 6.7e-4, because the kit's 50 ohm body
+       resistors carry it; these four cases are listed misses (pending row
+       egret:devices:junction_forward).
+   * - 86
+     - Pass devices of dfrtp_1 reach Vgs of -1.86 V and output overshoot on
+       nor3_4 reaches Vbs of +0.21 V and |Vgs| of 2.01 V, outside the first
+       planned ranges (second review of the solver plan, case 13).
+     - High
+     - Vgs from -2.2 V to 2.4 V, Vds from 0 to 2.4 V and Vbs from -2.2 V to
+       0.6 V, coarser below -0.2 V, and a point outside the table fails.
+     - doc/design.rst Table 8; tests/test_hermite.py (just past each end of
+       each axis fails, exactly at the end passes). The DC operating point of
+       dfrtp_1 with RESET_B low lies inside the tables (reports/solver.rst
+       section 1). The transient check on nor3_4's fastest edge comes with
+       the transient (pending row egret:solver:engine).
+   * - 87
+     - A bilinear table can pass at every one-axis interval centre and miss
+       at a cell centre (second review of the solver plan, case 14).
+     - High
+     - Grids refined at cell centres, each share 2.5% or 1 ps.
+     - Built with the grids (doc/design.rst section 4, tests/test_centres.py,
+       doc/datasheet.rst Table 5).
+   * - 88
+     - Nodes between two off devices are set by femtoamp currents and gmin
+       (second review of the solver plan, case 15).
+     - High
+     - Junction currents tabulated and gmin stamped across each junction; a
+       node that misses 1 mV passes only without a path to a rail and where
+       ngspice moves by more than the miss under a tenfold gmin.
+     - reports/solver.rst section 1: every node of every vector of the five
+       cells, both views and one bin each, within 1 mV of ngspice .op, with
+       no node needing the gmin rule. a21boi_1 a_384_47# with A1 and A2 low
+       and B1_N high reads 23.022 mV from the tables against 23.253 mV in
+       ngspice, which moves to 4.752 mV at gmin 1e-11 S (run of 2026-12-21).
+   * - 89
+     - A solver miss could stand on the pending list instead of failing CI
+       (second review of the solver plan, case 16).
+     - High
+     - The solver check fails CI on any miss in its committed list.
+     - Not built yet (step 5 of doc/design.rst Table 7, pending row
+       egret:solver:engine).
+   * - 90
+     - With drain, source and bulk held at 0 V, ngspice's qd and qs are equal
+       along the whole gate ramp (-0.3830 fC each), so a table with qd and
+       qs exchanged, or with wrong charges along Vds and Vbs, passed the
+       charge check.
+     - High
+     - A drain ramp (Vds 0 to 1.8 V, gate off) and a bulk ramp (Vbs 0 to
+       -1.8 V) on each model's device, with the junction areas of an
+       extracted instance, compared on all four terminals.
+     - egret/devices/table_check.py, reports/solver.rst section 2;
+       tests/test_table_check.py (a table with qd and qs exchanged passes the
+       gate ramp and misses the drain ramp).
+   * - 91
+     - Nothing held the junction tables to ngspice, since the DC check sees
+       only gmin at leakage nodes and the gate ramp keeps every junction at
+       0 V.
+     - High
+     - The fourth-device test of the junction fit and the drain and bulk
+       ramps of row 90.
+     - tests/test_devices.py (a21boi_1 X1 and X0), and the ramps of
+       reports/solver.rst section 2 (with the junction charge zeroed, qd and
+       qb miss on both ramps in tests/test_table_check.py).
+   * - 92
+     - The series resistors move the on current of nfet_01v8 W 0.65 by 5.3%
+       (295.3 uA against 311.9 uA at Vgs = Vds = 1.8 V), and no check sees
+       them at DC, where static CMOS carries only leakage. The special nfet
+       has none, so an inner node would get a conductance of 1/0.
+     - Medium
+     - The sampling run compares the wrapper as extracted with the intrinsic
+       device between resistors of the measured values, and a device whose
+       resistance is 0 gets no inner node.
+     - Sampling run of 2026-12-21: largest inner-voltage difference 5e-13 V
+       against 0.1 mV, every geometry. tests/test_dc.py (a hand calculation
+       with series resistors). The transient check will see them in delays
+       (pending row egret:solver:engine).
+   * - 93
+     - A pfet offset of the wrong sign moves a node of a21boi_1 by less than
+       1 mV at shifts near 10 mV, so the DC check of the bins barely holds the
+       Vgs offset.
+     - Medium
+     - An offset check: 12 points a model with a series gate source of +30 mV
+       and -30 mV against the table with its offset, one with drain and
+       source exchanged.
+     - reports/solver.rst section 2; tests/test_table_check.py (the wrong
+       sign misses by more than 5 times the bound).
+   * - 94
+     - The rule for nodes set by gmin judged their path to a rail at the
+       solution under test, and at such nodes ngspice itself moves by about
+       60 mV under a tenfold gmin.
+     - Medium
+     - Paths are judged at ngspice's solution.
+     - egret/devices/operating.py. The run of reports/solver.rst section 1
+       needed the rule for no node.
+   * - 95
+     - Newton ended on the size of its last step alone.
+     - Low
+     - A vector also needs every free node left with at most 1 nA, and one
+       that rests on the iteration limit fails.
+     - tests/test_dc.py (residual limit, a node held at the limit, the
+       Newton count just past in both directions).
+   * - 96
+     - Five quantities of eight geometries take 3.41 GB of the 4 GB, and the
+       time of one evaluation was not stated.
+     - Low
+     - ``make bench`` gives the time at batches 1, 49 and 490 and on nor3_4's
+       RC view, and the memory, in reports/solver.rst section 3.
+     - reports/solver.rst section 3. The time misses 10 us a point on this
+       machine (pending row egret:devices:speed). Storing eight values a
+       node instead of 64 a cell was not tried.
+   * - 97
+     - GIDL is left out: an off pfet_hvt of W 1 at |Vdg| of 1.8 V carries
+       1.5 pA of GIDL against 5.8 fA of channel current.
+     - Low
+     - None in this step.
+     - Not modelled. The DC check passes within 1 mV without it
+       (reports/solver.rst section 1).
+   * - 98
+     - The -0.2 V joint of the Vgs axis held no deliberate point of the
+       current check.
+     - Low
+     - Ten points a model in the two Vgs intervals beside the joint.
+     - reports/solver.rst section 2. Every such point lies below the 0.1%
+       floor, where the relative error of the table reaches 67% below 1 pA,
+       so the floor and not the table carries them.

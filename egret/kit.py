@@ -130,14 +130,20 @@ def lef_area(cell):
     return round(width * height, 6)
 
 
-def read_subckt(text, cell):
-    """Ports and devices of one .subckt in SPICE or CDL text."""
+def joined_lines(text):
+    """Lines of SPICE or CDL text with each continuation line joined to the line it continues."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def read_subckt(text, cell):
+    """Ports and devices of one .subckt in SPICE or CDL text."""
+    lines = joined_lines(text)
     ports = None
     devices = []
     for line in lines:

@@ -55,7 +55,7 @@ def operating_points(cell, netlist, ports, nets, corner_name="tt", build=paths.B
     sources = [f".param {' '.join(f'v_{pin.lower()}=0' for pin in info.inputs)}"] + sources
     fields = {"cell": cell, "models": str(kit.models()), "process": corner.process,
               "netlist": str(Path(netlist).resolve()), "temp": f"{corner.temp:g}", "vdd": f"{corner.vdd:g}",
-              "input_sources": "\n".join(sources), "ports": arcdefs.port_map(ports)}
+              "input_sources": "\n".join(sources), "ports": arcdefs.port_map(ports), "options": ""}
     points = []
     for vector in vectors:
         params = {f"v_{pin.lower()}": corner.vdd * bit for pin, bit in zip(info.inputs, vector)}

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from egret import cells, kit, paths, tools
+from egret import cells, kit, paths, rst, tools
 from egret.characterise.engine import workers
 from egret.corners import corner as get_corner
 from egret.errors import EgretError, StepError
@@ -518,12 +518,7 @@ def _paragraph(text):
     return textwrap.wrap(text, width=79) + [""]
 
 
-def _table(caption, header, rows):
-    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return lines + [""]
+_table = rst.list_table
 
 
 def _section(number, title):

@@ -9,7 +9,7 @@ import textwrap
 import time
 from pathlib import Path
 
-from egret import cells, paths
+from egret import cells, paths, rst
 from egret.aged import probability
 from egret.aged.netlist import write_aged
 from egret.errors import EgretError, run_step
@@ -35,12 +35,7 @@ def _section(number, title):
     return [heading, "=" * len(heading), ""]
 
 
-def _table(caption, header, rows):
-    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
-    return lines + [""]
+_table = rst.list_table
 
 
 def _literal(name):

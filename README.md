@@ -30,7 +30,10 @@ On a fresh machine, from the repository root:
 The main job extracts the cells, characterises the fresh library and the aged
 bins built so far, and runs the long checks on them (the invariants on every
 entry, the sampling of the flip-flop bins, the dense constraint check, the
-cell-centre check and the ageing-shift check at every interval centre).
+cell-centre check and the ageing-shift check at every interval centre), and
+then samples the device tables of the own solver and checks them and their DC
+operating point against ngspice (`make devices`). `make bench` times the
+device tables on one core.
 `make samples` builds the fresh library and the aged bins without the long
 checks. `make test` is what .ci/run calls. `make grids` refines the delay grids
 against ngspice and against the ageing change of the combinational bins, and
@@ -74,6 +77,8 @@ committed files.
 | reports/aged.rst, reports/sampling.rst | reports of the invariants and of the flip-flop sampling |
 | reports/delta.rst | report of the ageing-shift check, rewritten by `make delta` (the committed one is the CI sample on the eight bins) |
 | reports/shift_proof.rst | report of the shift proof, rewritten by `make test` |
+| build/tt/devices/ | device tables, one .npz and one .json per transistor geometry (never committed) |
+| reports/solver.rst | device table checks, table DC operating point and benchmark, one section each, rewritten by `make devices` and `make bench` |
 
 The files under lib/ and reports/ are generated and committed with their
 generator.
