@@ -9,6 +9,9 @@
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
+* Gear at reltol 1e-4 keeps delay, slew and ageing change within 0.006 ps of
+* gear at 1e-6 on a21boi_1, where ngspice's defaults stray by up to 0.031 ps
+* (reports/deck_options.rst). The ageing change is a difference of two runs.
 .option method=gear reltol=1e-4
 
 * supplies

@@ -60,12 +60,27 @@ Table 1 gives the settings of a point.
      - within 1% of the rail when the run ends
    * - Pin charge
      - integral of the input source's current over each edge and its settling
+   * - Integration
+     - ``method=gear reltol=1e-4``, other options at ngspice's defaults
 
 A 2 ps cap on the time step moved delays by up to 0.3% against a run at 0.5 ps,
 and a 1 ps cap by 0.1% (20 points of a21boi_1 A2 to Y), so 1 ps is used. A point
 fails when a measure is missing, reads as no finite number, when ngspice prints
 an error for it, when the output has not settled, or when ngspice stops before
 the point ends. A failed point fails its cell, and nothing is written for it.
+
+The integration options were run against a tight reference at 4 by 4 points of
+a21boi_1 and its bin a21boi_1_b336, every arc and side state, one worker for
+each set (``python3 -m egret.characterise.options``, reports/deck_options.rst,
+run of 2026-12-21). Against gear at reltol 1e-6, gear at 1e-4 is within
+0.004 ps in delay and slew and 0.006 ps in the ageing change, and ngspice's
+defaults (trapezoidal at 1e-3) are within 0.031 ps and 0.030 ps. Trapezoidal
+and gear at 1e-6 differ by up to 0.022 ps in slew, which is how well the
+reference itself is known. Every set is thus far inside the 0.5 ps floor of the
+ageing-shift check, so gear at 1e-4 is a margin of about eight over the
+defaults, bought with about 16% more time a run in that run. seq.sp carries
+the same options, so that every table and check runs one integrator, and the
+flip-flop was not part of the study.
 
 3 Side states and pin capacitance
 =================================

@@ -778,7 +778,8 @@ rows below give each with what covers it.
        having judged nothing.
      - Low
      - Fail on a law with no bin.
-     - Not checked in this change; named in the closing note.
+     - tests/test_invariants.py (law without bins fails, report without a
+       bin fails).
    * - 74
      - The report and the tests of the check were not stated.
      - Low
@@ -799,7 +800,9 @@ rows below give each with what covers it.
 ================================================
 
 The rows below were found while the refinement against the ageing change, the
-ageing-shift check and the arcs left out were built.
+ageing-shift check and the arcs left out were built. Rows 83 and 84 were found
+afterwards, when the readers of the record and the deck templates were read
+again.
 
 .. list-table:: Findings while building the ageing-shift check
    :header-rows: 1
@@ -863,3 +866,22 @@ ageing-shift check and the arcs left out were built.
        check of the fresh cell's arcs does not ask for an arc from a tied
        input or to an open output.
      - tests/test_mapping.py (tied inputs, uses against the techmap).
+   * - 83
+     - The ageing-shift record was read in four places with four rules.
+       egret.liberty.check and the mapping read a missing record as leaving
+       nothing out, so a bin written before its check was timed whole, and
+       neither held the record to its corner and law.
+     - Medium
+     - One reader (egret.aged.delta.load_record) serves the check, the
+       Liberty writer, egret.liberty.check and the mapping. A missing or
+       garbled record, or one of another bin, corner or law, fails in each.
+     - tests/test_delta.py, tests/test_liberty.py,
+       tests/test_liberty_check.py and tests/test_mapping.py (missing and
+       garbled records).
+   * - 84
+     - The reason for the integration options of the deck templates
+       (``method=gear reltol=1e-4``) was written nowhere.
+     - Low
+     - The options were run against a tight reference, and the deck
+       templates and doc/design.rst section 2 give the reason from that run.
+     - reports/deck_options.rst.

@@ -19,6 +19,7 @@ class StepError(EgretError):
     def __init__(self, step, cell, message):
         self.step = step
         self.cell = cell
+        self.message = message
         super().__init__(f"{step}: {cell}: {message}")
 
 

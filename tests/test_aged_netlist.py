@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import json
+import re
 import subprocess
 import sys
 import threading
@@ -19,6 +20,7 @@ from egret.stress import law as laws
 
 CASES = paths.ROOT / "tests" / "cases" / "aged"
 TABLE = paths.ROOT / "tests" / "cases" / "bti_shift_table.csv"
+PROGRESS = re.compile(r"\S+: \d+ of \d+ runs")
 
 A21BOI = "sky130_fd_sc_hd__a21boi_1"
 NOR3   = "sky130_fd_sc_hd__nor3_4"
@@ -488,7 +490,9 @@ def test_netlist_sources_match_record(b336):
 
 def test_a21boi_b006_from_command_line(build, capsys):
     assert main([f"{A21BOI}_b006", "--build", str(build)]) == 0
-    assert capsys.readouterr().out.startswith("a21boi_1_b006: 8 devices")
+    # progress lines come every 15 s of a batch, so a slow machine prints some first
+    lines = [line for line in capsys.readouterr().out.splitlines() if not PROGRESS.fullmatch(line)]
+    assert lines[0].startswith("a21boi_1_b006: 8 devices")
     record = json.loads(paths.aged_netlist("tt", "c", "law1", f"{A21BOI}_b006", build)
                         .with_suffix(".json").read_text())
     found = by_gate_and_kind(record)

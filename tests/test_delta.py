@@ -546,18 +546,18 @@ def _entry(**fields):
 
 RECORD_FAULTS = {
     "garbled":       (None, "is garbled"),
-    "list":          ([], "holds no left_out list"),
-    "no_list":       ({"bin": BIN, "corner": "tt", "law": "law1"}, "holds no left_out list"),
-    "object_list":   ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": {}}, "holds no left_out list"),
-    "other_bin":     ({"bin": BIN[:-3] + "006", "corner": "tt", "law": "law1", "left_out": []}, "is of bin .*_b006"),
-    "other_corner":  ({"bin": BIN, "corner": "ss", "law": "law1", "left_out": []}, "is of bin .*, corner ss"),
-    "other_law":     ({"bin": BIN, "corner": "tt", "law": "law2", "left_out": []}, "is of bin .*, law law2"),
+    "list":          ([], r"is garbled \(no left_out list\)"),
+    "no_list":       ({"bin": BIN, "corner": "tt", "law": "law1"}, r"is garbled \(no left_out list\)"),
+    "object_list":   ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": {}}, r"is garbled \(no left_out list\)"),
+    "other_bin":     ({"bin": BIN[:-3] + "006", "corner": "tt", "law": "law1", "left_out": []}, "is garbled .it is the record of bin .*_b006"),
+    "other_corner":  ({"bin": BIN, "corner": "ss", "law": "law1", "left_out": []}, "is garbled .it is the record of bin .*, corner ss"),
+    "other_law":     ({"bin": BIN, "corner": "tt", "law": "law2", "left_out": []}, "is garbled .it is the record of bin .*, law law2"),
     "no_pin":        ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": [{"related_pin": "A1"}]},
-                      "holds an arc without related_pin and pin"),
+                      "is garbled .an arc without related_pin, pin, table"),
     "number_pin":    ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": [_entry(pin=3)]},
-                      "holds an arc without related_pin and pin"),
+                      "is garbled .an arc without related_pin, pin, table"),
     "string_entry":  ({"bin": BIN, "corner": "tt", "law": "law1", "left_out": ["A1-Y"]},
-                      "holds an arc without related_pin and pin"),
+                      "is garbled .an arc without related_pin, pin, table"),
 }
 
 
@@ -575,7 +575,7 @@ def test_bad_record_fails(data, message, tmp_path):
 
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(StepError, match=f"record missing: .*law1/delta/{BIN}.json .python3 -m egret.aged.delta "
+    with pytest.raises(StepError, match=f"record .*law1/delta/{BIN}.json is missing .python3 -m egret.aged.delta "
                                         f"{BIN} --record writes it") as caught:
         delta.read_record(BIN, "tt", "law1", tmp_path)
     assert caught.value.cell == BIN
@@ -639,7 +639,7 @@ def test_check_with_record_leaves_out_every_miss(tmp_path, monkeypatch):
 
 def test_check_without_record_fails_before_ngspice(tmp_path, monkeypatch):
     calls = _stand_in(monkeypatch, MISSES)
-    with pytest.raises(StepError, match="record missing"):
+    with pytest.raises(StepError, match="record .* is missing"):
         _check(tmp_path)
     assert calls == []
 

@@ -15,6 +15,7 @@ from egret.aged.invariants import (HISTOGRAM_PCT, SCALES, ZERO_FLOOR_NS, ZERO_FR
                                    change_histogram, compare_tables, conducting, edge_devices, falls,
                                    monotonic_check, net_levels, report_text, sample_points, zero_excess)
 from egret.aged.probability import devices
+from egret.errors import EgretError
 from egret.characterise.grid import cell_grids
 from egret.corners import Corner
 from egret.errors import EgretError, StepError
@@ -349,10 +350,9 @@ def test_report_without_zero_or_scaling_data():
     assert "0.1% or 0.1 ps" in text
 
 
-def test_report_without_any_data():
-    text = report_text(RUN, {}, {}, None, {})
-    assert RUN in text
-    assert rst_problem(text) == ""
+def test_report_without_any_bin_fails():
+    with pytest.raises(EgretError, match="no committed bin"):
+        report_text(RUN, {}, {}, None, {})
 
 
 def test_report_with_data():
@@ -419,6 +419,16 @@ def test_report_follows_corner_and_law(tmp_path, monkeypatch, corner, law, optio
     expected = "a21boi_1_b006" if (corner, law) == ("tt", "law1") else "a21boi_1_b336"
     assert change_columns(text) == [expected, expected]
     assert f"table of law {law} (tests/cases/bti_shift_table.csv)" in " ".join(text.split())
+
+
+def test_report_of_law_without_bins_fails(tmp_path, monkeypatch, capsys):
+    library = tmp_path / "lib"
+    committed_copy(library, "tt", "law1", [])
+    monkeypatch.setattr(paths, "LIB", library)
+    report = tmp_path / "aged.rst"
+    assert invariants.main(["--report", str(report)]) == 1
+    assert f"invariants: law1: no committed bin under {library / 'tt' / 'law1'}" in capsys.readouterr().err
+    assert not report.exists()
 
 
 def test_report_of_unbuilt_corner_fails(tmp_path, capsys):

@@ -1107,12 +1107,12 @@ def test_bad_record_fails(change, telltale, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("record", ["absent.json", "garbled.json"])
-def test_unreadable_record_fails(record, tmp_path):
+@pytest.mark.parametrize("record, telltale", [("absent.json", "is missing"), ("garbled.json", "is garbled")])
+def test_unreadable_record_fails(record, telltale, tmp_path):
     source = tmp_path / "tables.json"
     source.write_text(json.dumps(_aged_case(MUX2I)))
     output = tmp_path / "out.lib"
-    with pytest.raises(StepError, match=f"cannot read tests/cases/delta/{record}") as caught:
+    with pytest.raises(StepError, match=f"ageing-shift record tests/cases/delta/{record} {telltale}") as caught:
         writer.write_from_file(source, output, ROOT / "tests" / "cases" / "delta" / record)
     assert caught.value.cell == MUX_BIN
     assert not output.exists()
@@ -1134,7 +1134,8 @@ def test_leave_out_command_line(tmp_path):
     assert "S" not in {key[0] for key in _groups(cell)}
     result = run({**_record(tables, ("S", "Y")), "bin": MUX2I + "_b006"})
     assert result.returncode == 1
-    assert f"liberty: {MUX_BIN}: record " in result.stderr and "is not the ageing-shift record" in result.stderr
+    assert (f"delta: {MUX_BIN}: ageing-shift record " in result.stderr
+            and f"is garbled (it is the record of bin {MUX2I}_b006" in result.stderr)
 
 
 # ---------------------------------------------------------------------------

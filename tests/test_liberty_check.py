@@ -310,6 +310,16 @@ def test_garbled_record_fails(content, tmp_path, capsys):
     assert len(lines) == 2
 
 
+def test_missing_record_fails(tmp_path, capsys):
+    path = _written(_aged(), tmp_path)
+    code, lines = _run(capsys, path)
+    assert code == 1
+    record = shown(tmp_path / "delta" / f"{MUX_BIN}.json")
+    assert lines == [f"{path}: {MUX_BIN}: 4 combinational groups, 1 fault",
+                     f"FAULT {path}: {MUX_BIN}: ageing-shift record {record} is missing "
+                     f"(python3 -m egret.aged.delta {MUX_BIN} --record writes it)"]
+
+
 # ---------------------------------------------------------------------------
 # Unreadable input
 # ---------------------------------------------------------------------------

@@ -818,16 +818,21 @@ def test_liberty_arcs_are_read_per_output():
 def _record(folder, name, pairs):
     record = folder / "tt" / mapping.LAW / "delta" / f"{name}.json"
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text(json.dumps({"bin": name, "left_out": [{"related_pin": related, "pin": pin}
-                                                            for related, pin in pairs]}))
+    record.write_text(json.dumps({"bin": name, "corner": "tt", "law": mapping.LAW,
+                                  "left_out": [{"related_pin": related, "pin": pin, "table": "cell_rise",
+                                                "error_ps": 0.6, "limit_ps": 0.5} for related, pin in pairs]}))
     return record
+
+
+def _records(folder, **pairs):
+    """A record of every bin of the aged mapping, with the pairs given per gate."""
+    for gate, name in AGED_GATES.items():
+        _record(folder, name, pairs.get(gate, []))
 
 
 def test_use_whose_bin_leaves_an_arc_out_takes_the_fresh_cell(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "LIB", tmp_path)
-    _record(tmp_path, AGED_GATES["NAND2"], [("A1", "Y")])
-    _record(tmp_path, AGED_GATES["NOR2"], [])
-    _record(tmp_path, AGED_GATES["NOT"], [("C", "Y")])
+    _records(tmp_path, NAND2=[("A1", "Y")], NOT=[("C", "Y")])
     gates, notes = mapping.aged_gates()
     assert gates == {**AGED_GATES, "NAND2": FRESH_GATES["NAND2"]}
     assert notes == [f"NAND2 on fresh {FRESH_GATES['NAND2']}, because the ageing-shift record of "
@@ -840,6 +845,15 @@ def test_use_whose_bin_leaves_an_arc_out_takes_the_fresh_cell(tmp_path, monkeypa
 @pytest.mark.parametrize("text", ["{", "{\"bin\": \"x\"}", "{\"left_out\": [{\"pin\": \"Y\"}]}"])
 def test_garbled_record_fails(tmp_path, monkeypatch, text):
     monkeypatch.setattr(paths, "LIB", tmp_path)
+    _records(tmp_path)
     _record(tmp_path, AGED_GATES["NOR2"], []).write_text(text)
     with pytest.raises(StepError, match="garbled"):
+        mapping.aged_gates()
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "LIB", tmp_path)
+    _records(tmp_path)
+    (tmp_path / "tt" / mapping.LAW / "delta" / f"{AGED_GATES['NOR2']}.json").unlink()
+    with pytest.raises(StepError, match=f"record .*{AGED_GATES['NOR2']}.json is missing"):
         mapping.aged_gates()

@@ -9,7 +9,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from egret import cells, corners, paths
+from egret import cells, corners, jsonfile, paths
 from egret.characterise import grid
 from egret.errors import EgretError, StepError
 from egret.stress import law as laws
@@ -126,19 +126,7 @@ def read_tables(path):
     """A tables file with its arcs keyed (related pin, pin, sense); a missing or garbled one fails."""
     path = Path(path)
     where = paths.shown(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise EgretError(f"tables file missing: {where}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EgretError(f"cannot read tables file {where}: {error}") from None
-    except json.JSONDecodeError as error:
-        raise EgretError(f"tables file {where} is not JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise EgretError(f"tables file {where} does not hold an object")
-    for key in IDENTITY:
-        if not isinstance(data.get(key), str):
-            raise EgretError(f"tables file {where} has no {key}")
+    data = jsonfile.read_object(path, "tables file", IDENTITY)
     if not isinstance(data.get("arcs"), list) or not data["arcs"]:
         raise EgretError(f"tables file {where} has no arcs")
     arcs = {}
@@ -299,28 +287,48 @@ def record_text(name, corner_name, law, which, result, run):
     return json.dumps(data, indent=1) + "\n"
 
 
-def read_record(name, corner_name, law, lib=None):
-    """(related pin, pin) pairs that a bin's record leaves out; a missing or garbled record fails."""
-    path = record_path(corner_name, law, name, lib)
+def load_record(path, name, corner_name=None, law=None):
+    """A bin's record as written by --record; a missing or garbled one, or one of another bin, fails.
+
+    corner_name and law, where given, must be the record's own. Every entry
+    left out names its pins and table and carries a finite error and limit.
+    """
+    path = Path(path)
     where = paths.shown(path)
+
+    def garbled(reason):
+        return StepError(STEP, name, f"ageing-shift record {where} is garbled ({reason})")
+
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise StepError(STEP, name, f"record missing: {where} (python3 -m egret.aged.delta {name} --record "
-                                    f"writes it)") from None
+        raise StepError(STEP, name, f"ageing-shift record {where} is missing (python3 -m egret.aged.delta {name} "
+                                    f"--record writes it)") from None
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise StepError(STEP, name, f"record {where} is garbled: {error}") from None
+        raise garbled(error) from None
     if not isinstance(data, dict) or not isinstance(data.get("left_out"), list):
-        raise StepError(STEP, name, f"record {where} holds no left_out list")
+        raise garbled("no left_out list")
     stated = (data.get("bin"), data.get("corner"), data.get("law"))
-    if stated != (name, corner_name, law):
-        raise StepError(STEP, name, f"record {where} is of bin {stated[0]}, corner {stated[1]}, law {stated[2]}")
-    pairs = set()
+    wanted = (name, corner_name or stated[1], law or stated[2])
+    if stated != wanted or not all(isinstance(part, str) for part in stated):
+        raise garbled(f"it is the record of bin {stated[0]}, corner {stated[1]}, law {stated[2]}")
     for entry in data["left_out"]:
-        if not isinstance(entry, dict) or not all(isinstance(entry.get(key), str) for key in ("related_pin", "pin")):
-            raise StepError(STEP, name, f"record {where} holds an arc without related_pin and pin")
-        pairs.add((entry["related_pin"], entry["pin"]))
-    return pairs
+        if (not isinstance(entry, dict)
+                or not all(isinstance(entry.get(key), str) for key in ("related_pin", "pin", "table"))
+                or not all(isinstance(entry.get(key), (int, float)) and not isinstance(entry.get(key), bool)
+                           and math.isfinite(entry[key]) for key in ("error_ps", "limit_ps"))):
+            raise garbled("an arc without related_pin, pin, table and a finite error_ps and limit_ps")
+    return data
+
+
+def record_pairs(data):
+    """(related pin, pin) pairs that a loaded record leaves out."""
+    return {(entry["related_pin"], entry["pin"]) for entry in data["left_out"]}
+
+
+def read_record(name, corner_name, law, lib=None):
+    """(related pin, pin) pairs that a bin's record leaves out; a missing or garbled record fails."""
+    return record_pairs(load_record(record_path(corner_name, law, name, lib), name, corner_name, law))
 
 
 # ---------------------------------------------------------------------------

@@ -377,6 +377,8 @@ def _table(title, header, rows):
 
 
 def report_text(run, zero, monotonic, whole, histograms, law_name="law1", table_path=None):
+    if not histograms:
+        raise EgretError("no committed bin to count the change of")
     lines = [
         ".. " + "-" * 75,
         ".. aged.rst  Invariants and ageing change of the aged bins",
@@ -463,16 +465,13 @@ def report_text(run, zero, monotonic, whole, histograms, law_name="law1", table_
         "=" * (len(str(number)) + 27),
         "",
     ]
-    if not histograms:
-        lines += ["No committed bin was found, so no change is counted.", ""]
-    else:
-        lines += ["Table 3 counts the delay entries of each committed bin by their change from",
-                  "the fresh entry, in percent, per output edge.", ""]
-        header = ["Change (%)"] + [f"{cells.short(n)} {e}" for n in histograms for e in ("rise", "fall")]
-        rows = []
-        for index, label in enumerate(_histogram_labels()):
-            rows.append([label] + [histograms[n][e][index] for n in histograms for e in ("rise", "fall")])
-        lines += _table("Delay change from fresh", header, rows)
+    lines += ["Table 3 counts the delay entries of each committed bin by their change from",
+              "the fresh entry, in percent, per output edge.", ""]
+    header = ["Change (%)"] + [f"{cells.short(n)} {e}" for n in histograms for e in ("rise", "fall")]
+    rows = []
+    for index, label in enumerate(_histogram_labels()):
+        rows.append([label] + [histograms[n][e][index] for n in histograms for e in ("rise", "fall")])
+    lines += _table("Delay change from fresh", header, rows)
     return "\n".join(_wrapped(lines)).rstrip("\n") + "\n"
 
 
@@ -548,6 +547,9 @@ def main(argv=None):
                 aged = json.loads(path.read_text())
                 fresh = json.loads(paths.committed_tables(args.corner, aged["base_cell"]).read_text())
                 histograms[aged["cell"]] = change_histogram(aged, fresh)
+            if not histograms:
+                raise StepError(STEP, args.law, f"no committed bin under {paths.shown(paths.LIB / args.corner / args.law)}, "
+                                                f"so the report would count no change")
             run = "python3 -m egret.aged.invariants " + " ".join(argv if argv is not None else sys.argv[1:])
             run += f" (on {datetime.date.today().isoformat()}, {time.time() - started:.0f} s)"
             text = report_text(run, zero, monotonic, whole, histograms, args.law, args.shift_table)

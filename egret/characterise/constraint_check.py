@@ -3,11 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import json
 import math
 from pathlib import Path
 
-from egret import paths
+from egret import jsonfile, paths
 from egret.characterise import grid, sequential
 from egret.errors import EgretError, run_step
 
@@ -48,20 +47,7 @@ def worst(lines):
 # ---------------------------------------------------------------------------
 
 def read_tables(path):
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise EgretError(f"tables file missing: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise EgretError(f"cannot read tables file {path}: {error}") from None
-    except json.JSONDecodeError as error:
-        raise EgretError(f"tables file {path} is not JSON: {error}") from None
-    if not isinstance(data, dict):
-        raise EgretError(f"tables file {path} does not hold an object")
-    for key in IDENTITY:
-        if not isinstance(data.get(key), str):
-            raise EgretError(f"tables file {path} has no {key}")
+    data = jsonfile.read_object(path, "tables file", IDENTITY)
     constraints = data.get("constraints")
     if not isinstance(constraints, list) or not constraints:
         raise EgretError(f"tables file {path} has no constraints")

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import json
 from collections import Counter
 from pathlib import Path
 
@@ -11,7 +10,8 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from egret import cells
-from egret.errors import EgretError
+from egret.aged import delta
+from egret.errors import EgretError, StepError
 from egret.paths import shown
 from egret.stress import levels
 
@@ -83,24 +83,19 @@ def _plural(count, noun):
 def left_out(path, name):
     """Pin pairs that a bin's ageing-shift record beside the Liberty file leaves out, and a fault line.
 
-    The record is lib/CORNER/LAW/delta/BIN.json for lib/CORNER/LAW/BIN.lib. A
-    bin without one leaves nothing out.
+    The record is lib/CORNER/LAW/delta/BIN.json for lib/CORNER/LAW/BIN.lib, and
+    a bin without one or with a garbled one is a fault. A name that is not a
+    bin has its own fault.
     """
-    record = Path(path).parent / "delta" / f"{name}.json"
-    if name in cells.CATALOGUE or not record.exists():
+    try:
+        levels.parse_aged_name(name)
+    except EgretError:
         return set(), None
     try:
-        data = json.loads(record.read_text())
-        if not isinstance(data["left_out"], list):
-            raise TypeError("left_out is not a list")
-        pairs = {(entry["related_pin"], entry["pin"]) for entry in data["left_out"]}
-        if not all(isinstance(pin, str) for pair in pairs for pin in pair):
-            raise TypeError("an entry's related_pin or pin is not a pin name")
-        if data["bin"] != name:
-            raise ValueError(f"it is the record of {data['bin']}")
-    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
-        return set(), f"{name}: ageing-shift record {shown(record)} is garbled ({error})"
-    return pairs, None
+        data = delta.load_record(Path(path).parent / delta.RECORDS / f"{name}.json", name)
+    except StepError as error:
+        return set(), f"{name}: {error.message}"
+    return delta.record_pairs(data), None
 
 
 def judge_cell(cell_group, omitted=frozenset()):

@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.types import Attribute, EscapedString, Group
 
 from egret import kit
+from egret.aged import delta
 from egret.cells import truth_table
 from egret.corners import corner as get_corner
 from egret.errors import EgretError, StepError
@@ -532,7 +533,7 @@ def _comment(tables, library_name, source, dropped=(), record=None):
                   f"  {shift}"]
     if dropped:
         lines += ["", "Left out, because the ageing change of the arc misses ngspice's by more",
-                  "than 10% or 0.5 ps (ageing-shift check record",
+                  f"than {delta.LIMIT_FRACTION:.0%} or {delta.LIMIT_FLOOR_NS * 1e3:g} ps (ageing-shift check record",
                   f"  {record}):"]
         lines += [f"  {pair[0]} to {pair[1]}: {entry['table']} error {entry['error_ps']:+.3f} ps of "
                   f"{entry['limit_ps']:.3f} ps" for pair, entry in dropped]
@@ -757,14 +758,7 @@ def read_tables(path):
 
 def read_record(path, cell):
     """An ageing-shift record as (data, shown path); a missing or garbled one fails."""
-    path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise StepError(STEP, cell, f"cannot read {_relative(path)}: {error.strerror}") from None
-    except ValueError as error:
-        raise StepError(STEP, cell, f"cannot read {_relative(path)}: {error}") from None
-    return data, _relative(path)
+    return delta.load_record(path, cell), _relative(Path(path))
 
 
 def write_from_file(tables_path, out_path, record_path=None):

@@ -17,6 +17,7 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.types import EscapedString
 
 from egret import paths, tools
+from egret.aged import delta
 from egret.errors import EgretError, StepError, ToolMissing
 from egret.stress import levels
 
@@ -92,15 +93,8 @@ def fresh_liberty():
 
 
 def left_out_arcs(name, law=LAW):
-    """Pin pairs that a bin's ageing-shift record leaves out of its Liberty; a garbled record fails."""
-    record = paths.LIB / CORNER / law / "delta" / f"{name}.json"
-    if not record.exists():
-        return []
-    try:
-        data = json.loads(record.read_text())
-        return sorted((entry["related_pin"], entry["pin"]) for entry in data["left_out"])
-    except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError) as error:
-        raise StepError(STEP, name, f"ageing-shift record {paths.shown(record)} is garbled ({error})") from None
+    """Pin pairs that a bin's ageing-shift record leaves out of its Liberty; a missing or garbled record fails."""
+    return sorted(delta.read_record(name, CORNER, law))
 
 
 def aged_gates(law=LAW):
