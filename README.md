@@ -116,7 +116,9 @@ parts in doc/datasheet.rst section 8). An ngspice worker holds about 84 MB
 freed it grew to 647 MB).
 
 The main job was not timed as a whole on this machine since the flip-flop was
-added. Table 2 gives its longest parts from named runs of 2026-12-20, each on
+added. `make bench` holds the coefficients of the eight device tables in one
+array of 3.41 GB, and its process peaked at 3.7 GB of resident memory
+(reports/solver.rst section 3), the largest of any step. Table 2 gives its longest parts from named runs of 2026-12-20, each on
 a shared machine.
 
 | Part | Workers | Time |
@@ -128,6 +130,9 @@ a shared machine.
 | invariants on every entry of four bins (`make invariants`, 2026-12-19) | 8 | 984 s |
 | grid refinement of a21boi_1 against its two bins (`make grids` runs every cell) | 8 | 983 s |
 | ageing-shift check at every interval centre of the two a21boi_1 bins (`make delta` runs every bin) | 4 | 1,847 s |
+| device tables of the 8 geometries (`python3 -m egret.devices sample`, 2026-12-21) | 2 | 122 s |
+| table checks of the 8 geometries (`python3 -m egret.devices.table_check`, 2026-12-21) | 2 | 315 s |
+| table DC operating point of the five cells, both views and one bin each (`python3 -m egret.devices.operating`, 2026-12-21) | 2 | 521 s |
 
 ## 6 Tools
 
