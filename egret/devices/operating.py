@@ -237,11 +237,7 @@ def check_case(case, models, corner_name="tt", build=paths.BUILD, jobs=None):
 
 
 def needed_keys(case_list, build=paths.BUILD):
-    keys = set()
-    for case in case_list:
-        keys |= {found.key for found, _ in geometry.read_netlist(paths.extracted("c", case.cell, build).read_text(),
-                                                                 case.cell)}
-    return sorted(keys)
+    return geometry.cell_keys(sorted({case.cell for case in case_list}), build)
 
 
 # ---------------------------------------------------------------------------
