@@ -532,11 +532,11 @@ egret.characterise tables`` on 2026-12-20 for the others).
    * - nor3_4_b300
      - A at 0.5, B, C low (the NOT use)
      - +102.5 ps, A to Y rise at 1.5 ns, 153.8 fF (1493.6 to 1596.1 ps)
-     - +47.6%, C to Y fall at 1.5 ns, 1.3 fF (-15.3 to -22.6 ps)
+     - +12.2%, B to Y rise at 1.5 ns, 0.5 fF (427.0 to 479.1 ps)
    * - nor3_4_b330
      - A, B at 0.5, C low (the NOR2 use)
      - +100.5 ps, A to Y rise at 1.5 ns, 153.8 fF
-     - +47.6%, C to Y fall at 1.5 ns, 1.3 fF
+     - +18.0%, B to Y fall at 1.5 ns, 0.5 fF (36.6 to 43.2 ps)
    * - mux2i_2_b333
      - A0, A1, S at 0.5 (the MUX2 use)
      - +84.1 ps, S to Y rise (negative_unate half) at 1.5 ns, 108 fF
@@ -556,8 +556,16 @@ egret.characterise tables`` on 2026-12-20 for the others).
        1.5 ns, 174.9 fF
      - +4.9%, CLK to Q rise at 1.5 ns, 174.9 fF
 
-The relative change of the nor3_4 C to Y fall is large because that delay is
-negative and small at the slowest input edge.
+The fresh nor3_4 C to Y fall delay is negative at the two slowest input edges
+and the two smallest loads of its grid, and in both nor3_4 bins it falls from
+-15.3 to -22.6 ps at 1.5 ns and 1.3 fF. In the committed Liberty, the
+cell_fall tables of a21boi_1_b006 A2 to Y and B1_N to Y and of a21boi_1_b336
+B1_N to Y lie below the fresh cell's at every entry, by up to 5.9 ps
+(a21boi_1_b006 A2 to Y at 1.5 ns and 0.5 fF, 111.6 ps fresh and 105.7 ps
+aged), because in these bins the devices that conduct the falling edge carry
+no shift and the shifted ones, the pull-up pfets among them, only oppose it,
+and the invariant is held per conducting edge (doc/design.rst section 8), not
+over a whole bin.
 
 The flip-flop bins also move their constraints. In both, the setup of D
 falling grows by up to 44.9 ps, the CLK low pulse width by up to 73.7 ps and
